@@ -1,0 +1,62 @@
+* adc_ramp: FOSRA calibration then one 64-sample half-range ramp
+* ----------------------------------------------------------------------
+* adc_ramp.sp  Whole converter, calibration and a slow ramp
+* ----------------------------------------------------------------------
+* Ramp 1 holds samples for codes 0..31, ramp 2 for codes 32..63, two a
+* code, each a quarter LSB inside a code edge. The post script reads
+* ramp.txt and prints missing_codes and cal_cycles.
+
+.param period   = 10n
+.param lsb      = '1.0/64'
+.param t_hold0  = '150n + 25p'
+.param v_first  = 'lsb*(32*(ramp - 1) - 31.75)'
+.param v_last   = 'v_first + 63*0.5*lsb'
+.param t_last   = 't_hold0 + 63*period'
+.param t_stop   = 't_last + 35n'
+
+* -- Supplies and references -------------------------------------------
+vsupply vdd 0 {vdd}
+vrefp_src vrefp_s 0 {vrefp}
+vrefn_src vrefn_s 0 {vrefn}
+rrefp vrefp_s vrefp 10
+rrefn vrefn_s vrefn 10
+
+* -- Clock and reset ----------------------------------------------------
+vclk clk_s 0 pulse(0 {vdd} 5n 50p 50p 4.95n {period})
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 0 22.5n 0 22.55n {vdd})
+rrst rst_s rst_n 50
+
+* -- Differential ramp from 50 ohm per side ------------------------------
+vdiff vd 0 pwl(0 {v_first} {t_hold0} {v_first} {t_last} {v_last} {t_stop} {v_last})
+bvinp vinp_s 0 v = {vcm} + v(vd)/2
+bvinn vinn_s 0 v = {vcm} - v(vd)/2
+rinp vinp_s vinp 50
+rinn vinn_s vinn 50
+
+* -- Window of valid codes ---------------------------------------------
+vwin win 0 pwl(0 0 't_hold0 + 10n' 0 't_hold0 + 10.05n' 1 't_last + 30n' 1 't_last + 30.05n' 0)
+
+* -- Converter ----------------------------------------------------------
+.model fosra_ctrl_model d_cosim simulation="$ROOT/build/rtl/fosra_ctrl_cosim.so" delay=1e-11
+.include $ROOT/netlist/fosra_adc.spice
+xadc vinp vinn vrefp vrefn clk rst_n dout5 dout4 dout3 dout2 dout1 dout0 done vdd 0 fosra_adc
+* output pads, load estimate
+cload5 dout5 0 20f
+cload4 dout4 0 20f
+cload3 dout3 0 20f
+cload2 dout2 0 20f
+cload1 dout1 0 20f
+cload0 dout0 0 20f
+cloadd done  0 20f
+
+.option num_threads=1
+.tran 20p {t_stop}
+.control
+save v(clk) v(rst_n) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(win) v(vd)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.txt v(clk) v(rst_n) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(win) v(vd)
+.endc
+.end

@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------
+# ramp.py  Missing codes and calibration length from adc_ramp
+# ----------------------------------------------------------------------
+import os
+import sys
+
+import numpy as np
+
+from measure import codes, waves
+
+LATENCY = 2
+BITS = ["v(dout5)", "v(dout4)", "v(dout3)", "v(dout2)", "v(dout1)", "v(dout0)"]
+
+
+def expected_codes(ramp):
+    if ramp not in (1, 2):
+        raise ValueError(f"ramp must be 1 or 2, not {ramp}")
+    return range(32 * (ramp - 1), 32 * ramp)
+
+
+def analyse(table, ramp, vdd):
+    level = vdd / 2
+    time = table["time"]
+    clk = waves.column(table, "v(clk)")
+    window = waves.column(table, "v(win)")
+    done = waves.column(table, "v(done)")
+    bits = [waves.column(table, name) for name in BITS]
+
+    cycles = codes.calibration_cycles(time, clk, waves.column(table, "v(rst_n)"), done, level)
+
+    window_start = codes.crossings(time, window, 0.5)
+    if len(window_start) == 0:
+        raise codes.CodeError("the code window never opens")
+    finish = codes.crossings(time, done, level)
+    if len(finish) == 0 or finish[0] > window_start[0]:
+        raise codes.CodeError("calibration has not finished when the ramp starts")
+
+    edges, output = codes.sample_codes(time, clk, bits, level)
+    inside = codes.value_at(time, window, edges) > 0.5
+    if np.count_nonzero(inside) < 64:
+        raise codes.CodeError(f"only {np.count_nonzero(inside)} codes in the window")
+
+    period = np.median(np.diff(edges))
+    held = edges - (LATENCY - 0.5) * period
+    vin = codes.value_at(time, waves.column(table, "v(vd)"), held)
+    return {
+        "cal_cycles": cycles,
+        "missing": codes.missing_codes(output[inside], expected_codes(ramp)),
+        "codes": output[inside],
+        "vin": vin[inside],
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    ramp = int(float(os.environ["SIGNOFF_RAMP"]))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    result = analyse(waves.read_table(os.path.join(folder, "ramp.txt")), ramp, vdd)
+
+    with open(os.path.join(folder, "codes.csv"), "w") as handle:
+        handle.write("vin_v,code\n")
+        for vin, code in zip(result["vin"], result["codes"]):
+            handle.write(f"{vin:.6f},{code}\n")
+
+    print(f"cal_cycles = {result['cal_cycles']}")
+    print(f"missing_codes = {len(result['missing'])}")
+    print("missing codes: " + (" ".join(map(str, result["missing"])) or "none"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

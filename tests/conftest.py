@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------------
+# conftest.py  Makes the measure package importable from the tests
+# ----------------------------------------------------------------------
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
