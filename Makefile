@@ -29,17 +29,23 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-# -- Controller through d_cosim -----------------------------------------
-# vlnggen takes its output name from a .v file and orders the ports by
-# width class, so the port order is checked against the wrapper.
+# -- Libraries for d_cosim -------------------------------------------------
+# vlnggen names the library after the .v wrapper, which includes its source,
+# and orders the ports by width class, so the order is checked against the
+# wrapper's declarations.
+OFFSET   := $(BUILD)/bench/offset_logic_cosim.so
+
 $(COSIM): rtl/fosra_ctrl_cosim.v rtl/fosra_ctrl.sv rtl/cosim_ports.py
+$(OFFSET): bench/offset_logic_cosim.v bench/trip_search.sv rtl/fosra_ctrl.sv rtl/cosim_ports.py
+
+$(COSIM) $(OFFSET):
 	@mkdir -p $(@D)
-	rm -rf $(BUILD)/rtl/fosra_ctrl_cosim_obj_dir $@
-	cd $(@D) && ngspice vlnggen -- -Wno-fatal -I$(CURDIR)/rtl $(CURDIR)/rtl/fosra_ctrl_cosim.v
-	$(PYTHON) rtl/cosim_ports.py $(BUILD)/rtl/fosra_ctrl_cosim_obj_dir
+	rm -rf $(basename $@)_obj_dir $@
+	cd $(@D) && ngspice vlnggen -- -Wno-fatal -I$(CURDIR)/rtl -I$(CURDIR)/bench $(CURDIR)/$<
+	$(PYTHON) rtl/cosim_ports.py $< $(basename $@)_obj_dir
 	@test -f $@ || { echo "vlnggen made no $@"; exit 1; }
 
-cosim: $(COSIM)
+cosim: $(COSIM) $(OFFSET)
 
 # -- Tests and sign-off -------------------------------------------------
 pytest:

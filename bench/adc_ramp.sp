@@ -8,7 +8,7 @@
 
 .param period   = 10n
 .param lsb      = '1.0/64'
-.param t_hold0  = '150n + 25p'
+.param t_hold0  = '120n + 25p'
 .param v_first  = 'lsb*(32*(ramp - 1) - 31.75)'
 .param v_last   = 'v_first + 63*0.5*lsb'
 .param t_last   = 't_hold0 + 63*period'
@@ -50,9 +50,12 @@ cload1 dout1 0 20f
 cload0 dout0 0 20f
 cloadd done  0 20f
 
-.option num_threads=1
-.tran 20p {t_stop}
+.option num_threads=1 klu
+.tran 100p {t_stop}
 .control
+* XSPICE lowers trtol to 1 for the whole circuit; the bridges have
+* breakpoints of their own, so the analog default is kept
+set xtrtol=7
 save v(clk) v(rst_n) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(win) v(vd)
 run
 set wr_singlescale

@@ -7,7 +7,7 @@
 * script reads sine.txt and prints power_mw and sndr_transistor_db.
 
 .param period   = 10n
-.param t_hold0  = '150n + 25p'
+.param t_hold0  = '120n + 25p'
 .param amp      = 0.48
 .param fin      = '29/64/period'
 .param t_last   = 't_hold0 + 63*period'
@@ -49,9 +49,12 @@ cload1 dout1 0 20f
 cload0 dout0 0 20f
 cloadd done  0 20f
 
-.option num_threads=1
-.tran 20p {t_stop}
+.option num_threads=1 klu
+.tran 100p {t_stop}
 .control
+* XSPICE lowers trtol to 1 for the whole circuit; the bridges have
+* breakpoints of their own, so the analog default is kept
+set xtrtol=7
 save v(clk) v(rst_n) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(win) i(vsupply) i(vrefp_src) i(vrefn_src) v(vdd) v(vrefp_s) v(vrefn_s)
 run
 set wr_singlescale

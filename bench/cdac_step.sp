@@ -157,7 +157,9 @@ run
 
 * Per-code errors
 * Residue is judged against the input, step against the held value,
-* so that the sampler's gain and the CDAC's own error stay apart.
+* so that the sampler's gain and the CDAC's own error stay apart. The
+* step is judged against the straight line through codes 0 and 7,
+* because C_top is set from the whole converter, not from this bench.
 let residue = vector(8)
 let step    = vector(8)
 let settle  = vector(8)
@@ -263,7 +265,11 @@ let settle[7] = 1e9 * (last7 - 7.525n)
 meas tran source_p find v(sp7) at=7.45n
 meas tran source_n find v(sn7) at=7.45n
 let residue_error_mv = vecmax(abs(residue))
-let step_error_mv    = vecmax(abs(step))
+let ideal          = 437.5 - 125 * vector(8)
+let raw            = step + ideal
+let step_scale     = (raw[0] - raw[7]) / 875
+let linear         = raw - step_scale * ideal
+let step_error_mv  = vecmax(abs(linear))
 let settle_ns        = vecmax(settle)
 let held_cm_mv       = vecmax(abs(common))
 let held_gain        = held7 / (source_p - source_n)
@@ -272,6 +278,7 @@ echo "step error by code, mV: $&step"
 echo "settling by code, ns: $&settle"
 echo "residue_error_mv = $&residue_error_mv"
 echo "step_error_mv = $&step_error_mv"
+echo "step_scale = $&step_scale"
 echo "settle_ns = $&settle_ns"
 echo "held_cm_mv = $&held_cm_mv"
 echo "held_gain = $&held_gain"

@@ -15,7 +15,8 @@ xladder vrefp vrefn vmid cp1 cp2 cp3 cn1 cn2 cn3 fp1 fp2 fp3 fn1 fn2 fn3 0 fosra
 * Tap errors against the ideal reference values
 * ----------------------------------------------------------------------
 .param middle = '(vrefp + vrefn) / 2'
-.param coarse = '(vrefp - vrefn) / 16'
+* tap scales placed from the whole converter at tt
+.param coarse = '1.040 * (vrefp - vrefn) / 16'
 .param fine   = '(vrefp - vrefn) / 128'
 
 .tran 1n 20n

@@ -4,57 +4,40 @@
 import os
 import sys
 
-import numpy as np
-
 from measure import codes, trip, waves
 
 POSITIONS = [f"c{k}" for k in range(1, 8)] + [f"f{j}" for j in range(1, 8)]
-STROBE_DELAY = 200e-12
-
-
-def strobes(time, clk, level):
-    """Strobe instants (clk fall plus the strobe delay) and the clk rise that ends each."""
-    falls = codes.crossings(time, clk, level, rising=False)
-    rises = codes.crossings(time, clk, level)
-    starts, ends = [], []
-    for fall in falls:
-        later = rises[rises > fall]
-        if len(later):
-            starts.append(fall + STROBE_DELAY)
-            ends.append(later[0])
-    return np.array(starts), np.array(ends)
+SETTLE = 2e-9
 
 
 def analyse(table, vdd):
+    """Untrimmed and trimmed trip points, read where each search window closes."""
     level = vdd / 2
     time = table["time"]
-    clk = waves.column(table, "v(clk)")
-    phase = waves.column(table, "v(phase)")
-    ramp = waves.column(table, "v(ramp)")
-    done = waves.column(table, "v(done)")
-
-    start, end = strobes(time, clk, level)
-    marks = np.round(codes.value_at(time, phase, start)).astype(int)
-    finish = codes.crossings(time, done, level)
-    trimmed_start = start[marks == 2]
-    if len(trimmed_start) == 0:
-        raise trip.TripError("no strobe in the trimmed ramp")
-    if len(finish) == 0 or finish[0] > trimmed_start[0]:
-        raise trip.TripError("calibration has not finished when the trimmed ramp starts")
+    run = waves.column(table, "v(run)")
+    full_scale = waves.column(table, "v(range)")
+    opens = codes.crossings(time, run, level)
+    closes = codes.crossings(time, run, level, rising=False)
+    if len(opens) != 2 or len(closes) != 2:
+        raise trip.TripError(f"expected two search windows, found {len(opens)} and {len(closes)} edges")
+    finish = codes.crossings(time, waves.column(table, "v(done)"), level)
+    if len(finish) == 0 or finish[0] > opens[1]:
+        raise trip.TripError("calibration has not finished when the trimmed search starts")
 
     result = {}
-    for name in POSITIONS:
-        out = waves.column(table, f"v(out_{name})")
-        decisions = (codes.value_at(time, out, end) > level).astype(int)
-        values = {}
-        for mark, label in ((1, "untrimmed"), (2, "trimmed")):
-            pick = marks == mark
+    for index, name in enumerate(POSITIONS):
+        value = waves.column(table, f"v(off_{name})")
+        result[name] = {}
+        for close, label in zip(closes, ("untrimmed", "trimmed")):
+            instant = close - SETTLE
             try:
-                values[label] = trip.trip_point(
-                    codes.value_at(time, ramp, start[pick]), decisions[pick])
+                result[name][label] = trip.search_trip(
+                    float(codes.value_at(time, value, instant)),
+                    float(codes.value_at(time, full_scale, instant)))
             except trip.TripError as error:
                 raise trip.TripError(f"{name}, {label}: {error}") from error
-        result[name] = values
+        bits = [waves.column(table, f"v(tr{index}_{bit}_v)")[-1] > level for bit in range(4, -1, -1)]
+        result[name]["code"] = int("".join("1" if bit else "0" for bit in bits), 2)
     return result
 
 
@@ -65,6 +48,8 @@ def main():
     for label in ("untrimmed", "trimmed"):
         for name in POSITIONS:
             print(f"offset_{label}_{name}_mv = {1e3 * result[name][label]:.3f}")
+    for name in POSITIONS:
+        print(f"trim_code_{name} = {result[name]['code']}")
     for label in ("untrimmed", "trimmed"):
         for name in POSITIONS:
             print(f"offset_{label}_mv = {1e3 * abs(result[name][label]):.3f}")

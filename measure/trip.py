@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# trip.py  Comparator trip points from a strobed ramp
+# trip.py  Comparator trip points from a successive search
 # ----------------------------------------------------------------------
 import numpy as np
 
@@ -8,21 +8,20 @@ class TripError(ValueError):
     pass
 
 
-def trip_point(ramp, decisions):
-    """Input where decisions change from low to high, midway between strobes.
+def search_trip(value, full_scale, bits=8):
+    """Trip point from the final value of a search that ends below it.
 
-    ramp holds the input at each strobe, rising; decisions the outcome (0 or 1).
-    The last low strobe before the first high that stays high sets the edge.
+    The search value steps by full_scale / 2**(bits - 1) and spans
+    -full_scale .. full_scale - step, so the trip lies half a step above the
+    final value. A search pinned at either end has not found the trip.
     """
-    ramp = np.asarray(ramp, dtype=float)
-    decisions = np.asarray(decisions, dtype=int)
-    if len(ramp) != len(decisions) or len(ramp) < 2:
-        raise TripError("ramp and decisions differ in length or are too short")
-    if np.any(np.diff(ramp) <= 0):
-        raise TripError("ramp is not rising")
-    if decisions[0] == 1:
-        raise TripError(f"high already at the start of the ramp ({ramp[0]:.4g})")
-    if decisions[-1] == 0:
-        raise TripError(f"still low at the end of the ramp ({ramp[-1]:.4g})")
-    last_low = np.nonzero(decisions == 0)[0][-1]
-    return 0.5 * (ramp[last_low] + ramp[last_low + 1])
+    step = full_scale / 2 ** (bits - 1)
+    if full_scale <= 0:
+        raise TripError("full scale must be positive")
+    code = (value + full_scale) / step
+    nearest = round(code)
+    if abs(code - nearest) > 0.1:
+        raise TripError(f"value {value:.6g} is not on the search grid of {step:.6g}")
+    if nearest <= 0 or nearest >= 2 ** bits - 1:
+        raise TripError(f"search pinned at {value:.6g}, beyond +-{full_scale:.6g}")
+    return value + step / 2

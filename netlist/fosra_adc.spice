@@ -29,9 +29,6 @@ xsamp_p vinp xp track track_b vdd vss fosra_sampler
 xsamp_n vinn xn track track_b vdd vss fosra_sampler
 xdac_p  xp b2   b1   b0   subtract vrefp vrefn vdd vss fosra_cdac
 xdac_n  xn b2_b b1_b b0_b subtract vrefp vrefn vdd vss fosra_cdac
-* top-plate routing to fourteen comparators, wire load estimate
-cwire_p xp vss 60f
-cwire_n xn vss 60f
 
 * -- References ----------------------------------------------------------
 xladder vrefp vrefn vmid cp1 cp2 cp3 cn1 cn2 cn3 fp1 fp2 fp3 fn1 fn2 fn3 vss fosra_ladder

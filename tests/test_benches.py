@@ -121,23 +121,19 @@ def test_sine_late_calibration_fails():
         sine.analyse(sine_table(done_at=150e-9), VDD)
 
 
-def offset_table(untrimmed, trimmed):
-    """Comparators whose trip points are known; strobes as in comparator_offset.sp."""
-    time = np.arange(0, 1290e-9, STEP)
-    t_u0, t_t0 = 10.2e-9, 800.2e-9
-    ramp_wave = np.interp(time, [0, t_u0, t_u0 + 630e-9, t_u0 + 631e-9, t_t0, t_t0 + 470e-9, 1290e-9],
-                          [-40e-3, -40e-3, 38.75e-3, -6e-3, -6e-3, 5.75e-3, 5.75e-3])
-    phase = np.zeros_like(time)
-    phase[(time > t_u0 - 1e-9) & (time < t_u0 + 631e-9)] = 1
-    phase[(time > t_t0 - 1e-9) & (time < t_t0 + 471e-9)] = 2
-    strobe_on = ((time - 10.2e-9) % PERIOD) < 5e-9
-    table = {"time": time, "v(clk)": clock(time), "v(phase)": phase, "v(ramp)": ramp_wave,
-             "v(done)": np.where(time > 740e-9, VDD, 0.0), "v(cal_a)": np.zeros_like(time)}
-    strobe_start = time - ((time - 10.2e-9) % PERIOD)
-    held = np.interp(strobe_start, time, ramp_wave)
+def offset_table(untrimmed, trimmed, done_at=160e-9):
+    """Search values as comparator_offset.sp leaves them for known trip points."""
+    from test_trip import search
+    time = np.arange(0, 262e-9, STEP)
+    run = np.where(((time > 12e-9) & (time < 100e-9)) | ((time > 172e-9) & (time < 260e-9)), VDD, 0.0)
+    full_scale = np.where(time < 160e-9, 64e-3, 8e-3)
+    table = {"time": time, "v(run)": run, "v(range)": full_scale,
+             "v(done)": np.where(time > done_at, VDD, 0.0)}
     for index, name in enumerate(offset.POSITIONS):
-        level = np.where(time < 700e-9, untrimmed[index], trimmed[index])
-        table[f"v(out_{name})"] = np.where(strobe_on & (held > level), VDD, 0.0)
+        table[f"v(off_{name})"] = np.where(time < 160e-9, search(untrimmed[index], 64e-3),
+                                           search(trimmed[index], 8e-3))
+        for bit in range(5):
+            table[f"v(tr{index}_{bit}_v)"] = np.full_like(time, VDD * ((index + 9) >> bit & 1))
     return table
 
 
@@ -146,12 +142,18 @@ def test_offset_recovers_known_trip_points():
     trimmed = np.linspace(-2.5e-3, 1.5e-3, 14)
     result = offset.analyse(offset_table(untrimmed, trimmed), VDD)
     for index, name in enumerate(offset.POSITIONS):
-        assert result[name]["untrimmed"] == pytest.approx(untrimmed[index], abs=0.7e-3)
-        assert result[name]["trimmed"] == pytest.approx(trimmed[index], abs=0.15e-3)
+        assert result[name]["untrimmed"] == pytest.approx(untrimmed[index], abs=0.25e-3)
+        assert result[name]["trimmed"] == pytest.approx(trimmed[index], abs=0.032e-3)
+        assert result[name]["code"] == index + 9
 
 
-def test_offset_out_of_ramp_fails():
+def test_offset_beyond_the_search_fails():
     trimmed = np.zeros(14)
     trimmed[5] = 9e-3
     with pytest.raises(trip.TripError):
         offset.analyse(offset_table(np.zeros(14), trimmed), VDD)
+
+
+def test_offset_late_calibration_fails():
+    with pytest.raises(trip.TripError):
+        offset.analyse(offset_table(np.zeros(14), np.zeros(14), done_at=200e-9), VDD)

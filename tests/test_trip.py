@@ -1,43 +1,44 @@
 # ----------------------------------------------------------------------
-# test_trip.py  Trip point of a strobed ramp
+# test_trip.py  Trip point from a successive search
 # ----------------------------------------------------------------------
-import numpy as np
 import pytest
 
 from measure import trip
 
 
-def test_trip_between_strobes():
-    ramp = np.arange(-10, 10.5, 1.0)
-    assert trip.trip_point(ramp, ramp > 3.2) == pytest.approx(3.5)
-    assert trip.trip_point(ramp, ramp > -4.7) == pytest.approx(-4.5)
+def search(trip_point, full_scale, bits=8):
+    """The search of bench/trip_search.sv on an ideal comparator."""
+    step = full_scale / 2 ** (bits - 1)
+    code = 0
+    for position in range(bits - 1, -1, -1):
+        trial = code | (1 << position)
+        if -full_scale + trial * step <= trip_point:
+            code = trial
+    return -full_scale + code * step
 
 
-def test_sign_and_scale():
-    ramp = np.linspace(-40e-3, 38.75e-3, 64)
-    offset = 12e-3
-    found = trip.trip_point(ramp, ramp > offset)
-    assert abs(found - offset) <= 0.65e-3
-    found = trip.trip_point(ramp, ramp > -offset)
-    assert abs(found + offset) <= 0.65e-3
+@pytest.mark.parametrize("true_trip", [12.3e-3, -12.3e-3, 0.1e-3, -47.1e-3])
+def test_recovers_trip_within_half_step(true_trip):
+    found = trip.search_trip(search(true_trip, 64e-3), 64e-3)
+    assert abs(found - true_trip) <= 0.25e-3
 
 
-def test_last_low_sets_edge():
-    ramp = np.arange(10.0)
-    decisions = [0, 0, 1, 0, 0, 1, 1, 1, 1, 1]
-    assert trip.trip_point(ramp, decisions) == pytest.approx(4.5)
+def test_fine_scale_resolution():
+    found = trip.search_trip(search(1.23e-3, 8e-3), 8e-3)
+    assert abs(found - 1.23e-3) <= 0.032e-3
+    # read on the wrong scale the figure is eight times off
+    assert abs(trip.search_trip(search(1.23e-3, 8e-3) * 8, 64e-3) - 1.23e-3) > 5e-3
 
 
-def test_never_crossing_fails():
-    ramp = np.arange(10.0)
+def test_pinned_search_fails():
     with pytest.raises(trip.TripError):
-        trip.trip_point(ramp, np.zeros(10))
+        trip.search_trip(search(9e-3, 8e-3), 8e-3)
     with pytest.raises(trip.TripError):
-        trip.trip_point(ramp, np.ones(10))
+        trip.search_trip(search(-9e-3, 8e-3), 8e-3)
 
 
-def test_bad_ramp_fails():
+def test_value_off_grid_fails():
     with pytest.raises(trip.TripError):
-        trip.trip_point([0, 1, 1, 2], [0, 0, 1, 1])
+        trip.search_trip(1.234567e-3, 8e-3)
     with pytest.raises(trip.TripError):
-        trip.trip_point([0, 1, 2], [0, 1])
+        trip.search_trip(0.0, 0.0)

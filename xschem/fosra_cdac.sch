@@ -413,34 +413,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1980 0 0 {name=C28 model=cap_mim_m3_1 W=5.
 C {lab_pin.sym} 780 1950 0 1 {name=l247 sig_type=std_logic lab=top}
 C {lab_pin.sym} 780 2010 0 1 {name=l248 sig_type=std_logic lab=vss}
 T {fixed unit, tracks Cu edge} 740 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1980 0 0 {name=C29 model=cap_mim_m3_1 W=5.44 L=5.44 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1980 0 0 {name=C29 model=cap_mim_m3_1 W=4.33 L=4.33 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1950 0 1 {name=l249 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1040 2010 0 1 {name=l250 sig_type=std_logic lab=vss}
-T {fixed unit, tracks Cu edge} 1000 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1980 0 0 {name=C30 model=cap_mim_m3_1 W=5.44 L=5.44 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1950 0 1 {name=l251 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1300 2010 0 1 {name=l252 sig_type=std_logic lab=vss}
-T {fixed unit, tracks Cu edge} 1260 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1980 0 0 {name=C31 model=cap_mim_m3_1 W=5.44 L=5.44 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 1950 0 1 {name=l253 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1560 2010 0 1 {name=l254 sig_type=std_logic lab=vss}
-T {fixed unit, tracks Cu edge} 1520 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 1980 0 0 {name=C32 model=cap_mim_m3_1 W=5.44 L=5.44 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1820 1950 0 1 {name=l255 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1820 2010 0 1 {name=l256 sig_type=std_logic lab=vss}
-T {fixed unit, tracks Cu edge} 1780 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=C33 model=cap_mim_m3_1 W=5.44 L=5.44 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2170 0 1 {name=l257 sig_type=std_logic lab=top}
-C {lab_pin.sym} 0 2230 0 1 {name=l258 sig_type=std_logic lab=vss}
-T {fixed unit, tracks Cu edge} -40 2250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 2200 0 0 {name=C34 model=cap_mim_m3_1 W=3.49 L=3.49 MF=1 spiceprefix=X}
-C {lab_pin.sym} 260 2170 0 1 {name=l259 sig_type=std_logic lab=top}
-C {lab_pin.sym} 260 2230 0 1 {name=l260 sig_type=std_logic lab=vss}
-T {trims C_top to 32 Cu} 220 2250 0 0 0.2 0.2 {}
+T {trims step to the coarse scale} 1000 2030 0 0 0.2 0.2 {}
 C {capa.sym} 520 2200 0 0 {name=C35 m=1 value=40f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 520 2170 0 1 {name=l261 sig_type=std_logic lab=top}
 C {lab_pin.sym} 520 2230 0 1 {name=l262 sig_type=std_logic lab=vss}
 T {wire load estimate} 480 2250 0 0 0.2 0.2 {}
 T {fosra_cdac.sch  Binary capacitor DAC, one side} -200 -270 0 0 0.5 0.5 {}
 T {Half A of each bit rests on vrefp and half B on vrefn until subtract.} -200 -210 0 0 0.3 0.3 {}
-T {The fixed capacitor assumes 70 fF of comparator gates and the sampler on top.} -200 -180 0 0 0.3 0.3 {}
+T {Nine fixed units set C_top near 1.9 pF with the comparators and sampler on top,} -200 -180 0 0 0.3 0.3 {}
+T {so that a bit step matches the coarse tap scale in the held domain.} -200 -150 0 0 0.3 0.3 {}

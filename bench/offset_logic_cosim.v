@@ -1,0 +1,59 @@
+// ----------------------------------------------------------------------
+// offset_logic_cosim.v  Controller and trip search for comparator_offset
+// ----------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+`include "fosra_ctrl.sv"
+`include "trip_search.sv"
+
+// Both share one library because ngspice cannot load two vlnggen
+// libraries in one run. din = {clk, rst_n, run, decision[13:0]}, with
+// decision[m] the outp of trim position m. The outputs leave MSB first,
+// q11[15] to q0[0], as
+// {cal, done, 6'b0, trim[13] .. trim[0], code[13] .. code[0], 2'b0}.
+module offset_logic_cosim (
+    input  [16:0] din,
+    output [15:0] q11,
+    output [15:0] q10,
+    output [15:0] q9,
+    output [15:0] q8,
+    output [15:0] q7,
+    output [15:0] q6,
+    output [15:0] q5,
+    output [15:0] q4,
+    output [15:0] q3,
+    output [15:0] q2,
+    output [15:0] q1,
+    output [15:0] q0
+);
+
+    logic [13:0][4:0] trim;
+    logic [13:0][7:0] code;
+    logic             cal;
+    logic             done;
+    logic [5:0]       dout;
+    logic             finished;
+
+    fosra_ctrl controller (
+        .clk    (din[16]),
+        .rst_n  (din[15]),
+        .coarse (din[6:0]),
+        .fine   (din[13:7]),
+        .code   (3'b000),
+        .trim   (trim),
+        .cal    (cal),
+        .done   (done),
+        .dout   (dout)
+    );
+
+    trip_search #(.COUNT(14), .BITS(8)) search (
+        .clk      (din[16]),
+        .run      (din[14]),
+        .decision (din[13:0]),
+        .code     (code),
+        .finished (finished)
+    );
+
+    assign {q11, q10, q9, q8, q7, q6, q5, q4, q3, q2, q1, q0} = {cal, done, 6'b0, trim, code, 2'b0};
+
+endmodule
