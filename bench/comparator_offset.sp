@@ -64,10 +64,10 @@ csf0_0 s0_0_f 0 10f
 boff_c1 off_c1 0 v = v(range)*((128*v(s0_7_f) + 64*v(s0_6_f) + 32*v(s0_5_f) + 16*v(s0_4_f) + 8*v(s0_3_f) + 4*v(s0_2_f) + 2*v(s0_1_f) + 1*v(s0_0_f))/{vdd} - 128)/128
 binp_c1 inp_c1_s 0 v = {vcm} + (v(th_c1) + v(off_c1))/2
 binn_c1 inn_c1_s 0 v = {vcm} - (v(th_c1) + v(off_c1))/2
-rinp_c1 inp_c1_s inp_c1 250
-rinn_c1 inn_c1_s inn_c1 250
-cinp_c1 inp_c1 0 2p
-cinn_c1 inn_c1 0 2p
+rinp_c1 inp_c1_s inp_c1 50
+rinn_c1 inn_c1_s inn_c1 50
+cinp_c1 inp_c1 0 100f
+cinn_c1 inn_c1 0 100f
 xc1 inp_c1 inn_c1 cn3 cp3 cal_a strobe tr0_4_v tr0_3_v tr0_2_v tr0_1_v tr0_0_v out_c1 outn_c1 vdd 0 fosra_position
 
 * c2: refp cn2, refn cp2, search 1
@@ -94,10 +94,10 @@ csf1_0 s1_0_f 0 10f
 boff_c2 off_c2 0 v = v(range)*((128*v(s1_7_f) + 64*v(s1_6_f) + 32*v(s1_5_f) + 16*v(s1_4_f) + 8*v(s1_3_f) + 4*v(s1_2_f) + 2*v(s1_1_f) + 1*v(s1_0_f))/{vdd} - 128)/128
 binp_c2 inp_c2_s 0 v = {vcm} + (v(th_c2) + v(off_c2))/2
 binn_c2 inn_c2_s 0 v = {vcm} - (v(th_c2) + v(off_c2))/2
-rinp_c2 inp_c2_s inp_c2 250
-rinn_c2 inn_c2_s inn_c2 250
-cinp_c2 inp_c2 0 2p
-cinn_c2 inn_c2 0 2p
+rinp_c2 inp_c2_s inp_c2 50
+rinn_c2 inn_c2_s inn_c2 50
+cinp_c2 inp_c2 0 100f
+cinn_c2 inn_c2 0 100f
 xc2 inp_c2 inn_c2 cn2 cp2 cal_a strobe tr1_4_v tr1_3_v tr1_2_v tr1_1_v tr1_0_v out_c2 outn_c2 vdd 0 fosra_position
 
 * c3: refp cn1, refn cp1, search 2
@@ -124,10 +124,10 @@ csf2_0 s2_0_f 0 10f
 boff_c3 off_c3 0 v = v(range)*((128*v(s2_7_f) + 64*v(s2_6_f) + 32*v(s2_5_f) + 16*v(s2_4_f) + 8*v(s2_3_f) + 4*v(s2_2_f) + 2*v(s2_1_f) + 1*v(s2_0_f))/{vdd} - 128)/128
 binp_c3 inp_c3_s 0 v = {vcm} + (v(th_c3) + v(off_c3))/2
 binn_c3 inn_c3_s 0 v = {vcm} - (v(th_c3) + v(off_c3))/2
-rinp_c3 inp_c3_s inp_c3 250
-rinn_c3 inn_c3_s inn_c3 250
-cinp_c3 inp_c3 0 2p
-cinn_c3 inn_c3 0 2p
+rinp_c3 inp_c3_s inp_c3 50
+rinn_c3 inn_c3_s inn_c3 50
+cinp_c3 inp_c3 0 100f
+cinn_c3 inn_c3 0 100f
 xc3 inp_c3 inn_c3 cn1 cp1 cal_a strobe tr2_4_v tr2_3_v tr2_2_v tr2_1_v tr2_0_v out_c3 outn_c3 vdd 0 fosra_position
 
 * c4: refp vmid, refn vmid, search 3
@@ -154,10 +154,10 @@ csf3_0 s3_0_f 0 10f
 boff_c4 off_c4 0 v = v(range)*((128*v(s3_7_f) + 64*v(s3_6_f) + 32*v(s3_5_f) + 16*v(s3_4_f) + 8*v(s3_3_f) + 4*v(s3_2_f) + 2*v(s3_1_f) + 1*v(s3_0_f))/{vdd} - 128)/128
 binp_c4 inp_c4_s 0 v = {vcm} + (v(th_c4) + v(off_c4))/2
 binn_c4 inn_c4_s 0 v = {vcm} - (v(th_c4) + v(off_c4))/2
-rinp_c4 inp_c4_s inp_c4 250
-rinn_c4 inn_c4_s inn_c4 250
-cinp_c4 inp_c4 0 2p
-cinn_c4 inn_c4 0 2p
+rinp_c4 inp_c4_s inp_c4 50
+rinn_c4 inn_c4_s inn_c4 50
+cinp_c4 inp_c4 0 100f
+cinn_c4 inn_c4 0 100f
 xc4 inp_c4 inn_c4 vmid vmid cal_a strobe tr3_4_v tr3_3_v tr3_2_v tr3_1_v tr3_0_v out_c4 outn_c4 vdd 0 fosra_position
 
 * c5: refp cp1, refn cn1, search 4
@@ -184,10 +184,10 @@ csf4_0 s4_0_f 0 10f
 boff_c5 off_c5 0 v = v(range)*((128*v(s4_7_f) + 64*v(s4_6_f) + 32*v(s4_5_f) + 16*v(s4_4_f) + 8*v(s4_3_f) + 4*v(s4_2_f) + 2*v(s4_1_f) + 1*v(s4_0_f))/{vdd} - 128)/128
 binp_c5 inp_c5_s 0 v = {vcm} + (v(th_c5) + v(off_c5))/2
 binn_c5 inn_c5_s 0 v = {vcm} - (v(th_c5) + v(off_c5))/2
-rinp_c5 inp_c5_s inp_c5 250
-rinn_c5 inn_c5_s inn_c5 250
-cinp_c5 inp_c5 0 2p
-cinn_c5 inn_c5 0 2p
+rinp_c5 inp_c5_s inp_c5 50
+rinn_c5 inn_c5_s inn_c5 50
+cinp_c5 inp_c5 0 100f
+cinn_c5 inn_c5 0 100f
 xc5 inp_c5 inn_c5 cp1 cn1 cal_a strobe tr4_4_v tr4_3_v tr4_2_v tr4_1_v tr4_0_v out_c5 outn_c5 vdd 0 fosra_position
 
 * c6: refp cp2, refn cn2, search 5
@@ -214,10 +214,10 @@ csf5_0 s5_0_f 0 10f
 boff_c6 off_c6 0 v = v(range)*((128*v(s5_7_f) + 64*v(s5_6_f) + 32*v(s5_5_f) + 16*v(s5_4_f) + 8*v(s5_3_f) + 4*v(s5_2_f) + 2*v(s5_1_f) + 1*v(s5_0_f))/{vdd} - 128)/128
 binp_c6 inp_c6_s 0 v = {vcm} + (v(th_c6) + v(off_c6))/2
 binn_c6 inn_c6_s 0 v = {vcm} - (v(th_c6) + v(off_c6))/2
-rinp_c6 inp_c6_s inp_c6 250
-rinn_c6 inn_c6_s inn_c6 250
-cinp_c6 inp_c6 0 2p
-cinn_c6 inn_c6 0 2p
+rinp_c6 inp_c6_s inp_c6 50
+rinn_c6 inn_c6_s inn_c6 50
+cinp_c6 inp_c6 0 100f
+cinn_c6 inn_c6 0 100f
 xc6 inp_c6 inn_c6 cp2 cn2 cal_a strobe tr5_4_v tr5_3_v tr5_2_v tr5_1_v tr5_0_v out_c6 outn_c6 vdd 0 fosra_position
 
 * c7: refp cp3, refn cn3, search 6
@@ -244,10 +244,10 @@ csf6_0 s6_0_f 0 10f
 boff_c7 off_c7 0 v = v(range)*((128*v(s6_7_f) + 64*v(s6_6_f) + 32*v(s6_5_f) + 16*v(s6_4_f) + 8*v(s6_3_f) + 4*v(s6_2_f) + 2*v(s6_1_f) + 1*v(s6_0_f))/{vdd} - 128)/128
 binp_c7 inp_c7_s 0 v = {vcm} + (v(th_c7) + v(off_c7))/2
 binn_c7 inn_c7_s 0 v = {vcm} - (v(th_c7) + v(off_c7))/2
-rinp_c7 inp_c7_s inp_c7 250
-rinn_c7 inn_c7_s inn_c7 250
-cinp_c7 inp_c7 0 2p
-cinn_c7 inn_c7 0 2p
+rinp_c7 inp_c7_s inp_c7 50
+rinn_c7 inn_c7_s inn_c7 50
+cinp_c7 inp_c7 0 100f
+cinn_c7 inn_c7 0 100f
 xc7 inp_c7 inn_c7 cp3 cn3 cal_a strobe tr6_4_v tr6_3_v tr6_2_v tr6_1_v tr6_0_v out_c7 outn_c7 vdd 0 fosra_position
 
 * f1: refp fn3, refn fp3, search 7
@@ -274,10 +274,10 @@ csf7_0 s7_0_f 0 10f
 boff_f1 off_f1 0 v = v(range)*((128*v(s7_7_f) + 64*v(s7_6_f) + 32*v(s7_5_f) + 16*v(s7_4_f) + 8*v(s7_3_f) + 4*v(s7_2_f) + 2*v(s7_1_f) + 1*v(s7_0_f))/{vdd} - 128)/128
 binp_f1 inp_f1_s 0 v = {vcm} + (v(th_f1) + v(off_f1))/2
 binn_f1 inn_f1_s 0 v = {vcm} - (v(th_f1) + v(off_f1))/2
-rinp_f1 inp_f1_s inp_f1 250
-rinn_f1 inn_f1_s inn_f1 250
-cinp_f1 inp_f1 0 2p
-cinn_f1 inn_f1 0 2p
+rinp_f1 inp_f1_s inp_f1 50
+rinn_f1 inn_f1_s inn_f1 50
+cinp_f1 inp_f1 0 100f
+cinn_f1 inn_f1 0 100f
 xf1 inp_f1 inn_f1 fn3 fp3 cal_a strobe tr7_4_v tr7_3_v tr7_2_v tr7_1_v tr7_0_v out_f1 outn_f1 vdd 0 fosra_position
 
 * f2: refp fn2, refn fp2, search 8
@@ -304,10 +304,10 @@ csf8_0 s8_0_f 0 10f
 boff_f2 off_f2 0 v = v(range)*((128*v(s8_7_f) + 64*v(s8_6_f) + 32*v(s8_5_f) + 16*v(s8_4_f) + 8*v(s8_3_f) + 4*v(s8_2_f) + 2*v(s8_1_f) + 1*v(s8_0_f))/{vdd} - 128)/128
 binp_f2 inp_f2_s 0 v = {vcm} + (v(th_f2) + v(off_f2))/2
 binn_f2 inn_f2_s 0 v = {vcm} - (v(th_f2) + v(off_f2))/2
-rinp_f2 inp_f2_s inp_f2 250
-rinn_f2 inn_f2_s inn_f2 250
-cinp_f2 inp_f2 0 2p
-cinn_f2 inn_f2 0 2p
+rinp_f2 inp_f2_s inp_f2 50
+rinn_f2 inn_f2_s inn_f2 50
+cinp_f2 inp_f2 0 100f
+cinn_f2 inn_f2 0 100f
 xf2 inp_f2 inn_f2 fn2 fp2 cal_a strobe tr8_4_v tr8_3_v tr8_2_v tr8_1_v tr8_0_v out_f2 outn_f2 vdd 0 fosra_position
 
 * f3: refp fn1, refn fp1, search 9
@@ -334,10 +334,10 @@ csf9_0 s9_0_f 0 10f
 boff_f3 off_f3 0 v = v(range)*((128*v(s9_7_f) + 64*v(s9_6_f) + 32*v(s9_5_f) + 16*v(s9_4_f) + 8*v(s9_3_f) + 4*v(s9_2_f) + 2*v(s9_1_f) + 1*v(s9_0_f))/{vdd} - 128)/128
 binp_f3 inp_f3_s 0 v = {vcm} + (v(th_f3) + v(off_f3))/2
 binn_f3 inn_f3_s 0 v = {vcm} - (v(th_f3) + v(off_f3))/2
-rinp_f3 inp_f3_s inp_f3 250
-rinn_f3 inn_f3_s inn_f3 250
-cinp_f3 inp_f3 0 2p
-cinn_f3 inn_f3 0 2p
+rinp_f3 inp_f3_s inp_f3 50
+rinn_f3 inn_f3_s inn_f3 50
+cinp_f3 inp_f3 0 100f
+cinn_f3 inn_f3 0 100f
 xf3 inp_f3 inn_f3 fn1 fp1 cal_a strobe tr9_4_v tr9_3_v tr9_2_v tr9_1_v tr9_0_v out_f3 outn_f3 vdd 0 fosra_position
 
 * f4: refp vmid, refn vmid, search 10
@@ -364,10 +364,10 @@ csf10_0 s10_0_f 0 10f
 boff_f4 off_f4 0 v = v(range)*((128*v(s10_7_f) + 64*v(s10_6_f) + 32*v(s10_5_f) + 16*v(s10_4_f) + 8*v(s10_3_f) + 4*v(s10_2_f) + 2*v(s10_1_f) + 1*v(s10_0_f))/{vdd} - 128)/128
 binp_f4 inp_f4_s 0 v = {vcm} + (v(th_f4) + v(off_f4))/2
 binn_f4 inn_f4_s 0 v = {vcm} - (v(th_f4) + v(off_f4))/2
-rinp_f4 inp_f4_s inp_f4 250
-rinn_f4 inn_f4_s inn_f4 250
-cinp_f4 inp_f4 0 2p
-cinn_f4 inn_f4 0 2p
+rinp_f4 inp_f4_s inp_f4 50
+rinn_f4 inn_f4_s inn_f4 50
+cinp_f4 inp_f4 0 100f
+cinn_f4 inn_f4 0 100f
 xf4 inp_f4 inn_f4 vmid vmid cal_a strobe tr10_4_v tr10_3_v tr10_2_v tr10_1_v tr10_0_v out_f4 outn_f4 vdd 0 fosra_position
 
 * f5: refp fp1, refn fn1, search 11
@@ -394,10 +394,10 @@ csf11_0 s11_0_f 0 10f
 boff_f5 off_f5 0 v = v(range)*((128*v(s11_7_f) + 64*v(s11_6_f) + 32*v(s11_5_f) + 16*v(s11_4_f) + 8*v(s11_3_f) + 4*v(s11_2_f) + 2*v(s11_1_f) + 1*v(s11_0_f))/{vdd} - 128)/128
 binp_f5 inp_f5_s 0 v = {vcm} + (v(th_f5) + v(off_f5))/2
 binn_f5 inn_f5_s 0 v = {vcm} - (v(th_f5) + v(off_f5))/2
-rinp_f5 inp_f5_s inp_f5 250
-rinn_f5 inn_f5_s inn_f5 250
-cinp_f5 inp_f5 0 2p
-cinn_f5 inn_f5 0 2p
+rinp_f5 inp_f5_s inp_f5 50
+rinn_f5 inn_f5_s inn_f5 50
+cinp_f5 inp_f5 0 100f
+cinn_f5 inn_f5 0 100f
 xf5 inp_f5 inn_f5 fp1 fn1 cal_a strobe tr11_4_v tr11_3_v tr11_2_v tr11_1_v tr11_0_v out_f5 outn_f5 vdd 0 fosra_position
 
 * f6: refp fp2, refn fn2, search 12
@@ -424,10 +424,10 @@ csf12_0 s12_0_f 0 10f
 boff_f6 off_f6 0 v = v(range)*((128*v(s12_7_f) + 64*v(s12_6_f) + 32*v(s12_5_f) + 16*v(s12_4_f) + 8*v(s12_3_f) + 4*v(s12_2_f) + 2*v(s12_1_f) + 1*v(s12_0_f))/{vdd} - 128)/128
 binp_f6 inp_f6_s 0 v = {vcm} + (v(th_f6) + v(off_f6))/2
 binn_f6 inn_f6_s 0 v = {vcm} - (v(th_f6) + v(off_f6))/2
-rinp_f6 inp_f6_s inp_f6 250
-rinn_f6 inn_f6_s inn_f6 250
-cinp_f6 inp_f6 0 2p
-cinn_f6 inn_f6 0 2p
+rinp_f6 inp_f6_s inp_f6 50
+rinn_f6 inn_f6_s inn_f6 50
+cinp_f6 inp_f6 0 100f
+cinn_f6 inn_f6 0 100f
 xf6 inp_f6 inn_f6 fp2 fn2 cal_a strobe tr12_4_v tr12_3_v tr12_2_v tr12_1_v tr12_0_v out_f6 outn_f6 vdd 0 fosra_position
 
 * f7: refp fp3, refn fn3, search 13
@@ -454,10 +454,10 @@ csf13_0 s13_0_f 0 10f
 boff_f7 off_f7 0 v = v(range)*((128*v(s13_7_f) + 64*v(s13_6_f) + 32*v(s13_5_f) + 16*v(s13_4_f) + 8*v(s13_3_f) + 4*v(s13_2_f) + 2*v(s13_1_f) + 1*v(s13_0_f))/{vdd} - 128)/128
 binp_f7 inp_f7_s 0 v = {vcm} + (v(th_f7) + v(off_f7))/2
 binn_f7 inn_f7_s 0 v = {vcm} - (v(th_f7) + v(off_f7))/2
-rinp_f7 inp_f7_s inp_f7 250
-rinn_f7 inn_f7_s inn_f7 250
-cinp_f7 inp_f7 0 2p
-cinn_f7 inn_f7 0 2p
+rinp_f7 inp_f7_s inp_f7 50
+rinn_f7 inn_f7_s inn_f7 50
+cinp_f7 inp_f7 0 100f
+cinn_f7 inn_f7 0 100f
 xf7 inp_f7 inn_f7 fp3 fn3 cal_a strobe tr13_4_v tr13_3_v tr13_2_v tr13_1_v tr13_0_v out_f7 outn_f7 vdd 0 fosra_position
 
 * -- Decisions to the logic ------------------------------------------------

@@ -41,3 +41,29 @@ CDAC moved the top plates by 392 mV where 437.5 mV × 1.046 was needed. The top 
 because the comparators' switches and gates load it more than the 70 fF assumed and the top-plate wiring had been
 counted in both the CDAC and the top level. The fix removes the duplicate wiring estimate and five fixed units (about
 280 fF) from each CDAC, and places the coarse taps at 1.040 and the fine taps at 1.000 of nominal (README.md, section 4).
+
+5 Trimmed offset left at the outer coarse positions
+===================================================
+
+``comparator_offset`` at tt, without mismatch, left the trimmed comparators at -4.0 mV (k = 2) and +4.0 mV (k = 6 and
+7), although a search leaves at most half a step (1.45 mV at tt). The residue grew with the threshold and changed sign
+with it. In calibration both signal gates sit on the comparator's own taps, so the gate charge drawn at the strobe dips
+refp and refn on both sides alike. In conversion the signal gates sit on the input, and the refp tap, whose devices are
+further into inversion, dips more than the refn tap. A stiffer input source (50 Ω in place of 250 Ω and 2 pF) moved
+the worst case only to 3.0 mV. The fix is four times the decoupling on every tap (6 pF of MIM in place of 1.5 pF),
+after which the worst nominal residue was 2.5 mV (k = 7).
+
+6 Calibration misses under mismatch (open)
+==========================================
+
+``comparator_offset`` at tt with twenty fixed-seed mismatch samples left 15 samples with at least one coarse
+comparator (k = 1, 2, 3, 6 or 7) beyond the ±8 mV of the trimmed search, and in sample 1 the k = 4 comparator at
+-4.3 mV. In
+sample 1, k = 5 showed +20.5 mV untrimmed and +5.6 mV after trim. The search there ended at code 12, so in calibration
+the comparator tripped near 12.5 while in conversion it needed about 9, with a step of 3.7 mV. A run that saved the gate
+nodes showed why. During the first nanosecond of the strobe, when the latch decides, the signal gates sit about 8 to
+10 mV below their source, because the input devices draw 11 fC each through the 1 µm lvt switches. The switch in use is
+the calibration switch in calibration and the signal switch in conversion, and the refp and refn gates have switches of
+their own. Mismatch between these switches changes the dip from one mode to the other by several millivolts, which the
+search cannot see. Fixes to try are a capacitor on each gate node large enough that it, not the switch, sets the dip
+(with C_top and the tap scales set again), or switches several times wider. The row stays in signoff/pending.
