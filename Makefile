@@ -60,8 +60,8 @@ test: all pytest signoff
 
 # -- Main job: the whole converter on a ramp at tt ----------------------
 ramp: all
-	signoff sim signoff/fosra.toml adc_ramp --corner tt --at ramp=1
-	$(PYTHON) -m measure.transfer build/signoff/fosra.sim.adc_ramp/spec build/transfer_tt.png
+	signoff sim signoff/fosra.toml adc_ramp --corner tt --at ramp=1,2
+	$(PYTHON) -m measure.transfer build/signoff/fosra.sim.adc_ramp/spec/adc_ramp build/transfer_tt.png
 
 clean:
 	rm -rf $(BUILD)

@@ -73,3 +73,50 @@ bench, test or run of this repository that covers it.
      - medium
      - Every tap is decoupled with about 1.5 pF of MIM.
      - ``comparator_offset`` runs on the real ladder with its decoupling; ``ladder_taps``
+
+2 Second reading
+================
+
+A second reading of the plan, with nothing simulated, gave the five cases below. None has been run on the circuit yet,
+and each open case stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - S1
+     - With one decision per trim bit, a noise of 1 mV rms reverses a decision taken 0.8 mV from the trip point about
+       one time in five, so a trimmed comparator can end beyond 3 mV at ff_hot. Silent transient runs cannot show it.
+     - medium
+     - Open. ``fosra_ctrl`` takes a majority of ``VOTES`` decisions per bit (tested with three in the Icarus bench),
+       and the converter runs with one until a ``.noise`` estimate sets the count.
+     - ``tests/logic/fosra_ctrl_tb.sv`` for the vote; the noise run is pending
+   * - S2
+     - A fine decision that ends late in the hold phase, a popcount and the output register's setup can exceed the
+       0.55 ns left before clk rises at ss_cold, and the clock tree can delay capture past the comparator reset.
+     - medium
+     - Partly fixed. ``fosra_ctrl`` registers the raw comparator outputs on clk rise and encodes them in the next
+       cycle. The input delays for the flow come with the flow.
+     - ``tests/logic/fosra_ctrl_tb.sv`` (two-cycle latency); the flow is pending
+   * - S3
+     - The fallback of trimming the outer coarse comparators in place puts the drift into the trim code, and the CDAC
+       cannot set the top plates to ±125, ±250 or ±375 mV from one subtract input.
+     - low
+     - The fallback is not built and is dropped. Drift is taken by the tap scales and the CDAC's fixed capacitor.
+     - none needed
+   * - S4
+     - The whole-converter benches calibrate identical comparators, so trim bits crossed between two positions, or a
+       controller that leaves every code at mid-scale, still convert without a missing code.
+     - medium
+     - Open: a fixed-seed mismatch sample on ``adc_ramp``.
+     - pending
+   * - S5
+     - An input common mode 10 mV off moves the 375 mV threshold by about 19 mV, and no row runs away from 1.0 V.
+     - medium
+     - Open: the tolerance goes in the port table and the ramps run at both limits.
+     - pending

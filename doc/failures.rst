@@ -67,3 +67,31 @@ the calibration switch in calibration and the signal switch in conversion, and t
 their own. Mismatch between these switches changes the dip from one mode to the other by several millivolts, which the
 search cannot see. Fixes to try are a capacitor on each gate node large enough that it, not the switch, sets the dip
 (with C_top and the tap scales set again), or switches several times wider. The row stays in signoff/pending.
+
+7 Fine codes one and a half LSB wide
+====================================
+
+After the coarse logic was made to latch its thermometer, ``adc_ramp`` at tt, ramp 1, missed codes 0, 7, 8, 15, 16, 23,
+24 and 31, and every fine code was about 1.5 LSB wide. A staircase run at tt found two causes. The decode behind the
+latch delays the CDAC by about 0.5 ns, so the fine strobe, 0.89 ns after subtract, decided on a residue still on its
+way. The settling resistor of the clock generator went from 26.5 µm to 65 µm, which put the fine strobe 1.49 ns after
+subtract at tt (``clockgen_timing``), and the residue then stood within 0.5 mV of its final value 1.0 ns after subtract.
+The resistor was later set to 50 µm (1.26 ns) to make room for a longer time-out (note 8). The second cause
+remained. At the fine strobe the top plates sit about 29 mV below vmid, after the coarse strobe's gate charge, and the
+fine comparators, whose reference pair sits at vmid, turn that into thresholds 1.48 times wider (a residue of 69.6 mV
+still read below the 46.9 mV tap). The fine taps are placed at 0.671 of nominal, as measured. Because this factor
+follows the subthreshold slope, it will move with the corners, and a common-mode correction of the top plate or of the
+fine references is the better fix for the second release.
+
+8 Late coarse comparator counted low
+====================================
+
+In the same staircase run the k = 1 comparator resolved 1.11 ns after the coarse strobe, 0.25 ns before the time-out
+raised subtract, and the latch counted it low. The input was 4 mV beyond its threshold, so the code came out 1 to 2
+LSB low. The latch takes a rising comparator only when its edge comes at least 200 ps before subtract at tt
+(``coarse_logic``), and the comparator needs 1.28 ns at 2 mV (``comparator_delay``), so the margin to the 1.36 ns
+time-out was small. ``adc_ramp`` at tt, ramp 2, then missed code 32, because k = 4 with 12 mV of overdrive was counted
+low at both samples of that code. The time-out resistor went from 56 µm to 72 µm, which makes the time-out 1.60 ns at
+tt and 2.35 ns at ss_cold (``clockgen_timing``), and the fine settling delay went back to 1.26 ns to keep the fine
+decision inside the hold phase at tt. The time-out now exceeds the 2.0 ns budget at ss_cold, which stays in
+signoff/pending until the corners are closed, and the R7 run at ss_cold stays there too.

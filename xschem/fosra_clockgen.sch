@@ -218,11 +218,11 @@ C {lab_pin.sym} 520 980 0 0 {name=l134 sig_type=std_logic lab=coarse_clk}
 C {lab_pin.sym} 560 1010 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 980 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {far stronger than the RC} 500 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 880 980 0 0 {name=R1 L=56.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 980 0 0 {name=R1 L=72.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 880 950 0 1 {name=l137 sig_type=std_logic lab=timer_drive}
 C {lab_pin.sym} 880 1010 0 1 {name=l138 sig_type=std_logic lab=timer_rc}
 C {lab_pin.sym} 860 980 0 0 {name=l139 sig_type=std_logic lab=vss}
-T {2.0 ns time-out at ss_cold} 840 1030 0 0 0.2 0.2 {}
+T {1.6 ns time-out at tt} 840 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 980 0 0 {name=C1 model=cap_mim_m3_1 W=2.0 L=2.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1220 950 0 1 {name=l140 sig_type=std_logic lab=timer_rc}
 C {lab_pin.sym} 1220 1010 0 1 {name=l141 sig_type=std_logic lab=vss}
@@ -335,11 +335,11 @@ C {lab_pin.sym} 1880 1420 0 0 {name=l211 sig_type=std_logic lab=subtract}
 C {lab_pin.sym} 1920 1450 0 1 {name=l212 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 1420 0 1 {name=l213 sig_type=std_logic lab=vss}
 T {far stronger than the RC} 1860 1470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2240 1420 0 0 {name=R2 L=26.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2240 1420 0 0 {name=R2 L=50.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2240 1390 0 1 {name=l214 sig_type=std_logic lab=settle_drive}
 C {lab_pin.sym} 2240 1450 0 1 {name=l215 sig_type=std_logic lab=settle_rc}
 C {lab_pin.sym} 2220 1420 0 0 {name=l216 sig_type=std_logic lab=vss}
-T {1.3 ns settling at ss_cold} 2200 1470 0 0 0.2 0.2 {}
+T {1.25 ns settling at tt, after the code decode} 2200 1470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 1420 0 0 {name=C2 model=cap_mim_m3_1 W=2.0 L=2.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2580 1390 0 1 {name=l217 sig_type=std_logic lab=settle_rc}
 C {lab_pin.sym} 2580 1450 0 1 {name=l218 sig_type=std_logic lab=vss}

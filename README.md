@@ -1,0 +1,108 @@
+# FOSRA
+
+FOSRA is a 6-bit, 100 MS/s two-step subranging ADC for SKY130 that trims the offsets of its fourteen comparators at
+start-up. It is meant to sit at the foot of every column of an analog compute-in-memory tile, where each column needs a
+small, fast converter whose thresholds match from instance to instance. A 3-bit coarse stage and a 3-bit fine stage
+share one sampled capacitor DAC and one resistor ladder, and each double-tail comparator carries a 5-bit capacitive
+trim bank that a successive search sets with its inputs on its own taps after reset (after the subranging converter of
+Lee et al., "A 6 bit, 7 mW, 250 fJ, 700 MS/s Subranging ADC", sections Proposed ADC Architecture and Gate-weighted
+Interpolation).
+
+```
+ vinp -[sampler]- xp --+------------------------+-------------------+
+ vinn -[sampler]- xn --+----------------+       |                   |
+                       | [cdac p] [cdac n]      v                   v
+                       | ^ b2 b1 b0, subtract   7 coarse comparators -> coarse logic (latched at subtract)
+ vrefp -[ladder]- coarse taps -----------------^                    |
+ vrefn -        - fine taps ------------------------------------> 7 fine comparators
+ clk ---[clock generator]- track, coarse strobe, subtract, fine strobe
+ rst_n ---------------------------> fosra_ctrl (SystemVerilog, d_cosim) -> trim 14 x 5, cal, done, dout[5:0]
+```
+
+## 1 Results
+
+Every figure below comes from the schematic netlists (xschem leaves and the hand-written top level), simulated in
+ngspice through `signoff sim` at the corner named. No layout exists yet. The limits are the specification's, and
+signoff/pending lists every row that is not met or not yet built.
+
+| Row | Limit | Figure | Bench, corner |
+|---|---|---|---|
+| Missing codes, ramp 1 and ramp 2 | 0 | RAMP_MISSING | adc_ramp, tt |
+| Calibration length | 48 cycles | RAMP_CAL cycles | adc_ramp, tt |
+| Power, supply and references | 2.0 mW | SINE_POWER mW | adc_sine, tt |
+| SNDR on transistors, 45.3 MHz | (model row: 34 dB) | SINE_SNDR dB | adc_sine, tt |
+| Decision time at 2 mV, worst trim code | 2 ns | 1.28 / 1.62 / 1.13 ns | comparator_delay, tt / ss_cold / ff_hot |
+| Trimmed offset, fourteen positions, no mismatch | 3 mV | 2.53 mV | comparator_offset, tt |
+| Trimmed offset, 20 mismatch samples | 3 mV | not met: 15 samples leave a comparator beyond 8 mV | comparator_offset, tt |
+| Untrimmed offset, one comparator, 4 mismatch samples | reported | 7.4 mV rms | comparator_trim cells, tt |
+| Trim step | 1.8 to 5 mV | 2.91 / 2.62 / 3.31 mV | comparator_trim, tt / ss_cold / ff_hot |
+| Sampler on-resistance, 0.75 to 1.25 V | 150 Ω | 73 / 107 / 28 Ω | sampler_ron, tt / ss_cold / ff_hot |
+| Sampler third harmonic, 45.3 MHz | -40 dBc | -49.9 / -49.3 / -61.9 dBc | sampler_ron, tt / ss_cold / ff_hot |
+| Ladder tap error, static | 0.5 mV | 0.43 / 0.41 / 0.46 mV | ladder_taps, tt / ss_cold / ff_hot |
+| Ladder current | 125 µA | 100 / 90 / 112 µA | ladder_taps, tt / ss_cold / ff_hot |
+| CDAC step, against a straight line | 1 mV | 0.048 mV worst | cdac_step, all three |
+| CDAC settling to 1 mV | 1.3 ns | 0.95 ns worst | cdac_step, ss_cold |
+| Clock non-overlap | 150 ps | 231 ps | clockgen_timing, tt |
+| Clock generator power | 250 µW | 266 µW, not met | clockgen_timing, tt |
+
+The SNDR row of the specification is judged on the model, which comes with the third release, and so is the agreement
+between model and transistors. The sampler, ladder and CDAC figures at ss_cold and ff_hot and the comparator figures
+were taken with the block benches alone. The whole converter has been run at tt only.
+
+## 2 Use
+
+The project needs these tools on PATH: `signoff` (the project's sign-off command; only its verdict SIGNOFF PASS is
+signed off), ngspice 45 with XSPICE and vlnggen, xschem, Verilator, Icarus Verilog, and Python 3 with NumPy,
+Matplotlib and pytest. The SKY130 kit is read from `$PDK_ROOT/sky130A`.
+
+The main job converts two half-range ramps on the whole converter at tt, prints the codes and writes a transfer curve
+to build/transfer_tt.png:
+
+    make ramp
+
+The tests build everything from source, run the measurement tests and the logic testbenches, and then run
+`signoff run` on each configuration in signoff/. `.ci/run` calls the same target:
+
+    make test
+
+## 3 Run times
+
+The whole converter has about 1,700 transistors. With the KLU solver and the analog truncation tolerance kept (see
+doc/failures.rst, note 1), one clock cycle costs about 9 s of CPU time at tt, measured over a whole `adc_ramp` run of
+79 cycles. The CPU time of one run of each bench at tt is given below. The whole-converter benches fit the 20 minute
+limit for one thread at tt. The other corners have not been timed.
+
+| Bench | Cycles or span | CPU time at tt |
+|---|---|---|
+| adc_ramp, one ramp | 79 cycles | RAMP_CPU |
+| adc_sine | 79 cycles | SINE_CPU |
+| comparator_offset, one sample | 26 cycles | 3 min |
+| comparator_delay | bisection and one strobe, eight cells | under 2 min |
+| comparator_trim | four ramps of 200 strobes | under 2 min |
+| sampler_ron, cdac_step, ladder_taps, clockgen_timing, coarse_logic | block benches | under 1 min each |
+
+`signoff run` runs `comparator_offset` sixty times (twenty samples at three corners), which is most of the CI time.
+
+## 4 Tap placement
+
+The sampler's charge injection scales the held input by about 1.08, and the coarse comparators' gate charge scales it by
+0.96 at the coarse decision. Both were measured on the whole converter at tt with a staircase of held inputs, and the
+coarse taps are placed at 1.040 of their nominal values (cpK and cnK at vmid ± K × 65.0 mV). The CDAC step must match
+the same scale in the held domain, so each CDAC's fixed capacitor was cut to nine units and a 4.33 µm trim unit, which
+made the step 1.028 of nominal in the same run. At the fine strobe the top plates sit about 29 mV below vmid, and the
+fine comparators widen their thresholds by about 1.48 in response. The fine taps are therefore placed at 0.671 of
+nominal (fpJ and fnJ at vmid ± J × 5.24 mV). The scales are set at tt only, and doc/failures.rst, notes 4 and 7, tells
+how they were found and why the fine scale should give way to a common-mode correction.
+
+## 5 Repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells: sampler, CDAC, ladder, comparator, coarse logic, clock generator, buffer |
+| netlist/ | fosra_adc.spice, the hand-written top level |
+| rtl/ | fosra_ctrl.sv and its d_cosim wrapper |
+| bench/ | ngspice testbenches and the trip-point search used by comparator_offset |
+| measure/ | measurement scripts that the benches call after each run |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests of the measurement scripts and Icarus testbenches of the logic |
+| doc/ | design review and design failure notes |
