@@ -22,19 +22,19 @@ Interpolation).
 ## 1 Results
 
 Every figure below comes from the schematic netlists (xschem leaves and the hand-written top level), simulated in
-ngspice through `signoff sim` at the corner named. No layout exists yet. The limits are the specification's, and
-signoff/pending lists every row that is not met or not yet built.
+ngspice through `signoff sim` at the corner named. No layout exists yet. The limits of the first eight rows are the specification's, the
+others are the project's own budgets, and signoff/pending lists every row that is not met or not yet built.
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
-| Missing codes, ramp 1 and ramp 2 | 0 | RAMP_MISSING | adc_ramp, tt |
-| Calibration length | 48 cycles | RAMP_CAL cycles | adc_ramp, tt |
-| Power, supply and references | 2.0 mW | SINE_POWER mW | adc_sine, tt |
-| SNDR on transistors, 45.3 MHz | (model row: 34 dB) | SINE_SNDR dB | adc_sine, tt |
+| Missing codes, ramp 1 and ramp 2 | 0 | 0 and 0 | adc_ramp, tt |
+| Calibration length | 48 cycles | 6 cycles | adc_ramp, tt |
+| Power, supply and references | 2.0 mW | 1.34 mW | adc_sine, tt |
+| SNDR on transistors, 45.3 MHz | (model row: 34 dB) | 36.3 dB | adc_sine, tt |
 | Decision time at 2 mV, worst trim code | 2 ns | 1.28 / 1.62 / 1.13 ns | comparator_delay, tt / ss_cold / ff_hot |
 | Trimmed offset, fourteen positions, no mismatch | 3 mV | 2.53 mV | comparator_offset, tt |
 | Trimmed offset, 20 mismatch samples | 3 mV | not met: 15 samples leave a comparator beyond 8 mV | comparator_offset, tt |
-| Untrimmed offset, one comparator, 4 mismatch samples | reported | 7.4 mV rms | comparator_trim cells, tt |
+| Untrimmed offset, 32 trip points (4 samples of 8 cells at k = 4) | reported | 7.4 mV rms | a mismatch deck kept outside the repository, tt |
 | Trim step | 1.8 to 5 mV | 2.91 / 2.62 / 3.31 mV | comparator_trim, tt / ss_cold / ff_hot |
 | Sampler on-resistance, 0.75 to 1.25 V | 150 Ω | 73 / 107 / 28 Ω | sampler_ron, tt / ss_cold / ff_hot |
 | Sampler third harmonic, 45.3 MHz | -40 dBc | -49.9 / -49.3 / -61.9 dBc | sampler_ron, tt / ss_cold / ff_hot |
@@ -43,7 +43,11 @@ signoff/pending lists every row that is not met or not yet built.
 | CDAC step, against a straight line | 1 mV | 0.048 mV worst | cdac_step, all three |
 | CDAC settling to 1 mV | 1.3 ns | 0.95 ns worst | cdac_step, ss_cold |
 | Clock non-overlap | 150 ps | 231 ps | clockgen_timing, tt |
+| Coarse time-out | 2.0 ns | 1.60 / 2.35 / 1.20 ns, not met at ss_cold | clockgen_timing, tt / ss_cold / ff_hot |
 | Clock generator power | 250 µW | 266 µW, not met | clockgen_timing, tt |
+
+The transfer curve of both ramps is in doc/transfer_tt.png, written by `python3 -m measure.transfer` from the two
+`adc_ramp` runs at tt.
 
 The SNDR row of the specification is judged on the model, which comes with the third release, and so is the agreement
 between model and transistors. The sampler, ladder and CDAC figures at ss_cold and ff_hot and the comparator figures
@@ -68,18 +72,20 @@ The tests build everything from source, run the measurement tests and the logic 
 ## 3 Run times
 
 The whole converter has about 1,700 transistors. With the KLU solver and the analog truncation tolerance kept (see
-doc/failures.rst, note 1), one clock cycle costs about 9 s of CPU time at tt, measured over a whole `adc_ramp` run of
+doc/failures.rst, note 1), one clock cycle costs about 10 s of CPU time at tt, measured over whole `adc_ramp` runs of
 79 cycles. The CPU time of one run of each bench at tt is given below. The whole-converter benches fit the 20 minute
 limit for one thread at tt. The other corners have not been timed.
 
 | Bench | Cycles or span | CPU time at tt |
 |---|---|---|
-| adc_ramp, one ramp | 79 cycles | RAMP_CPU |
-| adc_sine | 79 cycles | SINE_CPU |
-| comparator_offset, one sample | 26 cycles | 3 min |
-| comparator_delay | bisection and one strobe, eight cells | under 2 min |
-| comparator_trim | four ramps of 200 strobes | under 2 min |
-| sampler_ron, cdac_step, ladder_taps, clockgen_timing, coarse_logic | block benches | under 1 min each |
+| adc_ramp, one ramp | 79 cycles | 13 min 20 s (ramp 1), 14 min 30 s (ramp 2) |
+| adc_sine | 79 cycles | 13 min 54 s |
+| comparator_offset, one run | 26 cycles | 3 min 40 s |
+| comparator_delay | eight cells | 1 min 29 s |
+| comparator_trim | four ramped cells and two in calibration | 4 min 0 s |
+| cdac_step | eight front ends | 53 s |
+| coarse_logic | fifteen cases | 41 s |
+| sampler_ron, ladder_taps, clockgen_timing | block benches | 2 to 8 s each |
 
 `signoff run` runs `comparator_offset` sixty times (twenty samples at three corners), which is most of the CI time.
 
