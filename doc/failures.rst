@@ -39,8 +39,9 @@ The first ``adc_ramp`` at tt, ramp 1, missed codes 5, 6, 7, 14, 15, 23 and 31. A
 sampler's charge injection scales the held input by 1.079, the coarse strobe's gate charge scales it by 0.969, and the
 CDAC moved the top plates by 392 mV where 437.5 mV × 1.046 was needed. The top plate was about 2.23 pF rather than 2 pF,
 because the comparators' switches and gates load it more than the 70 fF assumed and the top-plate wiring had been
-counted in both the CDAC and the top level. The fix removes the duplicate wiring estimate and five fixed units (about
-280 fF) from each CDAC, and places the coarse taps at 1.040 and the fine taps at 1.000 of nominal (README.md, section 4).
+counted in both the CDAC and the top level. The fix removes the duplicate wiring estimate and five fixed capacitors (about
+280 fF) from each CDAC, shrinks one more unit to 4.33 µm after a second staircase run, and places the coarse taps at
+1.040 of nominal (README.md, section 4). The fine taps are the subject of note 7.
 
 5 Trimmed offset left at the outer coarse positions
 ===================================================

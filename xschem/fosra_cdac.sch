@@ -423,5 +423,5 @@ C {lab_pin.sym} 520 2230 0 1 {name=l262 sig_type=std_logic lab=vss}
 T {wire load estimate} 480 2250 0 0 0.2 0.2 {}
 T {fosra_cdac.sch  Binary capacitor DAC, one side} -200 -270 0 0 0.5 0.5 {}
 T {Half A of each bit rests on vrefp and half B on vrefn until subtract.} -200 -210 0 0 0.3 0.3 {}
-T {Nine fixed units set C_top near 1.9 pF with the comparators and sampler on top,} -200 -180 0 0 0.3 0.3 {}
+T {Eight fixed units and a trim unit set C_top near 1.9 pF with the comparators and sampler on top,} -200 -180 0 0 0.3 0.3 {}
 T {so that a bit step matches the coarse tap scale in the held domain.} -200 -150 0 0 0.3 0.3 {}

@@ -94,8 +94,8 @@ limit for one thread at tt. The other corners have not been timed.
 The sampler's charge injection scales the held input by about 1.08, and the coarse comparators' gate charge scales it by
 0.96 at the coarse decision. Both were measured on the whole converter at tt with a staircase of held inputs, and the
 coarse taps are placed at 1.040 of their nominal values (cpK and cnK at vmid ± K × 65.0 mV). The CDAC step must match
-the same scale in the held domain, so each CDAC's fixed capacitor was cut to nine units and a 4.33 µm trim unit, which
-made the step 1.028 of nominal in the same run. At the fine strobe the top plates sit about 29 mV below vmid, and the
+the same scale in the held domain, so each CDAC's fixed capacitor was cut to eight units and a 4.33 µm trim unit, which
+made the step 1.036 of nominal in the staircase run that followed. At the fine strobe the top plates sit about 29 mV below vmid, and the
 fine comparators widen their thresholds by about 1.48 in response. The fine taps are therefore placed at 0.671 of
 nominal (fpJ and fnJ at vmid ± J × 5.24 mV). The scales are set at tt only, and doc/failures.rst, notes 4 and 7, tells
 how they were found and why the fine scale should give way to a common-mode correction.
