@@ -96,3 +96,15 @@ low at both samples of that code. The time-out resistor went from 56 Âµm to 72 Â
 tt and 2.35 ns at ss_cold (``clockgen_timing``), and the fine settling delay went back to 1.26 ns to keep the fine
 decision inside the hold phase at tt. The time-out now exceeds the 2.0 ns budget at ss_cold, which stays in
 signoff/pending until the corners are closed, and the R7 run at ss_cold stays there too.
+
+9 Whole converter at ss_cold and ff_hot (open)
+==============================================
+
+The first ``signoff run`` put the whole converter through ``adc_ramp`` at every corner. Calibration took 6 cycles at
+each. At ss_cold both ramps missed 28 codes and only the coarse codes 8D appeared. There the time-out is 2.35 ns and
+the fine settling delay 1.83 ns (``clockgen_timing``), so the fine strobe rises about 4.9 ns after clk falls and the
+fine comparators, which need 1.62 ns at 2 mV, are reset before they decide. At ff_hot ramp 1 missed codes 7, 15 and 23
+and ramp 2 missed 32, 40, 48 and 56, all at coarse transitions, because the tap scales and C_top were placed at tt and
+the sampler gain and the fine comparators' response to the top-plate common mode move with the corner. Both stay in
+signoff/pending for the second release, where the coarse decode, the time-out and the common-mode correction of note 7
+are the places to start.

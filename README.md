@@ -22,18 +22,19 @@ Interpolation).
 ## 1 Results
 
 Every figure below comes from the schematic netlists (xschem leaves and the hand-written top level), simulated in
-ngspice through `signoff sim` at the corner named. No layout exists yet. The limits of the first eight rows are the specification's, the
+ngspice through `signoff sim` at the corner named. No layout exists yet. The limits of the first nine rows are the specification's, the
 others are the project's own budgets, and signoff/pending lists every row that is not met or not yet built.
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
 | Missing codes, ramp 1 and ramp 2 | 0 | 0 and 0 | adc_ramp, tt |
-| Calibration length | 48 cycles | 6 cycles | adc_ramp, tt |
+| Missing codes, ramp 1 and ramp 2, other corners | 0 | 28 and 28 / 3 and 4, not met | adc_ramp, ss_cold / ff_hot |
+| Calibration length | 48 cycles | 6 cycles | adc_ramp, tt / ss_cold / ff_hot |
 | Power, supply and references | 2.0 mW | 1.34 mW | adc_sine, tt |
 | SNDR on transistors, 45.3 MHz | (model row: 34 dB) | 36.3 dB | adc_sine, tt |
 | Decision time at 2 mV, worst trim code | 2 ns | 1.28 / 1.62 / 1.13 ns | comparator_delay, tt / ss_cold / ff_hot |
 | Trimmed offset, fourteen positions, no mismatch | 3 mV | 2.53 mV | comparator_offset, tt |
-| Trimmed offset, 20 mismatch samples | 3 mV | not met: 15 samples leave a comparator beyond 8 mV | comparator_offset, tt |
+| Trimmed offset, 20 mismatch samples a corner | 3 mV | not met: 15 / 13 / 2 samples leave a comparator beyond 8 mV | comparator_offset, tt / ss_cold / ff_hot |
 | Untrimmed offset, 32 trip points (4 samples of 8 cells at k = 4) | reported | 7.4 mV rms | a mismatch deck kept outside the repository, tt |
 | Trim step | 1.8 to 5 mV | 2.91 / 2.62 / 3.31 mV | comparator_trim, tt / ss_cold / ff_hot |
 | Sampler on-resistance, 0.75 to 1.25 V | 150 Ω | 73 / 107 / 28 Ω | sampler_ron, tt / ss_cold / ff_hot |
@@ -51,7 +52,9 @@ The transfer curve of both ramps is in doc/transfer_tt.png, written by `python3 
 
 The SNDR row of the specification is judged on the model, which comes with the third release, and so is the agreement
 between model and transistors. The sampler, ladder and CDAC figures at ss_cold and ff_hot and the comparator figures
-were taken with the block benches alone. The whole converter has been run at tt only.
+were taken with the block benches alone. The whole converter meets the tt rows. At ss_cold the fine decision ends after
+the capture edge, and at ff_hot the tap scales set at tt leave codes at the coarse transitions (doc/failures.rst and
+signoff/pending).
 
 ## 2 Use
 
@@ -74,7 +77,8 @@ The tests build everything from source, run the measurement tests and the logic 
 The whole converter has about 1,700 transistors. With the KLU solver and the analog truncation tolerance kept (see
 doc/failures.rst, note 1), one clock cycle costs about 10 s of CPU time at tt, measured over whole `adc_ramp` runs of
 79 cycles. The CPU time of one run of each bench at tt is given below. The whole-converter benches fit the 20 minute
-limit for one thread at tt. The other corners have not been timed.
+limit for one thread at tt, and the whole of `.ci/run` took 39 minutes of wall time on 8 cores, 38 of them in
+`signoff run`.
 
 | Bench | Cycles or span | CPU time at tt |
 |---|---|---|
