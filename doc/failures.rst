@@ -108,3 +108,43 @@ and ramp 2 missed 32, 40, 48 and 56, all at coarse transitions, because the tap 
 the sampler gain and the fine comparators' response to the top-plate common mode move with the corner. Both stay in
 signoff/pending for the second release, where the coarse decode, the time-out and the common-mode correction of note 7
 are the places to start.
+
+10 Block first cuts
+===================
+
+The notes below were met while each block was brought up on its own bench, before the whole converter ran.
+
+Sampler (``sampler_ron``, ``cdac_step``)
+   Half-size dummy switches on the top plate added about 235 fF whose value moved with voltage at ss_cold, and the
+   CDAC steps came out 4.6% high at ss_cold and 4% low at ff_hot. The dummies were removed. Without them, a 40/140 µm
+   switch raised the held common mode by 31 to 98 mV across corners, because the PMOS dumped more charge than the NMOS.
+   A 200 µm NMOS with an 80 µm PMOS leaves a steady -50 mV, and one unit of MIM from the top plate to track_b puts it
+   back, so the held common mode stays within +5.9 to +6.6 mV.
+
+CDAC (``cdac_step``)
+   One large MIM plate as the fixed capacitor tracked the MIM edge corner less than the 5.44 µm units did, and moved
+   the steps by about 2.5%, so it was rebuilt from the same units. Drivers of 1 and 2 µm per unit settled in 1.35 ns at
+   ss_cold, and 1.5 and 3 µm bring that to 0.95 ns.
+
+Comparator (``comparator_trim``, ``comparator_delay``)
+   The first trim step was 9 mV, because the trim capacitors were large against Di with 0.4 µm inputs. Wide inputs at
+   low current density behind a narrow tail lowered 2I/gm. The MSB step came out near zero and later 1.4 times its
+   weight, because the off-state plates bounced through fixed minimum inverters, so both banks are driven through
+   internal inverters scaled with bit weight. An offset of +64 to +88 mV at k = 7 alone came from the signal gates
+   sitting behind switch resistance while the reference gates did not, so the reference gates got matching always-on
+   switches and equal wire loads. Minimum-size latch devices gave 24 mV rms of offset, so they grew to 0.5 to 1 µm²
+   at L = 0.25 µm. The benches stopped on a too small timestep at the strobe edges with the trapezoidal rule and use
+   Gear integration, and a 1 ns largest step moved the mid-code trip by up to 3 mV, so they step at 0.1 ns at most.
+
+Clock generator (``clockgen_timing``)
+   The first cut dropped track 284 ps after clk, with drivers at fanout eight, and tapered predrivers fixed it. Track
+   and track_b were 77 ps apart, and a pass gate in the track path now matches the extra inverter. The time-out's first
+   inverter had a long gate whose threshold sat low on the RC tail, which gave a 2:1 corner spread, and L = 0.3 µm lets
+   the RC set the delay. Subtract pulsed to 1.34 V when calibration ended with ready still high, and a two-stage delay
+   on the subtract enable removed it.
+
+Coarse logic (``coarse_logic``)
+   Ready rose at 280 ps, before b0 settled at 351 ps, and two more inverters hold it back. In the latched version a
+   rising comparator first reached the latch through an NMOS gated by the inverted subtract, which closes one inverter
+   late, so an input inverter now lets it pull the node up through a PMOS gated by subtract itself. The latch node
+   drove the b2_b driver and the b1 gates, which slowed capture, so b2_b moved behind a minimum buffer.
