@@ -36,7 +36,8 @@ bench, test or run of this repository that covers it.
      - high
      - A ``subtract`` phase, raised when all coarse comparators have resolved or after a 2.0 ns time-out, switches the
        bottom plates, and the coarse logic latches b2 b1 b0 on that edge.
-     - ``adc_ramp`` (missing codes), ``cdac_step``
+     - ``adc_ramp`` (missing codes), ``cdac_step``; staircase runs of the whole converter at tt, kept outside the
+       repository, showed the top plates held until subtract (doc/failures.rst, note 4)
    * - R3
      - Switches near 1.0 V with bodies on the rails stop conducting between about 0.76 V and 1.05 V at ss_cold.
      - high

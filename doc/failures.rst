@@ -7,7 +7,9 @@
 Design failures
 ===============
 
-Each note gives what was seen, the cause and the fix. Figures name the run that showed them.
+Each note gives what was seen, the cause and the fix. Figures name the bench and corner that showed them, and every
+run simulated the schematic netlists, since no layout exists yet. The staircase runs were decks kept outside the
+repository that held the whole converter on a few DC inputs after calibration.
 
 1 Whole-converter run too slow
 ==============================

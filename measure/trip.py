@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------
 # trip.py  Comparator trip points from a successive search
 # ----------------------------------------------------------------------
-import numpy as np
 
 
 class TripError(ValueError):
