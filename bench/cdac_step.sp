@@ -174,7 +174,7 @@ let residue[0] = 1000 * final0 + 50
 let step[0] = 1000 * (final0 - held0) - 437.5
 let common[0] = 1000 * shift0
 let distance0 = abs(diff0 - final0)
-meas tran last0 when distance0=1m cross=last
+meas tran last0 when distance0=0.5m cross=last
 let settle[0] = 1e9 * (last0 - 7.525n)
 
 let diff1 = v(tp1) - v(tn1)
@@ -186,7 +186,7 @@ let residue[1] = 1000 * final1 - 50
 let step[1] = 1000 * (final1 - held1) - 312.5
 let common[1] = 1000 * shift1
 let distance1 = abs(diff1 - final1)
-meas tran last1 when distance1=1m cross=last
+meas tran last1 when distance1=0.5m cross=last
 let settle[1] = 1e9 * (last1 - 7.525n)
 
 let diff2 = v(tp2) - v(tn2)
@@ -198,7 +198,7 @@ let residue[2] = 1000 * final2 + 50
 let step[2] = 1000 * (final2 - held2) - 187.5
 let common[2] = 1000 * shift2
 let distance2 = abs(diff2 - final2)
-meas tran last2 when distance2=1m cross=last
+meas tran last2 when distance2=0.5m cross=last
 let settle[2] = 1e9 * (last2 - 7.525n)
 
 let diff3 = v(tp3) - v(tn3)
@@ -210,7 +210,7 @@ let residue[3] = 1000 * final3 - 50
 let step[3] = 1000 * (final3 - held3) - 62.5
 let common[3] = 1000 * shift3
 let distance3 = abs(diff3 - final3)
-meas tran last3 when distance3=1m cross=last
+meas tran last3 when distance3=0.5m cross=last
 let settle[3] = 1e9 * (last3 - 7.525n)
 
 let diff4 = v(tp4) - v(tn4)
@@ -222,7 +222,7 @@ let residue[4] = 1000 * final4 + 50
 let step[4] = 1000 * (final4 - held4) + 62.5
 let common[4] = 1000 * shift4
 let distance4 = abs(diff4 - final4)
-meas tran last4 when distance4=1m cross=last
+meas tran last4 when distance4=0.5m cross=last
 let settle[4] = 1e9 * (last4 - 7.525n)
 
 let diff5 = v(tp5) - v(tn5)
@@ -234,7 +234,7 @@ let residue[5] = 1000 * final5 - 50
 let step[5] = 1000 * (final5 - held5) + 187.5
 let common[5] = 1000 * shift5
 let distance5 = abs(diff5 - final5)
-meas tran last5 when distance5=1m cross=last
+meas tran last5 when distance5=0.5m cross=last
 let settle[5] = 1e9 * (last5 - 7.525n)
 
 let diff6 = v(tp6) - v(tn6)
@@ -246,7 +246,7 @@ let residue[6] = 1000 * final6 + 50
 let step[6] = 1000 * (final6 - held6) + 312.5
 let common[6] = 1000 * shift6
 let distance6 = abs(diff6 - final6)
-meas tran last6 when distance6=1m cross=last
+meas tran last6 when distance6=0.5m cross=last
 let settle[6] = 1e9 * (last6 - 7.525n)
 
 let diff7 = v(tp7) - v(tn7)
@@ -258,7 +258,7 @@ let residue[7] = 1000 * final7 - 50
 let step[7] = 1000 * (final7 - held7) + 437.5
 let common[7] = 1000 * shift7
 let distance7 = abs(diff7 - final7)
-meas tran last7 when distance7=1m cross=last
+meas tran last7 when distance7=0.5m cross=last
 let settle[7] = 1e9 * (last7 - 7.525n)
 
 * Worst case
