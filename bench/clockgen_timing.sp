@@ -53,7 +53,7 @@ vclk    clk_source 0          pulse({vdd} 0 2n 100p 100p 4.9n 10n)
 rclk    clk_source clk        200
 vcal    cal_source 0          pwl(0 {vdd} 17.0n {vdd} 17.1n 0)
 rcal    cal_source cal        1k
-vcoarse coarse_sign 0          pwl(0 0 8n 0 8.1n 1 27n 1 27.1n -1 37n -1 37.1n 15 47n 15 47.1n -15)
+vcoarse coarse_sign 0         pwl(0 0 8n 0 8.1n 1 27n 1 27.1n -1 37n -1 37.1n 15 47n 15 47.1n -15)
 vsign   sign       0          pwl(0 0 8n 0 8.1n 1 27n 1 27.1n -1 37n -1 37.1n 1 47n 1 47.1n -1)
 vsign_b sign_b     0          pwl(0 0 8n 0 8.1n -1 27n -1 27.1n 1 37n 1 37.1n -1 47n -1 47.1n 1)
 vclamp  clamp      0          pwl(0 0 18n 0 18.1n {vdd} 41n {vdd} 41.1n 0)

@@ -65,10 +65,11 @@ bench, test or run of this repository that covers it.
    * - R7
      - A coarse comparator that resolves after subtract could change the output code by 8 LSB or more.
      - medium
-     - The CDAC and the output register both take the code latched at subtract, and an unresolved comparator counts as
-       low.
-     - Not yet run: the short whole-converter run at ss_cold with the input within 10 µV of a coarse threshold is
-       listed in signoff/pending
+     - The CDAC and the output register both take the code registered at subtract, and an unresolved comparator counts
+       as low.
+     - ``coarse_logic`` at every corner (a comparator that resolves from 300 ps before to 100 ps after subtract reads
+       3 or 4 and holds it, one never resolved reads low); ``clockgen_timing`` (code at the time-out with every coarse
+       comparator at 2 mV). The whole-converter run at ss_cold within 10 µV of a threshold is listed in signoff/pending
    * - R8
      - A 125 µA ladder tap carrying two switching gates dips 80 to 160 mV at the coarse strobe.
      - medium

@@ -150,3 +150,81 @@ Coarse logic (``coarse_logic``)
    rising comparator first reached the latch through an NMOS gated by the inverted subtract, which closes one inverter
    late, so an input inverter now lets it pull the node up through a PMOS gated by subtract itself. The latch node
    drove the b2_b driver and the b1 gates, which slowed capture, so b2_b moved behind a minimum buffer.
+
+11 Sampler gate charge in the clock power
+=========================================
+
+With two real samplers in place of 150 fF on each phase, ``clockgen_timing`` at tt read about 400 µW on the clock
+generator's supply. Each sampler draws 280 fC from track and 273 fC from track_b on every rising edge (a deck kept
+outside the repository, tt), so the two samplers alone take 229 µW at 100 MHz. That charge belongs to the sampler's
+gate drive, which the power budget counts apart from the 250 µW of the clock generator. The bench now reads the
+charge on the rising edges of both phases through series sources and prints it as ``sampler_drive_uw``, and
+``power_uw`` is the clock generator's supply power without it.
+
+12 Slow comparator outputs missed at the time-out
+=================================================
+
+In the first ``clockgen_timing`` run at tt with real coarse comparators at 2 mV, the even positions crossed half
+swing 144 ps before a time-out raised subtract and were still counted low, and the code read 1 in place of 7. Near
+2 mV the comparator's output spends about 100 ps between 0.9 V and 1.2 V, and the thermometer latch, whose input
+NMOS were 0.42 µm against a 0.84 µm PMOS stack, switched near 1.1 V. The latch input NMOS went to 1.5 µm, its
+inverter to a high threshold and its keeper to 0.84 µm and 1.0 µm for faster regeneration. The same run then latched
+every comparator with 102 ps between the last half-swing crossing and subtract, and the time-out knob was set for
+about 0.18 ns of such margin at tt.
+
+13 Code register driving back into the latches
+==============================================
+
+A register built from transmission gates behind the thermometer latches lost code 7 at tt in ``clockgen_timing``:
+when subtract opened the gates, the register's own nodes pulled the latch nodes (hold4 from 1.8 V to 0.58 V) and the
+latch, closed and regenerating, flipped to the register's old value. The register is now written by NMOS stacks
+gated by subtract and the data, with a cross-coupled keeper, so its inputs are gates only.
+
+14 CDAC stepping toward the previous code
+=========================================
+
+In ``clockgen_timing`` at ff_hot the residue of code 7, converted after code 0, was 0.9 mV from its final value at the
+fine strobe, while code 0 after code 7 settled to 0.2 mV. The code register passes the new code 160 to 250 ps after
+subtract, and until then the CDAC switched its halves for the previous code. The top plate of the p side went to
+1.48 V before it turned, and the wells of the sampler switches took a slow tail from that swing. The CDAC now takes
+subtract through two inverters, which covers most of the register's delay, and its drivers were doubled. The residue
+then lay within 0.25 mV at the fine strobe at every corner, and ``cdac_step`` settles to 0.5 mV in 0.68, 0.95 and
+0.54 ns at tt, ss_cold and ff_hot.
+
+15 Comparator trip point after the first strobe (open)
+======================================================
+
+``clockgen_timing`` finds each comparator's trip point on the first strobe after the start of the run and then
+converts 2 mV either side of it. At ss_cold the second strobe trips 1.5 to 1.85 mV closer to zero than the first
+(a run kept outside the repository that bisected the second strobe), for both trim codes and both strobes. A
+comparator then sees about 0.3 mV in one direction and about 3.7 mV in the other, and in the conversion cycles its
+2 mV decisions took 1.4 to 2.1 ns where ``comparator_delay`` gives 1.62 ns. The shift is the comparator's and
+reaches calibration too, because the trim search takes its decisions in repeated strobes. It stays with the
+comparator's redesign, and ``clockgen_timing`` keeps the first-strobe trip point, as ``comparator_delay`` does.
+
+16 Hold phase at ss_cold (open)
+===============================
+
+The fine decision at 2 mV must cross half swing 0.5 ns before clk rises. The attempts so far are listed below, all
+at ss_cold on the schematics with the first-release comparator (1.62 ns at 2 mV in ``comparator_delay``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Attempt
+     - Fine strobe after clk falls
+     - Margin
+   * - RC time-out and settling delays (first release)
+     - 4.7 to 4.9 ns (``adc_ramp``)
+     - every fine code lost
+   * - MOS time-out (1.74 ns), settling chain of loaded inverters (1.24 ns)
+     - 3.52 ns (``clockgen_timing``)
+     - -0.38 ns
+   * - MOS time-out (1.82 ns), settling replica as a discharge (1.13 ns)
+     - 3.49 ns (``clockgen_timing``)
+     - -0.43 ns
+
+The time-out cannot shrink with this comparator, because it must cover the slowest 2 mV coarse decision and the
+latch setup, and the comparator alone needs 1.62 ns. With a comparator of 1.2 ns at 2 mV and the time-out retuned to
+about 1.4 ns, the same generator puts the fine strobe about 3.1 ns after clk falls and leaves about 0.7 ns.

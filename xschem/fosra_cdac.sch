@@ -18,13 +18,13 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=b2_n}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {minimum bit inverter} -40 50 0 0 0.2 0.2 {}
+T {drives NAND of half B} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=M2 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 30 0 1 {name=l5 sig_type=std_logic lab=b2_n}
 C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 280 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {minimum bit inverter} 220 50 0 0 0.2 0.2 {}
+T {drives NAND of half B} 220 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M3 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 sig_type=std_logic lab=nand_a2}
 C {lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=subtract_late}
@@ -90,25 +90,25 @@ C {lab_pin.sym} 1060 190 0 1 {name=l49 sig_type=std_logic lab=plate_a2}
 C {lab_pin.sym} 1020 220 0 0 {name=l50 sig_type=std_logic lab=drive_a2}
 C {lab_pin.sym} 1060 250 0 1 {name=l51 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 1060 220 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {settles 4 Cu in 1.3 ns} 1000 270 0 0 0.2 0.2 {}
+T {4 Cu to 0.5 mV in 0.95 ns} 1000 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 220 0 0 {name=M14 W=24 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 250 0 1 {name=l53 sig_type=std_logic lab=plate_a2}
 C {lab_pin.sym} 1280 220 0 0 {name=l54 sig_type=std_logic lab=drive_a2}
 C {lab_pin.sym} 1320 190 0 1 {name=l55 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 1320 220 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {settles 4 Cu in 1.3 ns} 1260 270 0 0 0.2 0.2 {}
+T {4 Cu to 0.5 mV in 0.95 ns} 1260 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 220 0 0 {name=M15 W=12 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 190 0 1 {name=l57 sig_type=std_logic lab=plate_b2}
 C {lab_pin.sym} 1540 220 0 0 {name=l58 sig_type=std_logic lab=nand_b2}
 C {lab_pin.sym} 1580 250 0 1 {name=l59 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 1580 220 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {settles 4 Cu in 1.3 ns} 1520 270 0 0 0.2 0.2 {}
+T {4 Cu to 0.5 mV in 0.95 ns} 1520 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 220 0 0 {name=M16 W=24 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 250 0 1 {name=l61 sig_type=std_logic lab=plate_b2}
 C {lab_pin.sym} 1800 220 0 0 {name=l62 sig_type=std_logic lab=nand_b2}
 C {lab_pin.sym} 1840 190 0 1 {name=l63 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 1840 220 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {settles 4 Cu in 1.3 ns} 1780 270 0 0 0.2 0.2 {}
+T {4 Cu to 0.5 mV in 0.95 ns} 1780 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 440 0 0 {name=C1 model=cap_mim_m3_1 W=5.44 L=5.44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 410 0 1 {name=l65 sig_type=std_logic lab=top}
 C {lab_pin.sym} 0 470 0 1 {name=l66 sig_type=std_logic lab=plate_a2}
@@ -154,13 +154,13 @@ C {lab_pin.sym} 540 630 0 1 {name=l85 sig_type=std_logic lab=b1_n}
 C {lab_pin.sym} 500 660 0 0 {name=l86 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 540 690 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 660 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {minimum bit inverter} 480 710 0 0 0.2 0.2 {}
+T {drives NAND of half B} 480 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 660 0 0 {name=M18 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 690 0 1 {name=l89 sig_type=std_logic lab=b1_n}
 C {lab_pin.sym} 760 660 0 0 {name=l90 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 800 630 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 660 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {minimum bit inverter} 740 710 0 0 0.2 0.2 {}
+T {drives NAND of half B} 740 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 660 0 0 {name=M19 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 630 0 1 {name=l93 sig_type=std_logic lab=nand_a1}
 C {lab_pin.sym} 1020 660 0 0 {name=l94 sig_type=std_logic lab=subtract_late}
@@ -226,25 +226,25 @@ C {lab_pin.sym} 1580 850 0 1 {name=l133 sig_type=std_logic lab=plate_a1}
 C {lab_pin.sym} 1540 880 0 0 {name=l134 sig_type=std_logic lab=drive_a1}
 C {lab_pin.sym} 1580 910 0 1 {name=l135 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 1580 880 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {settles 2 Cu in 1.3 ns} 1520 930 0 0 0.2 0.2 {}
+T {2 Cu to 0.5 mV in 0.95 ns} 1520 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 880 0 0 {name=M30 W=12 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 910 0 1 {name=l137 sig_type=std_logic lab=plate_a1}
 C {lab_pin.sym} 1800 880 0 0 {name=l138 sig_type=std_logic lab=drive_a1}
 C {lab_pin.sym} 1840 850 0 1 {name=l139 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 1840 880 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {settles 2 Cu in 1.3 ns} 1780 930 0 0 0.2 0.2 {}
+T {2 Cu to 0.5 mV in 0.95 ns} 1780 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=M31 W=6 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l141 sig_type=std_logic lab=plate_b1}
 C {lab_pin.sym} -20 1100 0 0 {name=l142 sig_type=std_logic lab=nand_b1}
 C {lab_pin.sym} 20 1130 0 1 {name=l143 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 20 1100 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {settles 2 Cu in 1.3 ns} -40 1150 0 0 0.2 0.2 {}
+T {2 Cu to 0.5 mV in 0.95 ns} -40 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 1100 0 0 {name=M32 W=12 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1130 0 1 {name=l145 sig_type=std_logic lab=plate_b1}
 C {lab_pin.sym} 240 1100 0 0 {name=l146 sig_type=std_logic lab=nand_b1}
 C {lab_pin.sym} 280 1070 0 1 {name=l147 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 280 1100 0 1 {name=l148 sig_type=std_logic lab=vdd}
-T {settles 2 Cu in 1.3 ns} 220 1150 0 0 0.2 0.2 {}
+T {2 Cu to 0.5 mV in 0.95 ns} 220 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1100 0 0 {name=C11 model=cap_mim_m3_1 W=5.44 L=5.44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 1070 0 1 {name=l149 sig_type=std_logic lab=top}
 C {lab_pin.sym} 520 1130 0 1 {name=l150 sig_type=std_logic lab=plate_a1}
@@ -274,13 +274,13 @@ C {lab_pin.sym} 20 1290 0 1 {name=l161 sig_type=std_logic lab=b0_n}
 C {lab_pin.sym} -20 1320 0 0 {name=l162 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 20 1350 0 1 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1320 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {minimum bit inverter} -40 1370 0 0 0.2 0.2 {}
+T {drives NAND of half B} -40 1370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 1320 0 0 {name=M34 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1350 0 1 {name=l165 sig_type=std_logic lab=b0_n}
 C {lab_pin.sym} 240 1320 0 0 {name=l166 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 280 1290 0 1 {name=l167 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 1320 0 1 {name=l168 sig_type=std_logic lab=vdd}
-T {minimum bit inverter} 220 1370 0 0 0.2 0.2 {}
+T {drives NAND of half B} 220 1370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1320 0 0 {name=M35 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 1290 0 1 {name=l169 sig_type=std_logic lab=nand_a0}
 C {lab_pin.sym} 500 1320 0 0 {name=l170 sig_type=std_logic lab=subtract_late}
@@ -346,25 +346,25 @@ C {lab_pin.sym} 1060 1510 0 1 {name=l209 sig_type=std_logic lab=plate_a0}
 C {lab_pin.sym} 1020 1540 0 0 {name=l210 sig_type=std_logic lab=drive_a0}
 C {lab_pin.sym} 1060 1570 0 1 {name=l211 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 1060 1540 0 1 {name=l212 sig_type=std_logic lab=vss}
-T {settles 1 Cu in 1.3 ns} 1000 1590 0 0 0.2 0.2 {}
+T {1 Cu to 0.5 mV in 0.95 ns} 1000 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1540 0 0 {name=M46 W=6 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1570 0 1 {name=l213 sig_type=std_logic lab=plate_a0}
 C {lab_pin.sym} 1280 1540 0 0 {name=l214 sig_type=std_logic lab=drive_a0}
 C {lab_pin.sym} 1320 1510 0 1 {name=l215 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 1320 1540 0 1 {name=l216 sig_type=std_logic lab=vdd}
-T {settles 1 Cu in 1.3 ns} 1260 1590 0 0 0.2 0.2 {}
+T {1 Cu to 0.5 mV in 0.95 ns} 1260 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 1540 0 0 {name=M47 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1510 0 1 {name=l217 sig_type=std_logic lab=plate_b0}
 C {lab_pin.sym} 1540 1540 0 0 {name=l218 sig_type=std_logic lab=nand_b0}
 C {lab_pin.sym} 1580 1570 0 1 {name=l219 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 1580 1540 0 1 {name=l220 sig_type=std_logic lab=vss}
-T {settles 1 Cu in 1.3 ns} 1520 1590 0 0 0.2 0.2 {}
+T {1 Cu to 0.5 mV in 0.95 ns} 1520 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 1540 0 0 {name=M48 W=6 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 1570 0 1 {name=l221 sig_type=std_logic lab=plate_b0}
 C {lab_pin.sym} 1800 1540 0 0 {name=l222 sig_type=std_logic lab=nand_b0}
 C {lab_pin.sym} 1840 1510 0 1 {name=l223 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 1840 1540 0 1 {name=l224 sig_type=std_logic lab=vdd}
-T {settles 1 Cu in 1.3 ns} 1780 1590 0 0 0.2 0.2 {}
+T {1 Cu to 0.5 mV in 0.95 ns} 1780 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1760 0 0 {name=C17 model=cap_mim_m3_1 W=5.44 L=5.44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1730 0 1 {name=l225 sig_type=std_logic lab=top}
 C {lab_pin.sym} 0 1790 0 1 {name=l226 sig_type=std_logic lab=plate_a0}
@@ -447,7 +447,7 @@ C {lab_pin.sym} 1240 2480 0 1 {name=l277 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 2450 0 1 {name=l278 sig_type=std_logic lab=vss}
 T {drives six NAND inputs} 1180 2450 0 0 0.2 0.2 {}
 T {fosra_cdac.sch  Binary capacitor DAC, one side} -200 -300 0 0 0.5 0.5 {}
-T {Half A of each bit rests on vrefp and half B on vrefn until subtract. The bits switch two} -200 -240 0 0 0.3 0.3 {}
-T {stages after subtract, once the coarse code has arrived, so that the plates see no glitch.} -200 -210 0 0 0.3 0.3 {}
+T {Half A of each bit rests on vrefp and half B on vrefn until subtract. The bits switch two stages} -200 -240 0 0 0.3 0.3 {}
+T {after subtract, so that a code that arrives late moves the plates toward the old code only briefly.} -200 -210 0 0 0.3 0.3 {}
 T {Eight fixed units and a trim unit set C_top near 1.9 pF with the comparators and sampler on top,} -200 -180 0 0 0.3 0.3 {}
 T {so that a bit step matches the coarse tap scale in the held domain.} -200 -150 0 0 0.3 0.3 {}

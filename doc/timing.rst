@@ -1,0 +1,114 @@
+..
+   ----------------------------------------------------------------------
+   timing.rst  Hold-phase timing of the clock generator
+   ----------------------------------------------------------------------
+
+===========
+Hold timing
+===========
+
+1 Sequence
+==========
+
+The clock generator (fosra_clockgen) makes every phase from the bench clock with real gates. Its phases within one
+10 ns cycle are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Phase
+     - Starts
+     - Ends
+   * - track
+     - clk high and fine_clk low
+     - clk falls (sampling edge)
+   * - coarse_clk
+     - track has fallen (non-overlap)
+     - three stages after subtract rises, or clk rises in calibration
+   * - subtract
+     - ready, or the time-out after coarse_clk rises
+     - clk rises
+   * - fine_clk
+     - the settling delay after subtract, or with coarse_clk in calibration
+     - clk rises, after capture
+
+In calibration (cal high) track and subtract stay low and both strobes fire every cycle. The coarse logic
+(fosra_coarse_logic) closes its thermometer latches on subtract, so that a comparator still in reset counts as low,
+and writes the decoded code into a register that holds it from subtract falling to the next subtract. The CDAC takes
+subtract through two inverters, which gives the code time to arrive.
+
+2 Delays
+========
+
+The time-out is a copy of the comparator's first stage: a node precharged while coarse_clk is low is discharged
+through a 0.5 µm tail and a long-gate input device, and three inverters sense it. The settling delay is the same
+structure started by subtract. Each delay has one knob, the width of the NMOS gate capacitor on its node, as listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Delay
+     - Knob
+     - Value
+     - Effect at tt
+   * - time-out
+     - timer capacitor (L 1 µm)
+     - W 15 µm
+     - about 70 ps of delay for each µm
+   * - settling
+     - settle capacitor (L 1 µm)
+     - W 7 µm
+     - about 70 ps of delay for each µm
+
+The figures below come from ``clockgen_timing`` on the schematics with the first-release comparator. The bench loads
+the generator with two samplers, fourteen comparators, two CDACs and the coarse logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Non-overlap, track to coarse_clk (ps)
+     - 199
+     - 269
+     - 157
+   * - clk fall to coarse_clk (ps)
+     - 415
+     - 544
+     - 344
+   * - Time-out (ns)
+     - 1.47
+     - 1.82
+     - 1.34
+   * - Subtract to fine_clk (ns)
+     - 0.90
+     - 1.13
+     - 0.79
+   * - Residue settled to 0.5 mV after subtract (ns)
+     - 0.80
+     - 1.00
+     - 0.69
+   * - Fine decision to capture at 2 mV (ns)
+     - 1.02
+     - -0.43
+     - 1.46
+
+3 Retuning
+==========
+
+The time-out must exceed the slowest 2 mV coarse decision plus the setup of the thermometer latches at every corner,
+and stay within 2.0 ns. After a change of the comparator, run ``clockgen_timing`` at the three corners and set the
+timer capacitor so that ``code_errors`` is 0 and ``timeout_margin_ns`` (subtract after the last coarse output's half
+swing) is at least 0.15 ns at each corner, then check ``timeout_ns``. The time-out moves by 1.25 and 0.91 times its tt
+value at ss_cold and ff_hot, against 1.27 and 0.88 for the first-release comparator, so a comparator that keeps those
+ratios needs the knob set at tt only.
+
+The settling delay must exceed ``residue_settle_ns`` by about 0.05 ns at every corner, so that ``settle_error_mv``
+stays below 0.5 mV. It depends on the CDAC and the code register, not on the comparator, and needs retuning only
+when their sizes or the top-plate capacitance change. Both knobs and ``margin_ns`` are then read again.
