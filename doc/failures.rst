@@ -228,3 +228,9 @@ at ss_cold on the schematics with the first-release comparator (1.62 ns at 2 mV 
 The time-out cannot shrink with this comparator, because it must cover the slowest 2 mV coarse decision and the
 latch setup, and the comparator alone needs 1.62 ns. With a comparator of 1.2 ns at 2 mV and the time-out retuned to
 about 1.4 ns, the same generator puts the fine strobe about 3.1 ns after clk falls and leaves about 0.7 ns.
+
+A ``clockgen_timing`` run at ss_cold kept outside the repository, with the comparator's tail and latch-tail switches
+doubled (about 0.9 ns at 2 mV there, a trial and not a design) and the timer capacitor cut to 10 µm (time-out
+1.40 ns), put the fine strobe 3.08 ns after clk fell and left 0.98 ns. Its coarse code was wrong in two cycles, where
+most comparators decided against the sign of their 2 mV, which points to a larger shift between strobes (note 15).
+That was not examined further.
