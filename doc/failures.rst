@@ -234,3 +234,12 @@ doubled (about 0.9 ns at 2 mV there, a trial and not a design) and the timer cap
 1.40 ns), put the fine strobe 3.08 ns after clk fell and left 0.98 ns. Its coarse code was wrong in two cycles, where
 most comparators decided against the sign of their 2 mV, which points to a larger shift between strobes (note 15).
 That was not examined further.
+
+17 Whole converter with the second-release timing
+=================================================
+
+``adc_ramp`` with the new clock generator, coarse logic and CDAC drivers converted ramp 1 and ramp 2 at tt and ramp
+1 at ss_cold and ff_hot without a missing code, after 6 calibration cycles each. Ramp 2 at ss_cold missed code 55.
+Its segments start with wide codes (40 seven times, 48 seven times, 56 eight times) and end with narrow ones (39, 47
+and 55 once or not at all), which is the fine-threshold scale of note 7 at a corner other than tt. A fine decision
+cut off at capture would read low, while the upper sample of code 55 read 56. Ramp 2 at ff_hot was not run. Each run took 6 to 7.6 minutes of CPU time, against 13 to 14 minutes in the first release.
