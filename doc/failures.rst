@@ -156,10 +156,10 @@ Coarse logic (``coarse_logic``)
 
 With two real samplers in place of 150 fF on each phase, ``clockgen_timing`` at tt read about 400 µW on the clock
 generator's supply. Each sampler draws 280 fC from track and 273 fC from track_b on every rising edge (a deck kept
-outside the repository, tt), so the two samplers alone take 229 µW at 100 MHz. That charge belongs to the sampler's
-gate drive, which the power budget counts apart from the 250 µW of the clock generator. The bench now reads the
-charge on the rising edges of both phases through series sources and prints it as ``sampler_drive_uw``, and
-``power_uw`` is the clock generator's supply power without it.
+outside the repository, tt). That charge is the sampler's gate drive, which the power budget counts apart from the
+250 µW of the clock generator. The bench now reads the charge on the rising edges of both phases through series
+sources and prints it as ``sampler_drive_uw`` (227 µW at tt), and ``power_uw`` is the clock generator's supply power
+without it (177 µW at tt).
 
 12 Slow comparator outputs missed at the time-out
 =================================================
@@ -222,8 +222,8 @@ at ss_cold on the schematics with the first-release comparator (1.62 ns at 2 mV 
      - 3.52 ns (``clockgen_timing``)
      - -0.38 ns
    * - MOS time-out (1.82 ns), settling replica as a discharge (1.13 ns)
-     - 3.49 ns (``clockgen_timing``)
-     - -0.43 ns
+     - 3.51 ns (``clockgen_timing``)
+     - -0.44 ns
 
 The time-out cannot shrink with this comparator, because it must cover the slowest 2 mV coarse decision and the
 latch setup, and the comparator alone needs 1.62 ns. With a comparator of 1.2 ns at 2 mV and the time-out retuned to
@@ -243,3 +243,9 @@ That was not examined further.
 Its segments start with wide codes (40 seven times, 48 seven times, 56 eight times) and end with narrow ones (39, 47
 and 55 once or not at all), which is the fine-threshold scale of note 7 at a corner other than tt. A fine decision
 cut off at capture would read low, while the upper sample of code 55 read 56. Ramp 2 at ff_hot was not run. Each run took 6 to 7.6 minutes of CPU time, against 13 to 14 minutes in the first release.
+
+The early reset of the coarse comparators moves the top-plate common mode at the fine strobe, and with it the
+fine-threshold scale that the fine taps were placed for (note 7). Ramp 1 at tt read code 0 four times, code 7 five
+times and codes 1, 3, 5 and 6 once, and ``adc_sine`` at tt gave 29.4 dB on transistors, against 36.3 dB in the first
+release, at 1.46 mW. The same ramp with the coarse strobe held to the clk rise, as in the first release (a run kept
+outside the repository), read every code exactly twice. The fine taps must be placed again for the new common mode.

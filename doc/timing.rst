@@ -75,17 +75,25 @@ the generator with two samplers, fourteen comparators, two CDACs and the coarse 
      - ss_cold
      - ff_hot
    * - Non-overlap, track to coarse_clk (ps)
-     - 199
-     - 269
+     - 200
+     - 271
      - 157
+   * - Skew, track to track_b (ps)
+     - 10
+     - 6
+     - 23
    * - clk fall to coarse_clk (ps)
-     - 415
-     - 544
-     - 344
+     - 431
+     - 568
+     - 354
    * - Time-out (ns)
-     - 1.47
+     - 1.46
      - 1.82
      - 1.34
+   * - Ready after the last coarse output, 30 mV (ps)
+     - 352
+     - 528
+     - 292
    * - Subtract to fine_clk (ns)
      - 0.90
      - 1.13
@@ -94,10 +102,14 @@ the generator with two samplers, fourteen comparators, two CDACs and the coarse 
      - 0.80
      - 1.00
      - 0.69
-   * - Fine decision to capture at 2 mV (ns)
-     - 1.02
-     - -0.43
+   * - Fine decision at 2 mV to capture (ns)
+     - 1.01
+     - -0.44
      - 1.46
+   * - Clock generator power without the sampler gates (µW)
+     - 177
+     - 146
+     - 227
 
 3 Retuning
 ==========
