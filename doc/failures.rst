@@ -242,7 +242,9 @@ That was not examined further.
 1 at ss_cold and ff_hot without a missing code, after 6 calibration cycles each. Ramp 2 at ss_cold missed code 55.
 Its segments start with wide codes (40 seven times, 48 seven times, 56 eight times) and end with narrow ones (39, 47
 and 55 once or not at all), which is the fine-threshold scale of note 7 at a corner other than tt. A fine decision
-cut off at capture would read low, while the upper sample of code 55 read 56. Ramp 2 at ff_hot was not run. Each run took 6 to 7.6 minutes of CPU time, against 13 to 14 minutes in the first release.
+cut off at capture would read low, while the upper sample of code 55 read 56. Ramp 2 at ff_hot was not run. Each run took 6 to 7.6 minutes of CPU time, against 13 to 14 minutes in the first release. After the track
+and track_b paths were matched, ramp 1 at tt again had no missing code, and ramp 1 at ss_cold missed code 10, in
+segments spread as unevenly as before (code 7 seven times, code 9 once).
 
 The early reset of the coarse comparators moves the top-plate common mode at the fine strobe, and with it the
 fine-threshold scale that the fine taps were placed for (note 7). Ramp 1 at tt read code 0 four times, code 7 five
