@@ -186,9 +186,9 @@ gated by subtract and the data, with a cross-coupled keeper, so its inputs are g
 In ``clockgen_timing`` at ff_hot the residue of code 7, converted after code 0, was 0.9 mV from its final value at the
 fine strobe, while code 0 after code 7 settled to 0.2 mV. The code register passes the new code 160 to 250 ps after
 subtract, and until then the CDAC switched its halves for the previous code. The top plate of the p side went to
-1.48 V before it turned, and the wells of the sampler switches took a slow tail from that swing. The CDAC now takes
-subtract through two inverters, which covers most of the register's delay, and its drivers were doubled. The residue
-then lay within 0.25 mV at the fine strobe at every corner, and ``cdac_step`` settles to 0.5 mV in 0.68, 0.95 and
+1.48 V before it turned and then settled with a slow tail. The CDAC now takes subtract through two inverters, which
+covers most of the register's delay, and its drivers were doubled. The residue then lay within 0.27 mV at the fine
+strobe at every corner, and ``cdac_step`` settles to 0.5 mV in 0.68, 0.95 and
 0.54 ns at tt, ss_cold and ff_hot.
 
 15 Comparator trip point after the first strobe (open)
