@@ -4,15 +4,22 @@
 * ----------------------------------------------------------------------
 * Ramp 1 holds samples for codes 0..31, ramp 2 for codes 32..63, two a
 * code, each a quarter LSB inside a code edge. The post script reads
-* ramp.txt and prints missing_codes and cal_cycles.
+* ramp.txt and prints missing_codes, cal_cycles and the trim codes.
 
 .param period   = 10n
 .param lsb      = '1.0/64'
-.param t_hold0  = '120n + 25p'
 .param v_first  = 'lsb*(32*(ramp - 1) - 31.75)'
 .param v_last   = 'v_first + 63*0.5*lsb'
-.param t_last   = 't_hold0 + 63*period'
-.param t_stop   = 't_last + 35n'
+.param us       = 1u
+
+* Calibration takes 5 x VOTES + 1 cycles from the reset release, so the
+* ramp starts at the first hold after done and the run stops once the
+* last code is out. The limit covers nine votes.
+.param t_first  = 5n
+.param t_open   = '15n'
+.param t_close  = '63*period + 25n'
+.param t_end    = '63*period + 31n'
+.param t_limit  = '25n + 46*period + t_end'
 
 * -- Supplies and references -------------------------------------------
 vsupply vdd 0 {vdd}
@@ -27,15 +34,43 @@ rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 22.5n 0 22.55n {vdd})
 rrst rst_s rst_n 50
 
+* -- Time since done rose, 1 V per us ----------------------------------
+* The integral of done from 10% to 90% of its swing follows its 50%
+* crossing, which comes 0.1 to 0.2 ns after the clk rise that ends
+* calibration, so the first hold is at 5 ns and the later samples lag the
+* nominal ramp by that delay (0.2 mV at tt). Below 10% the current is zero,
+* which keeps the operating point of the integrator at 0 V.
+belapsed 0 elapsed i = 1e-6*min(max((v(done) - {0.1*vdd})/{0.8*vdd}, 0), 1)
+celapsed elapsed 0 1p
+* DC path for the operating point, 1 s time constant
+relapsed elapsed 0 1T
+
 * -- Differential ramp from 50 ohm per side ------------------------------
-vdiff vd 0 pwl(0 {v_first} {t_hold0} {v_first} {t_last} {v_last} {t_stop} {v_last})
+bvd vd 0 v = min({v_first} + {0.5*lsb/period*us}*max(v(elapsed) - {t_first/us}, 0), {v_last})
 bvinp vinp_s 0 v = {vcm} + v(vd)/2
 bvinn vinn_s 0 v = {vcm} - v(vd)/2
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 
-* -- Window of valid codes ---------------------------------------------
-vwin win 0 pwl(0 0 't_hold0 + 10n' 0 't_hold0 + 10.05n' 1 't_last + 30n' 1 't_last + 30.05n' 0)
+* -- Window of valid codes and end of run ---------------------------------
+bwin win 0 v = v(elapsed) > {t_open/us} && v(elapsed) < {t_close/us} ? 1 : 0
+bend end 0 v = v(elapsed) > {t_end/us} ? 1 : 0
+
+* -- Final trim codes, 1 V a step ---------------------------------------
+btrim_c1 trim_c1 0 v = 16*(v(xadc.tr0_4_v) > {vdd/2}) + 8*(v(xadc.tr0_3_v) > {vdd/2}) + 4*(v(xadc.tr0_2_v) > {vdd/2}) + 2*(v(xadc.tr0_1_v) > {vdd/2}) + 1*(v(xadc.tr0_0_v) > {vdd/2})
+btrim_c2 trim_c2 0 v = 16*(v(xadc.tr1_4_v) > {vdd/2}) + 8*(v(xadc.tr1_3_v) > {vdd/2}) + 4*(v(xadc.tr1_2_v) > {vdd/2}) + 2*(v(xadc.tr1_1_v) > {vdd/2}) + 1*(v(xadc.tr1_0_v) > {vdd/2})
+btrim_c3 trim_c3 0 v = 16*(v(xadc.tr2_4_v) > {vdd/2}) + 8*(v(xadc.tr2_3_v) > {vdd/2}) + 4*(v(xadc.tr2_2_v) > {vdd/2}) + 2*(v(xadc.tr2_1_v) > {vdd/2}) + 1*(v(xadc.tr2_0_v) > {vdd/2})
+btrim_c4 trim_c4 0 v = 16*(v(xadc.tr3_4_v) > {vdd/2}) + 8*(v(xadc.tr3_3_v) > {vdd/2}) + 4*(v(xadc.tr3_2_v) > {vdd/2}) + 2*(v(xadc.tr3_1_v) > {vdd/2}) + 1*(v(xadc.tr3_0_v) > {vdd/2})
+btrim_c5 trim_c5 0 v = 16*(v(xadc.tr4_4_v) > {vdd/2}) + 8*(v(xadc.tr4_3_v) > {vdd/2}) + 4*(v(xadc.tr4_2_v) > {vdd/2}) + 2*(v(xadc.tr4_1_v) > {vdd/2}) + 1*(v(xadc.tr4_0_v) > {vdd/2})
+btrim_c6 trim_c6 0 v = 16*(v(xadc.tr5_4_v) > {vdd/2}) + 8*(v(xadc.tr5_3_v) > {vdd/2}) + 4*(v(xadc.tr5_2_v) > {vdd/2}) + 2*(v(xadc.tr5_1_v) > {vdd/2}) + 1*(v(xadc.tr5_0_v) > {vdd/2})
+btrim_c7 trim_c7 0 v = 16*(v(xadc.tr6_4_v) > {vdd/2}) + 8*(v(xadc.tr6_3_v) > {vdd/2}) + 4*(v(xadc.tr6_2_v) > {vdd/2}) + 2*(v(xadc.tr6_1_v) > {vdd/2}) + 1*(v(xadc.tr6_0_v) > {vdd/2})
+btrim_f1 trim_f1 0 v = 16*(v(xadc.tr7_4_v) > {vdd/2}) + 8*(v(xadc.tr7_3_v) > {vdd/2}) + 4*(v(xadc.tr7_2_v) > {vdd/2}) + 2*(v(xadc.tr7_1_v) > {vdd/2}) + 1*(v(xadc.tr7_0_v) > {vdd/2})
+btrim_f2 trim_f2 0 v = 16*(v(xadc.tr8_4_v) > {vdd/2}) + 8*(v(xadc.tr8_3_v) > {vdd/2}) + 4*(v(xadc.tr8_2_v) > {vdd/2}) + 2*(v(xadc.tr8_1_v) > {vdd/2}) + 1*(v(xadc.tr8_0_v) > {vdd/2})
+btrim_f3 trim_f3 0 v = 16*(v(xadc.tr9_4_v) > {vdd/2}) + 8*(v(xadc.tr9_3_v) > {vdd/2}) + 4*(v(xadc.tr9_2_v) > {vdd/2}) + 2*(v(xadc.tr9_1_v) > {vdd/2}) + 1*(v(xadc.tr9_0_v) > {vdd/2})
+btrim_f4 trim_f4 0 v = 16*(v(xadc.tr10_4_v) > {vdd/2}) + 8*(v(xadc.tr10_3_v) > {vdd/2}) + 4*(v(xadc.tr10_2_v) > {vdd/2}) + 2*(v(xadc.tr10_1_v) > {vdd/2}) + 1*(v(xadc.tr10_0_v) > {vdd/2})
+btrim_f5 trim_f5 0 v = 16*(v(xadc.tr11_4_v) > {vdd/2}) + 8*(v(xadc.tr11_3_v) > {vdd/2}) + 4*(v(xadc.tr11_2_v) > {vdd/2}) + 2*(v(xadc.tr11_1_v) > {vdd/2}) + 1*(v(xadc.tr11_0_v) > {vdd/2})
+btrim_f6 trim_f6 0 v = 16*(v(xadc.tr12_4_v) > {vdd/2}) + 8*(v(xadc.tr12_3_v) > {vdd/2}) + 4*(v(xadc.tr12_2_v) > {vdd/2}) + 2*(v(xadc.tr12_1_v) > {vdd/2}) + 1*(v(xadc.tr12_0_v) > {vdd/2})
+btrim_f7 trim_f7 0 v = 16*(v(xadc.tr13_4_v) > {vdd/2}) + 8*(v(xadc.tr13_3_v) > {vdd/2}) + 4*(v(xadc.tr13_2_v) > {vdd/2}) + 2*(v(xadc.tr13_1_v) > {vdd/2}) + 1*(v(xadc.tr13_0_v) > {vdd/2})
 
 * -- Converter ----------------------------------------------------------
 .model fosra_ctrl_model d_cosim simulation="$ROOT/build/rtl/fosra_ctrl_cosim.so" delay=1e-11
@@ -51,15 +86,16 @@ cload0 dout0 0 20f
 cloadd done  0 20f
 
 .option num_threads=1 klu
-.tran 100p {t_stop}
+.tran 100p {t_limit}
 .control
 * XSPICE lowers trtol to 1 for the whole circuit; the bridges have
 * breakpoints of their own, so the analog default is kept
 set xtrtol=7
-save v(clk) v(rst_n) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(win) v(vd)
+save v(clk) v(rst_n) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(win) v(vd) v(end) v(trim_c1) v(trim_c2) v(trim_c3) v(trim_c4) v(trim_c5) v(trim_c6) v(trim_c7) v(trim_f1) v(trim_f2) v(trim_f3) v(trim_f4) v(trim_f5) v(trim_f6) v(trim_f7)
+stop when v(end) > 0.5
 run
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt v(clk) v(rst_n) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(win) v(vd)
+wrdata ramp.txt v(clk) v(rst_n) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(win) v(vd) v(trim_c1) v(trim_c2) v(trim_c3) v(trim_c4) v(trim_c5) v(trim_c6) v(trim_c7) v(trim_f1) v(trim_f2) v(trim_f3) v(trim_f4) v(trim_f5) v(trim_f6) v(trim_f7)
 .endc
 .end

@@ -7,11 +7,18 @@
 * script reads sine.txt and prints power_mw and sndr_transistor_db.
 
 .param period   = 10n
-.param t_hold0  = '120n + 25p'
 .param amp      = 0.48
 .param fin      = '29/64/period'
-.param t_last   = 't_hold0 + 63*period'
-.param t_stop   = 't_last + 35n'
+.param us       = 1u
+
+* Calibration takes 5 x VOTES + 1 cycles from the reset release, so the
+* sine starts at the first hold after done and the run stops once the
+* last code is out. The limit covers nine votes.
+.param t_first  = 5n
+.param t_open   = '15n'
+.param t_close  = '63*period + 25n'
+.param t_end    = '63*period + 31n'
+.param t_limit  = '25n + 46*period + t_end'
 
 * -- Supplies and references -------------------------------------------
 vsupply vdd 0 {vdd}
@@ -26,15 +33,26 @@ rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 22.5n 0 22.55n {vdd})
 rrst rst_s rst_n 50
 
+* -- Time since done rose, 1 V per us ----------------------------------
+* The integral of done from 10% to 90% of its swing follows its 50%
+* crossing, which comes 0.1 to 0.2 ns after the clk rise that ends
+* calibration, so the first hold is at 5 ns. Below 10% the current is
+* zero, which keeps the operating point of the integrator at 0 V.
+belapsed 0 elapsed i = 1e-6*min(max((v(done) - {0.1*vdd})/{0.8*vdd}, 0), 1)
+celapsed elapsed 0 1p
+* DC path for the operating point, 1 s time constant
+relapsed elapsed 0 1T
+
 * -- Differential sine from 50 ohm per side -----------------------------
-* phase set so that sample n sits at amp*sin(2*pi*29*n/64 + 0.3)
-bvinp vinp_s 0 v = {vcm} + {amp}/2*sin(2*pi*{fin}*(time - {t_hold0}) + 0.3)
-bvinn vinn_s 0 v = {vcm} - {amp}/2*sin(2*pi*{fin}*(time - {t_hold0}) + 0.3)
+* phase set so that sample n sits near amp*sin(2*pi*29*n/64 + 0.3)
+bvinp vinp_s 0 v = {vcm} + {amp}/2*sin(2*pi*{fin*us}*max(v(elapsed) - {t_first/us}, 0) + 0.3)
+bvinn vinn_s 0 v = {vcm} - {amp}/2*sin(2*pi*{fin*us}*max(v(elapsed) - {t_first/us}, 0) + 0.3)
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 
-* -- Window of valid codes ---------------------------------------------
-vwin win 0 pwl(0 0 't_hold0 + 10n' 0 't_hold0 + 10.05n' 1 't_last + 20n' 1 't_last + 20.05n' 0)
+* -- Window of valid codes and end of run ---------------------------------
+bwin win 0 v = v(elapsed) > {t_open/us} && v(elapsed) < {t_close/us} ? 1 : 0
+bend end 0 v = v(elapsed) > {t_end/us} ? 1 : 0
 
 * -- Converter ----------------------------------------------------------
 .model fosra_ctrl_model d_cosim simulation="$ROOT/build/rtl/fosra_ctrl_cosim.so" delay=1e-11
@@ -50,12 +68,13 @@ cload0 dout0 0 20f
 cloadd done  0 20f
 
 .option num_threads=1 klu
-.tran 100p {t_stop}
+.tran 100p {t_limit}
 .control
 * XSPICE lowers trtol to 1 for the whole circuit; the bridges have
 * breakpoints of their own, so the analog default is kept
 set xtrtol=7
-save v(clk) v(rst_n) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(win) i(vsupply) i(vrefp_src) i(vrefn_src) v(vdd) v(vrefp_s) v(vrefn_s)
+save v(clk) v(rst_n) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(win) v(end) i(vsupply) i(vrefp_src) i(vrefn_src) v(vdd) v(vrefp_s) v(vrefn_s)
+stop when v(end) > 0.5
 run
 set wr_singlescale
 set wr_vecnames

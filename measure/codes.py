@@ -70,3 +70,13 @@ def calibration_cycles(time, clk, rst_n, done, level):
         raise CodeError("done never rises after the last reset release")
     edges = crossings(time, clk, level)
     return int(np.count_nonzero((edges > start) & (edges <= finish[0])))
+
+
+def check_calibrated(time, done, level, first_held):
+    """Fail unless done rose before the first sample was held."""
+    finish = crossings(time, done, level)
+    if len(finish) == 0:
+        raise CodeError("done never rises")
+    if finish[0] > first_held:
+        raise CodeError(f"calibration ends at {finish[0] * 1e9:.2f} ns, after the first sample "
+                        f"is held at {first_held * 1e9:.2f} ns")

@@ -10,6 +10,7 @@ from measure import codes, waves
 
 LATENCY = 2
 BITS = ["v(dout5)", "v(dout4)", "v(dout3)", "v(dout2)", "v(dout1)", "v(dout0)"]
+POSITIONS = [f"c{k}" for k in range(1, 8)] + [f"f{j}" for j in range(1, 8)]
 
 
 def expected_codes(ramp):
@@ -28,12 +29,8 @@ def analyse(table, ramp, vdd):
 
     cycles = codes.calibration_cycles(time, clk, waves.column(table, "v(rst_n)"), done, level)
 
-    window_start = codes.crossings(time, window, 0.5)
-    if len(window_start) == 0:
+    if len(codes.crossings(time, window, 0.5)) == 0:
         raise codes.CodeError("the code window never opens")
-    finish = codes.crossings(time, done, level)
-    if len(finish) == 0 or finish[0] > window_start[0]:
-        raise codes.CodeError("calibration has not finished when the ramp starts")
 
     edges, output = codes.sample_codes(time, clk, bits, level)
     inside = codes.value_at(time, window, edges) > 0.5
@@ -42,9 +39,17 @@ def analyse(table, ramp, vdd):
 
     period = np.median(np.diff(edges))
     held = edges - (LATENCY - 0.5) * period
+    codes.check_calibrated(time, done, level, held[inside][0])
     vin = codes.value_at(time, waves.column(table, "v(vd)"), held)
+    trims = {}
+    for name in POSITIONS:
+        value = float(codes.value_at(time, waves.column(table, f"v(trim_{name})"), held[inside][0]))
+        if abs(value - round(value)) > 0.1 or not 0 <= round(value) <= 31:
+            raise codes.CodeError(f"trim code of {name} reads {value:.3f}")
+        trims[name] = int(round(value))
     return {
         "cal_cycles": cycles,
+        "trims": trims,
         "missing": codes.missing_codes(output[inside], expected_codes(ramp)),
         "codes": output[inside],
         "vin": vin[inside],
@@ -65,6 +70,8 @@ def main():
     print(f"cal_cycles = {result['cal_cycles']}")
     print(f"missing_codes = {len(result['missing'])}")
     print("missing codes: " + (" ".join(map(str, result["missing"])) or "none"))
+    for name, code in result["trims"].items():
+        print(f"trim_code_{name} = {code}")
     return 0
 
 

@@ -9,6 +9,7 @@ import numpy as np
 from measure import codes, power, spectrum, waves
 
 SAMPLES = 64
+LATENCY = 2
 SIGNAL_BIN = 29
 BITS = ["v(dout5)", "v(dout4)", "v(dout3)", "v(dout2)", "v(dout1)", "v(dout0)"]
 RAILS = [("v(vdd)", "i(vsupply)"), ("v(vrefp_s)", "i(vrefp_src)"), ("v(vrefn_s)", "i(vrefn_src)")]
@@ -24,12 +25,12 @@ def analyse(table, vdd):
     inside = codes.value_at(time, window, edges) > 0.5
     if np.count_nonzero(inside) != SAMPLES:
         raise codes.CodeError(f"{np.count_nonzero(inside)} codes in the window, not {SAMPLES}")
-    first = codes.crossings(time, waves.column(table, "v(done)"), level)
-    if len(first) == 0 or first[0] > edges[inside][0] - 3 * np.median(np.diff(edges)):
-        raise codes.CodeError("calibration has not finished before the first sample")
-
     period = np.median(np.diff(edges))
-    start = edges[inside][0] - 2 * period
+    held = edges[inside][0] - (LATENCY - 0.5) * period
+    codes.check_calibrated(time, waves.column(table, "v(done)"), level, held)
+
+    # the cycle in which done rises is left out, because cal and done switch in it
+    start = edges[inside][0] - period
     stop = start + SAMPLES * period
     # ngspice gives a source's current into its positive node, so negate it
     rails = [(waves.column(table, v), -waves.column(table, i)) for v, i in RAILS]

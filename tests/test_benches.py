@@ -38,6 +38,9 @@ def ramp_table(ramp_number, convert, done_at=100e-9, stop=900e-9):
              "v(done)": np.where(time > done_at, VDD, 0.0),
              "v(win)": ((time > t_hold0 + 10e-9) & (time < t_hold0 + 660e-9)).astype(float)}
     table.update(dout_columns(time, code_at_edge))
+    for index, name in enumerate(ramp.POSITIONS):
+        # codes change during calibration and settle before done
+        table[f"v(trim_{name})"] = np.where(time < done_at - 20e-9, 16.0, float(index + 9))
     return table
 
 
@@ -51,6 +54,18 @@ def test_ramp_ideal_converter_misses_nothing(number):
     assert result["missing"] == []
     assert result["cal_cycles"] == 8
     assert set(result["codes"]) == set(ramp.expected_codes(number))
+
+
+def test_ramp_reads_final_trim_codes():
+    trims = ramp.analyse(ramp_table(1, ideal), 1, VDD)["trims"]
+    assert trims == {name: index + 9 for index, name in enumerate(ramp.POSITIONS)}
+
+
+def test_ramp_trim_code_between_steps_fails():
+    table = ramp_table(1, ideal)
+    table["v(trim_f3)"] = table["v(trim_f3)"] + 0.5
+    with pytest.raises(codes.CodeError):
+        ramp.analyse(table, 1, VDD)
 
 
 def test_ramp_finds_a_skipped_code():

@@ -72,3 +72,13 @@ def test_calibration_without_done_fails():
     with pytest.raises(codes.CodeError):
         codes.calibration_cycles(time, square(time), np.full_like(time, 1.8) * (time > 1e-9),
                                  np.zeros_like(time), 0.9)
+
+
+def test_check_calibrated_needs_done_before_the_first_hold():
+    time = np.arange(0, 100e-9, STEP)
+    done = np.where(time > 75.1e-9, 1.8, 0.0)
+    codes.check_calibrated(time, done, 0.9, 80.025e-9)
+    with pytest.raises(codes.CodeError):
+        codes.check_calibrated(time, done, 0.9, 70.025e-9)
+    with pytest.raises(codes.CodeError):
+        codes.check_calibrated(time, np.zeros_like(time), 0.9, 80.025e-9)
