@@ -6,19 +6,28 @@
 * conversion cycles, after calibration, from vdd, vrefp and vrefn. The post
 * script reads sine.txt and prints power_mw and sndr_transistor_db.
 
-.param period   = 10n
-.param amp      = 0.48
-.param fin      = '29/64/period'
-.param us       = 1u
+.param period    = 10n
+.param amp       = 0.48
+.param fin       = '29/64/period'
 
 * Calibration takes 5 x VOTES + 1 cycles from the reset release, so the
-* sine starts at the first hold after done and the run stops once the
-* last code is out. The limit covers nine votes.
-.param t_first  = 5n
-.param t_open   = '15n'
-.param t_close  = '63*period + 25n'
-.param t_end    = '63*period + 31n'
-.param t_limit  = '25n + 46*period + t_end'
+* run follows done: the codes count from the first hold after done and the
+* run stops once the last code is out. The limit covers nine votes.
+.param t_limit   = '25n + 46*period + 64*period + 40n'
+
+* elapsed counts the time since done rose, 1 V per us. done rises 0.1 to
+* 0.3 ns after a clk rise, so the first hold comes 5 ns later and a code
+* leaves the register 15 ns after its hold. The window edges fall midway
+* between clk rises, and the run ends 1 ns after the clk rise that follows
+* the last code.
+.param first_us  = '5n*1e6'
+.param open_us   = '15n*1e6'
+.param close_us  = '(63*period + 25n)*1e6'
+.param end_us    = '(63*period + 31n)*1e6'
+.param done_low  = '0.1*vdd'
+.param done_span = '0.8*vdd'
+.param fin_us    = 'fin*1e-6'
+.param hold0_us  = '(8*period + 25p)*1e6'
 
 * -- Supplies and references -------------------------------------------
 vsupply vdd 0 {vdd}
@@ -33,26 +42,27 @@ rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 22.5n 0 22.55n {vdd})
 rrst rst_s rst_n 50
 
-* -- Time since done rose, 1 V per us ----------------------------------
-* The integral of done from 10% to 90% of its swing follows its 50%
-* crossing, which comes 0.1 to 0.2 ns after the clk rise that ends
-* calibration, so the first hold is at 5 ns. Below 10% the current is
-* zero, which keeps the operating point of the integrator at 0 V.
-belapsed 0 elapsed i = 1e-6*min(max((v(done) - {0.1*vdd})/{0.8*vdd}, 0), 1)
+* -- Time since done, 1 V per us ----------------------------------------
+* The current follows done from 10% to 90% of its swing, which keeps the
+* operating point at 0 V and counts its 50% crossing.
+belapsed 0 elapsed i = 1e-6*min(max((v(done) - {done_low})/{done_span}, 0), 1)
 celapsed elapsed 0 1p
 * DC path for the operating point, 1 s time constant
 relapsed elapsed 0 1T
 
 * -- Differential sine from 50 ohm per side -----------------------------
-* phase set so that sample n sits near amp*sin(2*pi*29*n/64 + 0.3)
-bvinp vinp_s 0 v = {vcm} + {amp}/2*sin(2*pi*{fin*us}*max(v(elapsed) - {t_first/us}, 0) + 0.3)
-bvinn vinn_s 0 v = {vcm} - {amp}/2*sin(2*pi*{fin*us}*max(v(elapsed) - {t_first/us}, 0) + 0.3)
+* The sine runs from the start, with sample n held at 80 ns + n periods at
+* amp*sin(2*pi*29*n/64 + 0.3). The 64 samples from any first hold take
+* every phase of that set once, in a rotated order, so a longer calibration
+* leaves the spectrum as it is.
+bvinp vinp_s 0 v = {vcm} + {amp}/2*sin(2*pi*{fin_us}*(time*1e6 - {hold0_us}) + 0.3)
+bvinn vinn_s 0 v = {vcm} - {amp}/2*sin(2*pi*{fin_us}*(time*1e6 - {hold0_us}) + 0.3)
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 
 * -- Window of valid codes and end of run ---------------------------------
-bwin win 0 v = v(elapsed) > {t_open/us} && v(elapsed) < {t_close/us} ? 1 : 0
-bend end 0 v = v(elapsed) > {t_end/us} ? 1 : 0
+bwin win 0 v = v(elapsed) > {open_us} && v(elapsed) < {close_us} ? 1 : 0
+bend end 0 v = v(elapsed) > {end_us} ? 1 : 0
 
 * -- Converter ----------------------------------------------------------
 .model fosra_ctrl_model d_cosim simulation="$ROOT/build/rtl/fosra_ctrl_cosim.so" delay=1e-11
