@@ -13,7 +13,9 @@ COSIM    := $(BUILD)/rtl/fosra_ctrl_cosim.so
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist cosim test pytest signoff ramp clean
+.PHONY: all netlist cosim test pytest signoff ramp mismatch vcm crossed clean
+
+.DELETE_ON_ERROR:
 
 all: netlist cosim
 
@@ -35,10 +37,13 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # wrapper's declarations.
 OFFSET   := $(BUILD)/bench/offset_logic_cosim.so
 
+HELD     := $(BUILD)/bench/fosra_ctrl_held_cosim.so
+
 $(COSIM): rtl/fosra_ctrl_cosim.v rtl/fosra_ctrl.sv rtl/cosim_ports.py
 $(OFFSET): bench/offset_logic_cosim.v bench/trip_search.sv rtl/fosra_ctrl.sv rtl/cosim_ports.py
+$(HELD): bench/fosra_ctrl_held_cosim.v rtl/fosra_ctrl.sv rtl/cosim_ports.py
 
-$(COSIM) $(OFFSET):
+$(COSIM) $(OFFSET) $(HELD):
 	@mkdir -p $(@D)
 	rm -rf $(basename $@)_obj_dir $@
 	cd $(@D) && ngspice vlnggen -- -Wno-fatal -I$(CURDIR)/rtl -I$(CURDIR)/bench $(CURDIR)/$<
@@ -62,6 +67,65 @@ test: all pytest signoff
 ramp: all
 	signoff sim signoff/fosra.toml adc_ramp --corner tt --at ramp=1,2
 	$(PYTHON) -m measure.transfer build/signoff/fosra.sim.adc_ramp/spec/adc_ramp build/transfer_tt.png
+
+# -- Runs outside CI ------------------------------------------------------
+# Each keeps the signoff output and a summary in build/NAME.txt, with the
+# CPU time of the whole target (user and sys of all its processes).
+EXTRA    := bench/extra.toml
+JOBS     ?= 2
+TIMED     = TIMEFORMAT="cpu %U s user, %S s sys, %R s wall"; time
+comma    := ,
+empty    :=
+space    := $(empty) $(empty)
+
+# The held deck is adc_ramp with the controller library swapped for the
+# bench-only one that keeps every trim code at 16.
+HELD_DECK := $(BUILD)/bench/adc_ramp_held.sp
+
+$(HELD_DECK): bench/adc_ramp.sp
+	@mkdir -p $(@D)
+	sed -e '1s|.*|* adc_ramp_held: FOSRA ramp with every trim code held at 16|' \
+	  -e 's|build/rtl/fosra_ctrl_cosim.so|build/bench/fosra_ctrl_held_cosim.so|' $< > $@
+	@grep -q fosra_ctrl_held_cosim $@ || { echo "no controller model line in $<"; rm -f $@; exit 1; }
+
+# Fixed-seed mismatch samples at tt, both ramps, calibrated and held.
+# signoff draws two samples at least, so this is eight whole-converter runs
+# of 5.5 to 6 CPU-minutes each with 6 cycles of calibration and about 8.5
+# with 36 (adc_ramp at tt, schematic).
+MISMATCH_BENCHES ?= adc_ramp_mismatch adc_ramp_held
+
+mismatch: all $(HELD) $(HELD_DECK)
+	@set -o pipefail; status=0; \
+	{ $(TIMED) signoff sim $(EXTRA) $(MISMATCH_BENCHES) --corner tt --samples 2 -j $(JOBS) \
+	    --out $(BUILD)/mismatch; } 2>&1 | tee $(BUILD)/mismatch.txt || status=1; \
+	for log in $(BUILD)/mismatch/spec/*/*/post.log; do \
+	  run=$${log%/post.log}; echo "$${run#$(BUILD)/mismatch/spec/}:"; \
+	  grep -E '^(cal_cycles|missing)' $$log | sed 's/^/  /'; \
+	  echo "  trim codes: $$(grep -E '^trim_code' $$log | sed 's/trim_code_//; s/ = /=/' | tr '\n' ' ')"; \
+	done | tee -a $(BUILD)/mismatch.txt; exit $$status
+
+# Both ramps at tt with the input common mode 10 mV either side of 1.0 V.
+# Four whole-converter runs, as for mismatch.
+VCM_BENCH ?= adc_ramp
+VCM_RAMPS ?= --at ramp=1,2
+
+vcm: all
+	@set -o pipefail; status=0; \
+	{ $(TIMED) signoff sim signoff/fosra.toml $(VCM_BENCH) --corner tt $(VCM_RAMPS) --at vcm=0.99,1.01 \
+	    -j $(JOBS) --out $(BUILD)/vcm; } 2>&1 | tee $(BUILD)/vcm.txt || status=1; \
+	for log in $(BUILD)/vcm/spec/*/*/post.log; do \
+	  run=$${log%/post.log}; echo "$${run#$(BUILD)/vcm/spec/}: $$(grep -E '^missing' $$log | tr '\n' ' ')"; \
+	done | tee -a $(BUILD)/vcm.txt; exit $$status
+
+# The shortest bench of each block at the crossed corners of bench/extra.toml.
+CROSSED_BENCHES ?= sampler_ron ladder_taps cdac_step clockgen_timing coarse_logic comparator_delay front_end
+CROSSED_CORNERS ?= ss_cold_high_vdd ff_hot_low_vdd ss_cold_rc_low ff_hot_rc_high
+
+crossed: all
+	@set -o pipefail; status=0; \
+	{ $(TIMED) signoff sim $(EXTRA) $(CROSSED_BENCHES) --corner $(subst $(space),$(comma),$(CROSSED_CORNERS)) \
+	    -j $(JOBS) --out $(BUILD)/crossed; } 2>&1 | tee $(BUILD)/crossed.txt || status=1; \
+	cat $(BUILD)/crossed/spec/table.md | tee -a $(BUILD)/crossed.txt; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -150,3 +150,135 @@ Coarse logic (``coarse_logic``)
    rising comparator first reached the latch through an NMOS gated by the inverted subtract, which closes one inverter
    late, so an input inverter now lets it pull the node up through a PMOS gated by subtract itself. The latch node
    drove the b2_b driver and the b1 gates, which slowed capture, so b2_b moved behind a minimum buffer.
+
+11 Cost of a clock cycle
+========================
+
+The CPU time of the whole converter was split with ngspice's own statistics (``rusage all``) on cuts of ``adc_ramp``
+at tt, simulated from decks kept outside the repository with the netlists of the first release. The cut from 100 ns to
+200 ns holds ten conversion cycles. Each cycle took 143 accepted time points and 18 rejected ones, 741 Newton
+iterations (5.2 a point) and 4.0 s of CPU time. Half of all steps sat at the largest step of 100 ps that the ``.tran``
+step sets, which accounts for about 100 points a cycle. Most of the others fall within 0.5 ns after each clk edge, where
+the source's corners and the bridges' edges are breakpoints that restart the step at a few picoseconds.
+
+The shares of the analysis time in the cut from 0 to 200 ns are given below.
+
+=============================== ========
+Part                            Share
+=============================== ========
+Device evaluation (matrix load) 76%
+LU factorisation (KLU)          10%
+Forward and back solve          3%
+Truncation, breakpoints, events 11%
+=============================== ========
+
+With the controller and every bridge replaced by fixed sources the iteration count fell by 4% only, so the XSPICE part
+is small. The cost follows the number of MOS devices times the Newton iterations. BSIM4 with the kit's body network
+gives about 5.5 equations a device (9315 in all). The first release held 1676 MOS devices, counted by block below.
+
+=========================================== ======== =========
+Block                                       Count    MOS each
+=========================================== ======== =========
+Comparator (``fosra_comparator``)           14       66
+Trim buffer in ``fosra_position``           70       4
+Coarse logic                                1        190
+CDAC with its drivers                       2        48
+Controller input buffer                     19       4
+Clock generator                             1        66
+Controller output buffer                    8        4
+Sampler                                     2        6
+=========================================== ======== =========
+
+The trim buffers duplicated the comparator's own trim inverters and were removed, so the bridge outputs now reach the
+trim pins directly (note 12). Of the 1396 devices left, the comparators hold 66%. Within each comparator, 20 devices
+are the trim inverter pairs and 8 the always-on reference-gate switches, and none of them switch during conversion.
+
+12 Run time levers and their accuracy
+=====================================
+
+Each change below was run on the same 200 ns cut of ``adc_ramp`` at tt with one conversion a cycle over the whole
+range, and compared with the same cut without the change. The accuracy column gives the largest change of the plate
+voltages at the strobes and of the comparators' decision times. A change of the analysis time is quoted only from two
+runs made side by side, because the shared machine moved the time of a fixed run by up to 35%.
+
+==================================== ================ ============================================ ====
+Change                               Cost             Accuracy                                     Kept
+==================================== ================ ============================================ ====
+Trim buffers removed                 -23% time        10 µV, 0.2 ps; codes of both ramps equal     yes
+Largest step 200 ps                  -7% iterations   decisions up to 150 ps, fine strobe 109 ps   no
+Largest step 1 ns                    -9% iterations   decisions up to 270 ps, fine strobe 176 ps   no
+Gear integration                     +27% iterations  common mode 0.9 mV, fine strobe 94 ps        no
+trtol = 1 with a 1 ns largest step   +86% iterations  common mode 0.6 mV, one decision reversed    no
+vntol = 10 µV, abstol = 0.1 nA       -2% iterations   6 µV, 0.3 ps                                 no
+bypass = 1                           -18% time        0.22 mV; trimmed trip points up to 0.125 mV  no
+==================================== ================ ============================================ ====
+
+The step of 100 ps is itself near the limit of the thresholds. A cut with a 25 ps step moved the plate common mode at
+the strobes by 0.7 to 0.8 mV against the 100 ps cut, and ``comparator_offset`` at tt without mismatch, with a 25 ps
+step, moved the trimmed trip points of c2 and c7 by 0.5 mV and changed the trim code of f5 from 15 to 14. Because the
+thresholds must hold to about 0.5 mV, no step or tolerance was loosened, and the bypass option was left off for the
+0.125 mV it moved c1 and f1 in the same bench.
+
+With the trim buffers removed, the ramp starting at the first hold after done and the run stopping once the last code
+is out, ``adc_ramp`` ramp 1 took 370 s of CPU time at tt (73.6 cycles, 5.0 s a cycle), while the first release's deck,
+run beside it, took 474 s (78.5 cycles, 6.0 s a cycle). The codes of both ramps at tt were equal sample by sample to
+those of the first release, with the inputs 0.21 mV lower (note 13). A cycle at ss_cold and
+ff_hot took 3.9 s. These times were taken on the shared machine with a load of four to five runs, and the 10 s a cycle
+of the first release was measured under a whole ``signoff run``, so the target of 4.5 s a cycle is met at ss_cold and
+ff_hot and missed at tt under that load.
+
+13 Bench triggers that slowed the run
+=====================================
+
+The ramp and the sine were made to follow done so that a calibration of any length needs no change to the benches.
+Several triggers made the converter itself take four to seven times the Newton iterations once done had risen, with
+the extra time points in the tracking phase, while the input at every hold was the same. Each was tried on a cut of
+``adc_ramp`` at tt that ends 25 ns or 45 ns after done. The same cuts with the ramp taken from a fixed PWL source or
+from time alone needed 6839 to 6885 and 8189 iterations.
+
+========================================================================= ======== ===========
+Trigger                                                                   Cut      Iterations
+========================================================================= ======== ===========
+XSPICE flip-flop on the first clk fall after done, into an integrator     100 ns   31252
+Integrator of done, rounded to the clk grid by a ``floor`` B-source       100 ns   30895
+Integrator of done gated by a pulse source in each hold phase             120 ns   56363
+Integrator of done gated by a sine squared in each hold phase             120 ns   55462
+Integrator of done gated by the clock source                              120 ns   8189
+Integrator of done alone, ramp from its value (kept)                      120 ns   8167
+========================================================================= ======== ===========
+
+The cause inside ngspice was not found. The kept ramp starts 5 ns after done's 50% crossing, which comes 0.26 ns after
+the clk rise at tt, so the samples sit 0.21 mV below their nominal values. The sine runs from the start of the run
+with its phase fixed to a hold at 80 ns, because 64 coherent samples from any later hold take the same 64 phases in a
+rotated order. Two more hazards were met on the way. A 1 TΩ path that gives the integrator an operating point turned
+the 0.5 µV that done shows there into a start of 0.26 V, so the current is zero below 10% of the swing. ngspice also
+drops the braces of a compound parameter such as ``{a/b}`` in a B-source, where the division then binds to its
+neighbours, so the benches give such values their own ``.param``.
+
+With the sine started at the first hold after done, ``adc_sine`` at tt read sample 1 (-2.6 mV, 2.6 mV from a code
+edge) as 30 where four cycles later it read 31, and the first release's deck with its sine moved to the same first
+hold read it as 30 too. Static inputs read right from the first conversion. The second conversion after calibration
+therefore still carries an error of more than 2.6 mV on a fast input, which stays open.
+
+14 Front end at the three corners (open)
+========================================
+
+``front_end`` converts four inputs at the middle of coarse segments 0, 7, 3 and 4 with every trim code at 16. The
+figures of the present circuit are given below.
+
+============================================== ========= ========= =========
+Figure                                         tt        ss_cold   ff_hot
+============================================== ========= ========= =========
+Plate common mode at the coarse strobe, mV     5.11      6.81      5.12
+Common mode 0.3 ns later, mV                   -7.61     -3.16     -10.32
+Common mode at the fine strobe, mV             -33.14    -24.56    -40.43
+vmid against (vrefp + vrefn)/2, mV             3.08      2.41      3.94
+CDAC step per code, mV                         128.27    132.16    123.41
+Coarse tap spacing, mV                         129.80    129.79    129.78
+CDAC step against the taps                     -1.18%    +1.82%    -4.91%
+============================================== ========= ========= =========
+
+The common mode at the fine strobe spreads over 15.9 mV against ±1 mV, and the CDAC step over 6.7% against ±0.3%. The
+step follows the MIM corner (cap high at ss_cold, low at ff_hot) against the MOS capacitance on the plates, and the
+common mode follows the coarse comparators' gate charge, which they hold until the next clk edge. Both belong to the
+second release's changes to the comparator, the clock generator and the CDAC.

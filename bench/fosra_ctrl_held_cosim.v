@@ -1,0 +1,41 @@
+// ----------------------------------------------------------------------
+// fosra_ctrl_held_cosim.v  Controller with trim codes held at mid-scale
+// ----------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+`include "fosra_ctrl.sv"
+
+// Bench-only twin of fosra_ctrl_cosim: the controller runs its calibration
+// sequence, but every trim code leaves the wrapper at 16, so a run shows
+// the converter without the effect of calibration.
+module fosra_ctrl_held_cosim (
+    input  wire [18:0] din,
+    output wire [15:0] q4,
+    output wire [15:0] q3,
+    output wire [15:0] q2,
+    output wire [15:0] q1,
+    output wire [15:0] q0
+);
+
+    wire [13:0][4:0] trim;
+    wire             cal;
+    wire             done;
+    wire [5:0]       dout;
+    wire [79:0]      flat;
+
+    fosra_ctrl u_ctrl (
+        .clk    (din[18]),
+        .rst_n  (din[17]),
+        .coarse (din[16:10]),
+        .fine   (din[9:3]),
+        .code   (din[2:0]),
+        .trim   (trim),
+        .cal    (cal),
+        .done   (done),
+        .dout   (dout)
+    );
+
+    assign flat = {cal, done, dout, 2'b00, {14{5'd16}}};
+    assign {q4, q3, q2, q1, q0} = flat;
+
+endmodule
