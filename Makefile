@@ -118,6 +118,8 @@ vcm: all
 	done | tee -a $(BUILD)/vcm.txt; exit $$status
 
 # The shortest bench of each block at the crossed corners of bench/extra.toml.
+# About 15 CPU-minutes, from the benches' times at tt (ladder_taps and
+# front_end took 102 s at the four corners).
 CROSSED_BENCHES ?= sampler_ron ladder_taps cdac_step clockgen_timing coarse_logic comparator_delay front_end
 CROSSED_CORNERS ?= ss_cold_high_vdd ff_hot_low_vdd ss_cold_rc_low ff_hot_rc_high
 

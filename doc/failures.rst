@@ -222,10 +222,23 @@ thresholds must hold to about 0.5 mV, no step or tolerance was loosened, and the
 With the trim buffers removed, the ramp starting at the first hold after done and the run stopping once the last code
 is out, ``adc_ramp`` ramp 1 took 370 s of CPU time at tt (73.6 cycles, 5.0 s a cycle), while the first release's deck,
 run beside it, took 474 s (78.5 cycles, 6.0 s a cycle). The codes of both ramps at tt were equal sample by sample to
-those of the first release, with the inputs 0.21 mV lower (note 13). A cycle at ss_cold and
-ff_hot took 3.9 s. These times were taken on the shared machine with a load of four to five runs, and the 10 s a cycle
-of the first release was measured under a whole ``signoff run``, so the target of 4.5 s a cycle is met at ss_cold and
-ff_hot and missed at tt under that load.
+those of the first release, with the inputs 0.21 mV lower (note 13). The CPU time of each whole-converter run is
+given below, each with one other run of the same size beside it on the shared machine.
+
+===================== ========= ========== ===========
+Run                   CPU time  Cycles     A cycle
+===================== ========= ========== ===========
+adc_ramp tt, ramp 1   336 s     73.6       4.6 s
+adc_ramp tt, ramp 2   339 s     73.6       4.6 s
+adc_ramp ss_cold      313 s     73.6       4.3 s
+adc_ramp ff_hot       343 s     73.6       4.7 s
+adc_sine tt           325 s     73.6       4.4 s
+===================== ========= ========== ===========
+
+The 10 s a cycle of the first release was measured under a whole ``signoff run``. Under the load above, a run with the
+seven votes of the second release (about 104 cycles) will take 8 CPU-minutes, and the seven whole-converter runs
+about 56 CPU-minutes, against the 60 allowed. The target of 4.5 s a cycle is missed at tt and ff_hot by 0.1 to 0.2 s
+and met at ss_cold, and it depends on the load that CI runs under.
 
 13 Bench triggers that slowed the run
 =====================================
@@ -282,3 +295,21 @@ The common mode at the fine strobe spreads over 15.9 mV against ±1 mV, and the 
 step follows the MIM corner (cap high at ss_cold, low at ff_hot) against the MOS capacitance on the plates, and the
 common mode follows the coarse comparators' gate charge, which they hold until the next clk edge. Both belong to the
 second release's changes to the comparator, the clock generator and the CDAC.
+
+15 Whole converter with mismatch (open)
+=======================================
+
+``make mismatch`` ran ``adc_ramp`` at tt on mismatch samples 1 and 2 (fixed seeds), once with calibration and once with
+the bench-only controller that holds every trim code at 16, with six cycles of calibration. The missing codes and the
+final trim codes are given below.
+
+=========== ===================== ============================= ==============================================
+Sample      Calibrated, missing   Held at 16, missing           Final trim codes, c1 to c7 and f1 to f7
+=========== ===================== ============================= ==============================================
+1           8 (ramp 1), 55        4 8 12 20 23 28, 36 44 48     16 15 19 16 17 15 18, 17 18 11 11 14 13 15
+                                  52 54 55 60
+2           none                  16, 40 48 49 56               16 10 16 15 9 8 12, 16 13 14 16 17 16 13
+=========== ===================== ============================= ==============================================
+
+Calibration removes most of the missing codes, and sample 1 still loses the codes at the outer coarse transitions
+(k = 1 and k = 7), where the trimmed offset is largest (note 6). The eight runs took 52 CPU-minutes.
