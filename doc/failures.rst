@@ -235,10 +235,19 @@ adc_ramp ff_hot       343 s     73.6       4.7 s
 adc_sine tt           325 s     73.6       4.4 s
 ===================== ========= ========== ===========
 
-The 10 s a cycle of the first release was measured under a whole ``signoff run``. Under the load above, a run with the
-seven votes of the second release (about 104 cycles) will take 8 CPU-minutes, and the seven whole-converter runs
-about 56 CPU-minutes, against the 60 allowed. The target of 4.5 s a cycle is missed at tt and ff_hot by 0.1 to 0.2 s
-and met at ss_cold, and it depends on the load that CI runs under.
+The time of an iteration moved from 5.3 ms to 8.3 ms with the load of the shared machine, while the iteration counts
+do not move. On cuts of ``adc_ramp`` at tt, a conversion cycle took 742 Newton iterations and a calibration cycle 649.
+A run with the seven votes of the second release (2 reset, 36 calibration and about 66 conversion cycles) therefore
+takes about 74000 iterations, 6.5 to 10 CPU-minutes, and the seven whole-converter runs 46 to 72 CPU-minutes against
+the 60 allowed. The 10 s a cycle of the first release was measured under a whole ``signoff run``. The target of 4.5 s a
+cycle is met at the lighter loads above at ss_cold only, and missed at tt and ff_hot by 0.1 to 0.2 s.
+
+With controllers built for nine and for seven votes in a scratch folder, ``adc_ramp`` ramp 1 at tt reported
+cal_cycles = 46, stopped at 1136 ns (113.6 cycles, 716 s of CPU time) and gave the same 64 codes and trim codes as
+with one vote. ``adc_sine`` at tt with seven votes stopped at 1036 ns (103.6 cycles, 660 s) and gave 36.22 dB. Its 64
+codes equal those of the one-vote run rotated by 30 samples except two: the second conversion after calibration in the
+one-vote run (note 13) and a sample 2.5 mV from a code edge, which the different trim codes can move. These two runs
+shared the machine with a load of three.
 
 13 Bench triggers that slowed the run
 =====================================
