@@ -251,3 +251,175 @@ fine-threshold scale that the fine taps were placed for (note 7). Ramp 1 at tt r
 times and codes 1, 3, 5 and 6 once, and ``adc_sine`` at tt gave 29.4 dB on transistors, against 36.3 dB in the first
 release, at 1.46 mW. The same ramp with the coarse strobe held to the clk rise, as in the first release (a run kept
 outside the repository), read every code exactly twice. The fine taps must be placed again for the new common mode.
+
+18 Cost of a clock cycle
+========================
+
+The CPU time of the whole converter was split with ngspice's own statistics (``rusage all``) on cuts of ``adc_ramp``
+at tt, simulated from decks kept outside the repository with the netlists of the first release. The cut from 100 ns to
+200 ns holds ten conversion cycles. Each cycle took 143 accepted time points and 18 rejected ones, 741 Newton
+iterations (5.2 a point) and 4.0 s of CPU time. Half of all steps sat at the largest step of 100 ps that the ``.tran``
+step sets, which accounts for about 100 points a cycle. Most of the others fall within 0.5 ns after each clk edge, where
+the source's corners and the bridges' edges are breakpoints that restart the step at a few picoseconds.
+
+The shares of the analysis time in the cut from 0 to 200 ns are given below.
+
+=============================== ========
+Part                            Share
+=============================== ========
+Device evaluation (matrix load) 76%
+LU factorisation (KLU)          10%
+Forward and back solve          3%
+Truncation, breakpoints, events 11%
+=============================== ========
+
+With the controller and every bridge replaced by fixed sources the iteration count fell by 4% only, so the XSPICE part
+is small. The cost follows the number of MOS devices times the Newton iterations. BSIM4 with the kit's body network
+gives about 5.5 equations a device (9315 in all). The first release held 1676 MOS devices, counted by block below.
+
+=========================================== ======== =========
+Block                                       Count    MOS each
+=========================================== ======== =========
+Comparator (``fosra_comparator``)           14       66
+Trim buffer in ``fosra_position``           70       4
+Coarse logic                                1        190
+CDAC with its drivers                       2        48
+Controller input buffer                     19       4
+Clock generator                             1        66
+Controller output buffer                    8        4
+Sampler                                     2        6
+=========================================== ======== =========
+
+The trim buffers duplicated the comparator's own trim inverters and were removed, so the bridge outputs now reach the
+trim pins directly (note 19). Of the 1396 devices left, the comparators hold 66%. Within each comparator, 20 devices
+are the trim inverter pairs and 8 the always-on reference-gate switches, and none of them switch during conversion.
+
+19 Run time levers and their accuracy
+=====================================
+
+Each change below was run on the same 200 ns cut of ``adc_ramp`` at tt with one conversion a cycle over the whole
+range, and compared with the same cut without the change. The accuracy column gives the largest change of the plate
+voltages at the strobes and of the comparators' decision times. A change of the analysis time is quoted only from two
+runs made side by side, because the shared machine moved the time of a fixed run by up to 35%.
+
+==================================== ================ ============================================ ====
+Change                               Cost             Accuracy                                     Kept
+==================================== ================ ============================================ ====
+Trim buffers removed                 -23% time        10 µV, 0.2 ps; codes of both ramps equal     yes
+Largest step 200 ps                  -7% iterations   decisions up to 150 ps, fine strobe 109 ps   no
+Largest step 1 ns                    -9% iterations   decisions up to 270 ps, fine strobe 176 ps   no
+Gear integration                     +27% iterations  common mode 0.9 mV, fine strobe 94 ps        no
+trtol = 1 with a 1 ns largest step   +86% iterations  common mode 0.6 mV, one decision reversed    no
+vntol = 10 µV, abstol = 0.1 nA       -2% iterations   6 µV, 0.3 ps                                 no
+bypass = 1                           -18% time        0.22 mV; trimmed trip points up to 0.125 mV  no
+==================================== ================ ============================================ ====
+
+The step of 100 ps is itself near the limit of the thresholds. A cut with a 25 ps step moved the plate common mode at
+the strobes by 0.7 to 0.8 mV against the 100 ps cut, and ``comparator_offset`` at tt without mismatch, with a 25 ps
+step, moved the trimmed trip points of c2 and c7 by 0.5 mV and changed the trim code of f5 from 15 to 14. Because the
+thresholds must hold to about 0.5 mV, no step or tolerance was loosened, and the bypass option was left off for the
+0.125 mV it moved c1 and f1 in the same bench.
+
+With the trim buffers removed, the ramp starting at the first hold after done and the run stopping once the last code
+is out, ``adc_ramp`` ramp 1 took 370 s of CPU time at tt (73.6 cycles, 5.0 s a cycle), while the first release's deck,
+run beside it, took 474 s (78.5 cycles, 6.0 s a cycle). The codes of both ramps at tt were equal sample by sample to
+those of the first release, with the inputs 0.21 mV lower (note 20). The CPU time of each whole-converter run is
+given below, each with one other run of the same size beside it on the shared machine.
+
+===================== ========= ========== ===========
+Run                   CPU time  Cycles     A cycle
+===================== ========= ========== ===========
+adc_ramp tt, ramp 1   336 s     73.6       4.6 s
+adc_ramp tt, ramp 2   339 s     73.6       4.6 s
+adc_ramp ss_cold      313 s     73.6       4.3 s
+adc_ramp ff_hot       343 s     73.6       4.7 s
+adc_sine tt           325 s     73.6       4.4 s
+===================== ========= ========== ===========
+
+The time of an iteration moved from 5.3 ms to 8.3 ms with the load of the shared machine, while the iteration counts
+do not move. On cuts of ``adc_ramp`` at tt, a conversion cycle took 742 Newton iterations and a calibration cycle 649.
+A run with the seven votes of the second release (2 reset, 36 calibration and about 66 conversion cycles) therefore
+takes about 74000 iterations, 6.5 to 10 CPU-minutes, and the seven whole-converter runs 46 to 72 CPU-minutes against
+the 60 allowed. The 10 s a cycle of the first release was measured under a whole ``signoff run``. The target of 4.5 s a
+cycle is met at the lighter loads above at ss_cold only, and missed at tt and ff_hot by 0.1 to 0.2 s.
+
+With controllers built for nine and for seven votes in a scratch folder, ``adc_ramp`` ramp 1 at tt reported
+cal_cycles = 46, stopped at 1136 ns (113.6 cycles, 716 s of CPU time) and gave the same 64 codes and trim codes as
+with one vote. ``adc_sine`` at tt with seven votes stopped at 1036 ns (103.6 cycles, 660 s) and gave 36.22 dB. Its 64
+codes equal those of the one-vote run rotated by 30 samples except two: the second conversion after calibration in the
+one-vote run (note 20) and a sample 2.5 mV from a code edge, which the different trim codes can move. These two runs
+shared the machine with a load of three.
+
+20 Bench triggers that slowed the run
+=====================================
+
+The ramp and the sine were made to follow done so that a calibration of any length needs no change to the benches.
+Several triggers made the converter itself take four to seven times the Newton iterations once done had risen, with
+the extra time points in the tracking phase, while the input at every hold was the same. Each was tried on a cut of
+``adc_ramp`` at tt that ends 25 ns or 45 ns after done. The same cuts with the ramp taken from a fixed PWL source or
+from time alone needed 6839 to 6885 and 8189 iterations.
+
+========================================================================= ======== ===========
+Trigger                                                                   Cut      Iterations
+========================================================================= ======== ===========
+XSPICE flip-flop on the first clk fall after done, into an integrator     100 ns   31252
+Integrator of done, rounded to the clk grid by a ``floor`` B-source       100 ns   30895
+Integrator of done gated by a pulse source in each hold phase             120 ns   56363
+Integrator of done gated by a sine squared in each hold phase             120 ns   55462
+Integrator of done gated by the clock source                              120 ns   8189
+Integrator of done alone, ramp from its value (kept)                      120 ns   8167
+========================================================================= ======== ===========
+
+The cause inside ngspice was not found. The kept ramp starts 5 ns after done's 50% crossing, which comes 0.26 ns after
+the clk rise at tt, so the samples sit 0.21 mV below their nominal values. The sine runs from the start of the run
+with its phase fixed to a hold at 80 ns, because 64 coherent samples from any later hold take the same 64 phases in a
+rotated order. Two more hazards were met on the way. A 1 TΩ path that gives the integrator an operating point turned
+the 0.5 µV that done shows there into a start of 0.26 V, so the current is zero below 10% of the swing. ngspice also
+drops the braces of a compound parameter such as ``{a/b}`` in a B-source, where the division then binds to its
+neighbours, so the benches give such values their own ``.param``.
+
+With the sine started at the first hold after done, ``adc_sine`` at tt read sample 1 (-2.6 mV, 2.6 mV from a code
+edge) as 30 where four cycles later it read 31, and the first release's deck with its sine moved to the same first
+hold read it as 30 too. Static inputs read right from the first conversion. The second conversion after calibration
+therefore still carries an error of more than 2.6 mV on a fast input, which stays open.
+
+21 Front end at the three corners (open)
+========================================
+
+``front_end`` converts four inputs at the middle of coarse segments 0, 7, 3 and 4 with every trim code at 16. The
+figures of the present circuit are given below.
+
+============================================== ========= ========= =========
+Figure                                         tt        ss_cold   ff_hot
+============================================== ========= ========= =========
+Plate common mode at the coarse strobe, mV     5.11      6.81      5.12
+Common mode 0.3 ns later, mV                   -7.61     -3.16     -10.32
+Common mode at the fine strobe, mV             -33.14    -24.56    -40.43
+vmid against (vrefp + vrefn)/2, mV             3.08      2.41      3.94
+CDAC step per code, mV                         128.27    132.16    123.41
+Coarse tap spacing, mV                         129.80    129.79    129.78
+CDAC step against the taps                     -1.18%    +1.82%    -4.91%
+============================================== ========= ========= =========
+
+The common mode at the fine strobe spreads over 15.9 mV against ±1 mV, and the CDAC step over 6.7% against ±0.3%. The
+step follows the MIM corner (cap high at ss_cold, low at ff_hot) against the MOS capacitance on the plates, and the
+common mode follows the coarse comparators' gate charge, which they hold until the next clk edge. Both belong to the
+second release's changes to the comparator, the clock generator and the CDAC.
+
+22 Whole converter with mismatch (open)
+=======================================
+
+``make mismatch`` ran ``adc_ramp`` at tt on mismatch samples 1 and 2 (fixed seeds), once with calibration and once with
+the bench-only controller that holds every trim code at 16, with six cycles of calibration. The missing codes and the
+final trim codes are given below.
+
+=========== ===================== ============================= ==============================================
+Sample      Calibrated, missing   Held at 16, missing           Final trim codes, c1 to c7 and f1 to f7
+=========== ===================== ============================= ==============================================
+1           8 (ramp 1), 55        4 8 12 20 23 28, 36 44 48     16 15 19 16 17 15 18, 17 18 11 11 14 13 15
+                                  52 54 55 60
+2           none                  16, 40 48 49 56               16 10 16 15 9 8 12, 16 13 14 16 17 16 13
+=========== ===================== ============================= ==============================================
+
+Calibration removes most of the missing codes, and sample 1 still loses the codes at the outer coarse transitions
+(k = 1 and k = 7), where the trimmed offset is largest (note 6). The eight runs took 52 CPU-minutes.
