@@ -11,7 +11,9 @@
 // decision[m] the outp of trim position m. The outputs leave MSB first,
 // q11[15] to q0[0], as
 // {cal, done, 6'b0, trim[13] .. trim[0], code[13] .. code[0], 2'b0}.
-module offset_logic_cosim (
+module offset_logic_cosim #(
+    parameter int VOTES = 1
+) (
     input  [16:0] din,
     output [15:0] q11,
     output [15:0] q10,
@@ -34,7 +36,7 @@ module offset_logic_cosim (
     logic [5:0]       dout;
     logic             finished;
 
-    fosra_ctrl controller (
+    fosra_ctrl #(.VOTES(VOTES)) controller (
         .clk    (din[16]),
         .rst_n  (din[15]),
         .coarse (din[6:0]),

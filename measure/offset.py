@@ -4,14 +4,38 @@
 import os
 import sys
 
+import numpy as np
+
 from measure import codes, trip, waves
 
-POSITIONS = [f"c{k}" for k in range(1, 8)] + [f"f{j}" for j in range(1, 8)]
+# position, refp tap, refn tap
+POSITIONS = [("c1", "cn3", "cp3"), ("c2", "cn2", "cp2"), ("c3", "cn1", "cp1"), ("c4", "vmid", "vmid"),
+             ("c5", "cp1", "cn1"), ("c6", "cp2", "cn2"), ("c7", "cp3", "cn3"),
+             ("f1", "fn3", "fp3"), ("f2", "fn2", "fp2"), ("f3", "fn1", "fp1"), ("f4", "vmid", "vmid"),
+             ("f5", "fp1", "fn1"), ("f6", "fp2", "fn2"), ("f7", "fp3", "fn3")]
+NAMES = [name for name, _, _ in POSITIONS]
 SETTLE = 2e-9
+BEFORE_STROBE = 50e-12
+
+
+def held_error(table, name, refp, refn, instant):
+    """Held plate difference less tap difference less search value, at one instant."""
+    def at(column):
+        return float(codes.value_at(table["time"], waves.column(table, column), instant))
+
+    held = at(f"v(x{name}.inp)") - at(f"v(x{name}.inn)")
+    taps = at(f"v({refp})") - at(f"v({refn})")
+    return held - taps - at(f"v(off_{name})")
 
 
 def analyse(table, vdd):
-    """Untrimmed and trimmed trip points, read where each search window closes."""
+    """Untrimmed and trimmed trip points, referred to the held plates against the taps.
+
+    The search value of each window is read where the window closes. The
+    plate switches and the tap ripple move the held difference away from the
+    source difference, so each trip point is corrected by that error at the
+    window's last strobe, whose trial value lies within one step of the trip.
+    """
     level = vdd / 2
     time = table["time"]
     run = waves.column(table, "v(run)")
@@ -23,22 +47,35 @@ def analyse(table, vdd):
     finish = codes.crossings(time, waves.column(table, "v(done)"), level)
     if len(finish) == 0 or finish[0] > opens[1]:
         raise trip.TripError("calibration has not finished when the trimmed search starts")
+    strobes = codes.crossings(time, waves.column(table, "v(strobe)"), level)
+    if len(strobes) < 3:
+        raise trip.TripError("fewer than three strobes")
+    period = float(np.median(np.diff(strobes)))
 
     result = {}
-    for index, name in enumerate(POSITIONS):
+    for index, (name, refp, refn) in enumerate(POSITIONS):
         value = waves.column(table, f"v(off_{name})")
         result[name] = {}
-        for close, label in zip(closes, ("untrimmed", "trimmed")):
+        for opening, close, label in zip(opens, closes, ("untrimmed", "trimmed")):
+            last = strobes[(strobes > opening) & (strobes < close - period / 2)]
+            if len(last) == 0:
+                raise trip.TripError(f"{name}, {label}: no strobe inside the window")
             instant = close - SETTLE
             try:
-                result[name][label] = trip.search_trip(
-                    float(codes.value_at(time, value, instant)),
-                    float(codes.value_at(time, full_scale, instant)))
+                found = trip.search_trip(float(codes.value_at(time, value, instant)),
+                                         float(codes.value_at(time, full_scale, instant)))
             except trip.TripError as error:
                 raise trip.TripError(f"{name}, {label}: {error}") from error
+            result[name][label] = found + held_error(table, name, refp, refn, last[-1] - BEFORE_STROBE)
         bits = [waves.column(table, f"v(tr{index}_{bit}_v)")[-1] > level for bit in range(4, -1, -1)]
         result[name]["code"] = int("".join("1" if bit else "0" for bit in bits), 2)
     return result
+
+
+def worst(result, label):
+    """Largest magnitude among the positions, and its position."""
+    name = max(NAMES, key=lambda item: abs(result[item][label]))
+    return abs(result[name][label]), name
 
 
 def main():
@@ -46,13 +83,12 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     result = analyse(waves.read_table(os.path.join(folder, "offset.txt")), vdd)
     for label in ("untrimmed", "trimmed"):
-        for name in POSITIONS:
+        for name in NAMES:
             print(f"offset_{label}_{name}_mv = {1e3 * result[name][label]:.3f}")
-    for name in POSITIONS:
+    for name in NAMES:
         print(f"trim_code_{name} = {result[name]['code']}")
     for label in ("untrimmed", "trimmed"):
-        for name in POSITIONS:
-            print(f"offset_{label}_mv = {1e3 * abs(result[name][label]):.3f}")
+        print(f"offset_{label}_mv = {1e3 * worst(result, label)[0]:.3f}")
     return 0
 
 

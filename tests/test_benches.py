@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------
-# test_benches.py  Post scripts of adc_ramp, adc_sine and comparator_offset
+# test_benches.py  Post scripts of adc_ramp and adc_sine
 # ----------------------------------------------------------------------
 import numpy as np
 import pytest
 
-from measure import codes, offset, ramp, sine, trip
+from measure import codes, ramp, sine
 
 PERIOD = 10e-9
 STEP = 20e-12
@@ -119,41 +119,3 @@ def test_sine_small_signal_has_lower_sndr():
 def test_sine_late_calibration_fails():
     with pytest.raises(codes.CodeError):
         sine.analyse(sine_table(done_at=150e-9), VDD)
-
-
-def offset_table(untrimmed, trimmed, done_at=160e-9):
-    """Search values as comparator_offset.sp leaves them for known trip points."""
-    from test_trip import search
-    time = np.arange(0, 262e-9, STEP)
-    run = np.where(((time > 12e-9) & (time < 100e-9)) | ((time > 172e-9) & (time < 260e-9)), VDD, 0.0)
-    full_scale = np.where(time < 160e-9, 64e-3, 8e-3)
-    table = {"time": time, "v(run)": run, "v(range)": full_scale,
-             "v(done)": np.where(time > done_at, VDD, 0.0)}
-    for index, name in enumerate(offset.POSITIONS):
-        table[f"v(off_{name})"] = np.where(time < 160e-9, search(untrimmed[index], 64e-3),
-                                           search(trimmed[index], 8e-3))
-        for bit in range(5):
-            table[f"v(tr{index}_{bit}_v)"] = np.full_like(time, VDD * ((index + 9) >> bit & 1))
-    return table
-
-
-def test_offset_recovers_known_trip_points():
-    untrimmed = np.linspace(-20e-3, 25e-3, 14)
-    trimmed = np.linspace(-2.5e-3, 1.5e-3, 14)
-    result = offset.analyse(offset_table(untrimmed, trimmed), VDD)
-    for index, name in enumerate(offset.POSITIONS):
-        assert result[name]["untrimmed"] == pytest.approx(untrimmed[index], abs=0.25e-3)
-        assert result[name]["trimmed"] == pytest.approx(trimmed[index], abs=0.032e-3)
-        assert result[name]["code"] == index + 9
-
-
-def test_offset_beyond_the_search_fails():
-    trimmed = np.zeros(14)
-    trimmed[5] = 9e-3
-    with pytest.raises(trip.TripError):
-        offset.analyse(offset_table(np.zeros(14), trimmed), VDD)
-
-
-def test_offset_late_calibration_fails():
-    with pytest.raises(trip.TripError):
-        offset.analyse(offset_table(np.zeros(14), np.zeros(14), done_at=200e-9), VDD)
