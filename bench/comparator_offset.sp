@@ -4,6 +4,9 @@ comparator_offset
 * ----------------------------------------------------------------------
 * Each comparator sees its inputs as the converter holds them: sampled
 * through a switch that opens before the strobe onto 2.2 pF / 7 per side.
+* The sources follow the common mode of the comparator's own taps, whose
+* charge from the end of calibration drains over some 200 ns, so the
+* trip points leave that drift of the ladder out.
 * The search runs on the sources, so the post script refers every trip
 * point to the held plates against the taps at the last strobe.
 * The controller runs with one vote per bit. A run with the product's
@@ -16,7 +19,6 @@ comparator_offset
 
 * -- Supplies and references -------------------------------------------
 vsupply   vdd     0 {vdd}
-vvcm      vcm_ref 0 {vcm}
 vrefp_src vrefp_s 0 {vrefp}
 vrefn_src vrefn_s 0 {vrefn}
 rrefp     vrefp_s vrefp 10
@@ -80,6 +82,9 @@ cwn  outn vss 4f
 bth_c1 th_c1_s 0 v = v(cn3) - v(cp3)
 rth_c1 th_c1_s th_c1 100k
 cth_c1 th_c1 0 10p
+btc_c1 tc_c1_s 0 v = (v(cn3) + v(cp3))/2
+rtc_c1 tc_c1_s tc_c1 50k
+ctc_c1 tc_c1 0 0.1p
 rsf0_7 s0_7_v s0_7_f 1k
 csf0_7 s0_7_f 0 10f
 rsf0_6 s0_6_v s0_6_f 1k
@@ -97,8 +102,8 @@ csf0_1 s0_1_f 0 10f
 rsf0_0 s0_0_v s0_0_f 1k
 csf0_0 s0_0_f 0 10f
 boff_c1 off_c1 0 v = v(range)*((128*v(s0_7_f) + 64*v(s0_6_f) + 32*v(s0_5_f) + 16*v(s0_4_f) + 8*v(s0_3_f) + 4*v(s0_2_f) + 2*v(s0_1_f) + 1*v(s0_0_f))/{vdd} - 128)/128
-bip_c1 ip_c1_s 0 v = {vcm + cm_c1} + (v(th_c1) + v(off_c1))/2
-bin_c1 in_c1_s 0 v = {vcm + cm_c1} - (v(th_c1) + v(off_c1))/2
+bip_c1 ip_c1_s 0 v = v(tc_c1) + {cm_c1} + (v(th_c1) + v(off_c1))/2
+bin_c1 in_c1_s 0 v = v(tc_c1) + {cm_c1} - (v(th_c1) + v(off_c1))/2
 rip_c1 ip_c1_s ip_c1 50
 rin_c1 in_c1_s in_c1 50
 xc1 ip_c1 in_c1 cn3 cp3 cal_a strobe track track_b tr0_4_v tr0_3_v tr0_2_v tr0_1_v tr0_0_v out_c1 vdd 0 offset_position
@@ -107,6 +112,9 @@ xc1 ip_c1 in_c1 cn3 cp3 cal_a strobe track track_b tr0_4_v tr0_3_v tr0_2_v tr0_1
 bth_c2 th_c2_s 0 v = v(cn2) - v(cp2)
 rth_c2 th_c2_s th_c2 100k
 cth_c2 th_c2 0 10p
+btc_c2 tc_c2_s 0 v = (v(cn2) + v(cp2))/2
+rtc_c2 tc_c2_s tc_c2 50k
+ctc_c2 tc_c2 0 0.1p
 rsf1_7 s1_7_v s1_7_f 1k
 csf1_7 s1_7_f 0 10f
 rsf1_6 s1_6_v s1_6_f 1k
@@ -124,8 +132,8 @@ csf1_1 s1_1_f 0 10f
 rsf1_0 s1_0_v s1_0_f 1k
 csf1_0 s1_0_f 0 10f
 boff_c2 off_c2 0 v = v(range)*((128*v(s1_7_f) + 64*v(s1_6_f) + 32*v(s1_5_f) + 16*v(s1_4_f) + 8*v(s1_3_f) + 4*v(s1_2_f) + 2*v(s1_1_f) + 1*v(s1_0_f))/{vdd} - 128)/128
-bip_c2 ip_c2_s 0 v = {vcm + cm_c2} + (v(th_c2) + v(off_c2))/2
-bin_c2 in_c2_s 0 v = {vcm + cm_c2} - (v(th_c2) + v(off_c2))/2
+bip_c2 ip_c2_s 0 v = v(tc_c2) + {cm_c2} + (v(th_c2) + v(off_c2))/2
+bin_c2 in_c2_s 0 v = v(tc_c2) + {cm_c2} - (v(th_c2) + v(off_c2))/2
 rip_c2 ip_c2_s ip_c2 50
 rin_c2 in_c2_s in_c2 50
 xc2 ip_c2 in_c2 cn2 cp2 cal_a strobe track track_b tr1_4_v tr1_3_v tr1_2_v tr1_1_v tr1_0_v out_c2 vdd 0 offset_position
@@ -134,6 +142,9 @@ xc2 ip_c2 in_c2 cn2 cp2 cal_a strobe track track_b tr1_4_v tr1_3_v tr1_2_v tr1_1
 bth_c3 th_c3_s 0 v = v(cn1) - v(cp1)
 rth_c3 th_c3_s th_c3 100k
 cth_c3 th_c3 0 10p
+btc_c3 tc_c3_s 0 v = (v(cn1) + v(cp1))/2
+rtc_c3 tc_c3_s tc_c3 50k
+ctc_c3 tc_c3 0 0.1p
 rsf2_7 s2_7_v s2_7_f 1k
 csf2_7 s2_7_f 0 10f
 rsf2_6 s2_6_v s2_6_f 1k
@@ -151,8 +162,8 @@ csf2_1 s2_1_f 0 10f
 rsf2_0 s2_0_v s2_0_f 1k
 csf2_0 s2_0_f 0 10f
 boff_c3 off_c3 0 v = v(range)*((128*v(s2_7_f) + 64*v(s2_6_f) + 32*v(s2_5_f) + 16*v(s2_4_f) + 8*v(s2_3_f) + 4*v(s2_2_f) + 2*v(s2_1_f) + 1*v(s2_0_f))/{vdd} - 128)/128
-bip_c3 ip_c3_s 0 v = {vcm + cm_c3} + (v(th_c3) + v(off_c3))/2
-bin_c3 in_c3_s 0 v = {vcm + cm_c3} - (v(th_c3) + v(off_c3))/2
+bip_c3 ip_c3_s 0 v = v(tc_c3) + {cm_c3} + (v(th_c3) + v(off_c3))/2
+bin_c3 in_c3_s 0 v = v(tc_c3) + {cm_c3} - (v(th_c3) + v(off_c3))/2
 rip_c3 ip_c3_s ip_c3 50
 rin_c3 in_c3_s in_c3 50
 xc3 ip_c3 in_c3 cn1 cp1 cal_a strobe track track_b tr2_4_v tr2_3_v tr2_2_v tr2_1_v tr2_0_v out_c3 vdd 0 offset_position
@@ -161,6 +172,9 @@ xc3 ip_c3 in_c3 cn1 cp1 cal_a strobe track track_b tr2_4_v tr2_3_v tr2_2_v tr2_1
 bth_c4 th_c4_s 0 v = v(vmid) - v(vmid)
 rth_c4 th_c4_s th_c4 100k
 cth_c4 th_c4 0 10p
+btc_c4 tc_c4_s 0 v = (v(vmid) + v(vmid))/2
+rtc_c4 tc_c4_s tc_c4 50k
+ctc_c4 tc_c4 0 0.1p
 rsf3_7 s3_7_v s3_7_f 1k
 csf3_7 s3_7_f 0 10f
 rsf3_6 s3_6_v s3_6_f 1k
@@ -178,8 +192,8 @@ csf3_1 s3_1_f 0 10f
 rsf3_0 s3_0_v s3_0_f 1k
 csf3_0 s3_0_f 0 10f
 boff_c4 off_c4 0 v = v(range)*((128*v(s3_7_f) + 64*v(s3_6_f) + 32*v(s3_5_f) + 16*v(s3_4_f) + 8*v(s3_3_f) + 4*v(s3_2_f) + 2*v(s3_1_f) + 1*v(s3_0_f))/{vdd} - 128)/128
-bip_c4 ip_c4_s 0 v = {vcm + cm_c4} + (v(th_c4) + v(off_c4))/2
-bin_c4 in_c4_s 0 v = {vcm + cm_c4} - (v(th_c4) + v(off_c4))/2
+bip_c4 ip_c4_s 0 v = v(tc_c4) + {cm_c4} + (v(th_c4) + v(off_c4))/2
+bin_c4 in_c4_s 0 v = v(tc_c4) + {cm_c4} - (v(th_c4) + v(off_c4))/2
 rip_c4 ip_c4_s ip_c4 50
 rin_c4 in_c4_s in_c4 50
 xc4 ip_c4 in_c4 vmid vmid cal_a strobe track track_b tr3_4_v tr3_3_v tr3_2_v tr3_1_v tr3_0_v out_c4 vdd 0 offset_position
@@ -188,6 +202,9 @@ xc4 ip_c4 in_c4 vmid vmid cal_a strobe track track_b tr3_4_v tr3_3_v tr3_2_v tr3
 bth_c5 th_c5_s 0 v = v(cp1) - v(cn1)
 rth_c5 th_c5_s th_c5 100k
 cth_c5 th_c5 0 10p
+btc_c5 tc_c5_s 0 v = (v(cp1) + v(cn1))/2
+rtc_c5 tc_c5_s tc_c5 50k
+ctc_c5 tc_c5 0 0.1p
 rsf4_7 s4_7_v s4_7_f 1k
 csf4_7 s4_7_f 0 10f
 rsf4_6 s4_6_v s4_6_f 1k
@@ -205,8 +222,8 @@ csf4_1 s4_1_f 0 10f
 rsf4_0 s4_0_v s4_0_f 1k
 csf4_0 s4_0_f 0 10f
 boff_c5 off_c5 0 v = v(range)*((128*v(s4_7_f) + 64*v(s4_6_f) + 32*v(s4_5_f) + 16*v(s4_4_f) + 8*v(s4_3_f) + 4*v(s4_2_f) + 2*v(s4_1_f) + 1*v(s4_0_f))/{vdd} - 128)/128
-bip_c5 ip_c5_s 0 v = {vcm + cm_c5} + (v(th_c5) + v(off_c5))/2
-bin_c5 in_c5_s 0 v = {vcm + cm_c5} - (v(th_c5) + v(off_c5))/2
+bip_c5 ip_c5_s 0 v = v(tc_c5) + {cm_c5} + (v(th_c5) + v(off_c5))/2
+bin_c5 in_c5_s 0 v = v(tc_c5) + {cm_c5} - (v(th_c5) + v(off_c5))/2
 rip_c5 ip_c5_s ip_c5 50
 rin_c5 in_c5_s in_c5 50
 xc5 ip_c5 in_c5 cp1 cn1 cal_a strobe track track_b tr4_4_v tr4_3_v tr4_2_v tr4_1_v tr4_0_v out_c5 vdd 0 offset_position
@@ -215,6 +232,9 @@ xc5 ip_c5 in_c5 cp1 cn1 cal_a strobe track track_b tr4_4_v tr4_3_v tr4_2_v tr4_1
 bth_c6 th_c6_s 0 v = v(cp2) - v(cn2)
 rth_c6 th_c6_s th_c6 100k
 cth_c6 th_c6 0 10p
+btc_c6 tc_c6_s 0 v = (v(cp2) + v(cn2))/2
+rtc_c6 tc_c6_s tc_c6 50k
+ctc_c6 tc_c6 0 0.1p
 rsf5_7 s5_7_v s5_7_f 1k
 csf5_7 s5_7_f 0 10f
 rsf5_6 s5_6_v s5_6_f 1k
@@ -232,8 +252,8 @@ csf5_1 s5_1_f 0 10f
 rsf5_0 s5_0_v s5_0_f 1k
 csf5_0 s5_0_f 0 10f
 boff_c6 off_c6 0 v = v(range)*((128*v(s5_7_f) + 64*v(s5_6_f) + 32*v(s5_5_f) + 16*v(s5_4_f) + 8*v(s5_3_f) + 4*v(s5_2_f) + 2*v(s5_1_f) + 1*v(s5_0_f))/{vdd} - 128)/128
-bip_c6 ip_c6_s 0 v = {vcm + cm_c6} + (v(th_c6) + v(off_c6))/2
-bin_c6 in_c6_s 0 v = {vcm + cm_c6} - (v(th_c6) + v(off_c6))/2
+bip_c6 ip_c6_s 0 v = v(tc_c6) + {cm_c6} + (v(th_c6) + v(off_c6))/2
+bin_c6 in_c6_s 0 v = v(tc_c6) + {cm_c6} - (v(th_c6) + v(off_c6))/2
 rip_c6 ip_c6_s ip_c6 50
 rin_c6 in_c6_s in_c6 50
 xc6 ip_c6 in_c6 cp2 cn2 cal_a strobe track track_b tr5_4_v tr5_3_v tr5_2_v tr5_1_v tr5_0_v out_c6 vdd 0 offset_position
@@ -242,6 +262,9 @@ xc6 ip_c6 in_c6 cp2 cn2 cal_a strobe track track_b tr5_4_v tr5_3_v tr5_2_v tr5_1
 bth_c7 th_c7_s 0 v = v(cp3) - v(cn3)
 rth_c7 th_c7_s th_c7 100k
 cth_c7 th_c7 0 10p
+btc_c7 tc_c7_s 0 v = (v(cp3) + v(cn3))/2
+rtc_c7 tc_c7_s tc_c7 50k
+ctc_c7 tc_c7 0 0.1p
 rsf6_7 s6_7_v s6_7_f 1k
 csf6_7 s6_7_f 0 10f
 rsf6_6 s6_6_v s6_6_f 1k
@@ -259,8 +282,8 @@ csf6_1 s6_1_f 0 10f
 rsf6_0 s6_0_v s6_0_f 1k
 csf6_0 s6_0_f 0 10f
 boff_c7 off_c7 0 v = v(range)*((128*v(s6_7_f) + 64*v(s6_6_f) + 32*v(s6_5_f) + 16*v(s6_4_f) + 8*v(s6_3_f) + 4*v(s6_2_f) + 2*v(s6_1_f) + 1*v(s6_0_f))/{vdd} - 128)/128
-bip_c7 ip_c7_s 0 v = {vcm + cm_c7} + (v(th_c7) + v(off_c7))/2
-bin_c7 in_c7_s 0 v = {vcm + cm_c7} - (v(th_c7) + v(off_c7))/2
+bip_c7 ip_c7_s 0 v = v(tc_c7) + {cm_c7} + (v(th_c7) + v(off_c7))/2
+bin_c7 in_c7_s 0 v = v(tc_c7) + {cm_c7} - (v(th_c7) + v(off_c7))/2
 rip_c7 ip_c7_s ip_c7 50
 rin_c7 in_c7_s in_c7 50
 xc7 ip_c7 in_c7 cp3 cn3 cal_a strobe track track_b tr6_4_v tr6_3_v tr6_2_v tr6_1_v tr6_0_v out_c7 vdd 0 offset_position
@@ -269,6 +292,9 @@ xc7 ip_c7 in_c7 cp3 cn3 cal_a strobe track track_b tr6_4_v tr6_3_v tr6_2_v tr6_1
 bth_f1 th_f1_s 0 v = v(fn3) - v(fp3)
 rth_f1 th_f1_s th_f1 100k
 cth_f1 th_f1 0 10p
+btc_f1 tc_f1_s 0 v = (v(fn3) + v(fp3))/2
+rtc_f1 tc_f1_s tc_f1 50k
+ctc_f1 tc_f1 0 0.1p
 rsf7_7 s7_7_v s7_7_f 1k
 csf7_7 s7_7_f 0 10f
 rsf7_6 s7_6_v s7_6_f 1k
@@ -286,8 +312,8 @@ csf7_1 s7_1_f 0 10f
 rsf7_0 s7_0_v s7_0_f 1k
 csf7_0 s7_0_f 0 10f
 boff_f1 off_f1 0 v = v(range)*((128*v(s7_7_f) + 64*v(s7_6_f) + 32*v(s7_5_f) + 16*v(s7_4_f) + 8*v(s7_3_f) + 4*v(s7_2_f) + 2*v(s7_1_f) + 1*v(s7_0_f))/{vdd} - 128)/128
-bip_f1 ip_f1_s 0 v = {vcm + cm_f1} + (v(th_f1) + v(off_f1))/2
-bin_f1 in_f1_s 0 v = {vcm + cm_f1} - (v(th_f1) + v(off_f1))/2
+bip_f1 ip_f1_s 0 v = v(tc_f1) + {cm_f1} + (v(th_f1) + v(off_f1))/2
+bin_f1 in_f1_s 0 v = v(tc_f1) + {cm_f1} - (v(th_f1) + v(off_f1))/2
 rip_f1 ip_f1_s ip_f1 50
 rin_f1 in_f1_s in_f1 50
 xf1 ip_f1 in_f1 fn3 fp3 cal_a strobe track track_b tr7_4_v tr7_3_v tr7_2_v tr7_1_v tr7_0_v out_f1 vdd 0 offset_position
@@ -296,6 +322,9 @@ xf1 ip_f1 in_f1 fn3 fp3 cal_a strobe track track_b tr7_4_v tr7_3_v tr7_2_v tr7_1
 bth_f2 th_f2_s 0 v = v(fn2) - v(fp2)
 rth_f2 th_f2_s th_f2 100k
 cth_f2 th_f2 0 10p
+btc_f2 tc_f2_s 0 v = (v(fn2) + v(fp2))/2
+rtc_f2 tc_f2_s tc_f2 50k
+ctc_f2 tc_f2 0 0.1p
 rsf8_7 s8_7_v s8_7_f 1k
 csf8_7 s8_7_f 0 10f
 rsf8_6 s8_6_v s8_6_f 1k
@@ -313,8 +342,8 @@ csf8_1 s8_1_f 0 10f
 rsf8_0 s8_0_v s8_0_f 1k
 csf8_0 s8_0_f 0 10f
 boff_f2 off_f2 0 v = v(range)*((128*v(s8_7_f) + 64*v(s8_6_f) + 32*v(s8_5_f) + 16*v(s8_4_f) + 8*v(s8_3_f) + 4*v(s8_2_f) + 2*v(s8_1_f) + 1*v(s8_0_f))/{vdd} - 128)/128
-bip_f2 ip_f2_s 0 v = {vcm + cm_f2} + (v(th_f2) + v(off_f2))/2
-bin_f2 in_f2_s 0 v = {vcm + cm_f2} - (v(th_f2) + v(off_f2))/2
+bip_f2 ip_f2_s 0 v = v(tc_f2) + {cm_f2} + (v(th_f2) + v(off_f2))/2
+bin_f2 in_f2_s 0 v = v(tc_f2) + {cm_f2} - (v(th_f2) + v(off_f2))/2
 rip_f2 ip_f2_s ip_f2 50
 rin_f2 in_f2_s in_f2 50
 xf2 ip_f2 in_f2 fn2 fp2 cal_a strobe track track_b tr8_4_v tr8_3_v tr8_2_v tr8_1_v tr8_0_v out_f2 vdd 0 offset_position
@@ -323,6 +352,9 @@ xf2 ip_f2 in_f2 fn2 fp2 cal_a strobe track track_b tr8_4_v tr8_3_v tr8_2_v tr8_1
 bth_f3 th_f3_s 0 v = v(fn1) - v(fp1)
 rth_f3 th_f3_s th_f3 100k
 cth_f3 th_f3 0 10p
+btc_f3 tc_f3_s 0 v = (v(fn1) + v(fp1))/2
+rtc_f3 tc_f3_s tc_f3 50k
+ctc_f3 tc_f3 0 0.1p
 rsf9_7 s9_7_v s9_7_f 1k
 csf9_7 s9_7_f 0 10f
 rsf9_6 s9_6_v s9_6_f 1k
@@ -340,8 +372,8 @@ csf9_1 s9_1_f 0 10f
 rsf9_0 s9_0_v s9_0_f 1k
 csf9_0 s9_0_f 0 10f
 boff_f3 off_f3 0 v = v(range)*((128*v(s9_7_f) + 64*v(s9_6_f) + 32*v(s9_5_f) + 16*v(s9_4_f) + 8*v(s9_3_f) + 4*v(s9_2_f) + 2*v(s9_1_f) + 1*v(s9_0_f))/{vdd} - 128)/128
-bip_f3 ip_f3_s 0 v = {vcm + cm_f3} + (v(th_f3) + v(off_f3))/2
-bin_f3 in_f3_s 0 v = {vcm + cm_f3} - (v(th_f3) + v(off_f3))/2
+bip_f3 ip_f3_s 0 v = v(tc_f3) + {cm_f3} + (v(th_f3) + v(off_f3))/2
+bin_f3 in_f3_s 0 v = v(tc_f3) + {cm_f3} - (v(th_f3) + v(off_f3))/2
 rip_f3 ip_f3_s ip_f3 50
 rin_f3 in_f3_s in_f3 50
 xf3 ip_f3 in_f3 fn1 fp1 cal_a strobe track track_b tr9_4_v tr9_3_v tr9_2_v tr9_1_v tr9_0_v out_f3 vdd 0 offset_position
@@ -350,6 +382,9 @@ xf3 ip_f3 in_f3 fn1 fp1 cal_a strobe track track_b tr9_4_v tr9_3_v tr9_2_v tr9_1
 bth_f4 th_f4_s 0 v = v(vmid) - v(vmid)
 rth_f4 th_f4_s th_f4 100k
 cth_f4 th_f4 0 10p
+btc_f4 tc_f4_s 0 v = (v(vmid) + v(vmid))/2
+rtc_f4 tc_f4_s tc_f4 50k
+ctc_f4 tc_f4 0 0.1p
 rsf10_7 s10_7_v s10_7_f 1k
 csf10_7 s10_7_f 0 10f
 rsf10_6 s10_6_v s10_6_f 1k
@@ -367,8 +402,8 @@ csf10_1 s10_1_f 0 10f
 rsf10_0 s10_0_v s10_0_f 1k
 csf10_0 s10_0_f 0 10f
 boff_f4 off_f4 0 v = v(range)*((128*v(s10_7_f) + 64*v(s10_6_f) + 32*v(s10_5_f) + 16*v(s10_4_f) + 8*v(s10_3_f) + 4*v(s10_2_f) + 2*v(s10_1_f) + 1*v(s10_0_f))/{vdd} - 128)/128
-bip_f4 ip_f4_s 0 v = {vcm + cm_f4} + (v(th_f4) + v(off_f4))/2
-bin_f4 in_f4_s 0 v = {vcm + cm_f4} - (v(th_f4) + v(off_f4))/2
+bip_f4 ip_f4_s 0 v = v(tc_f4) + {cm_f4} + (v(th_f4) + v(off_f4))/2
+bin_f4 in_f4_s 0 v = v(tc_f4) + {cm_f4} - (v(th_f4) + v(off_f4))/2
 rip_f4 ip_f4_s ip_f4 50
 rin_f4 in_f4_s in_f4 50
 xf4 ip_f4 in_f4 vmid vmid cal_a strobe track track_b tr10_4_v tr10_3_v tr10_2_v tr10_1_v tr10_0_v out_f4 vdd 0 offset_position
@@ -377,6 +412,9 @@ xf4 ip_f4 in_f4 vmid vmid cal_a strobe track track_b tr10_4_v tr10_3_v tr10_2_v 
 bth_f5 th_f5_s 0 v = v(fp1) - v(fn1)
 rth_f5 th_f5_s th_f5 100k
 cth_f5 th_f5 0 10p
+btc_f5 tc_f5_s 0 v = (v(fp1) + v(fn1))/2
+rtc_f5 tc_f5_s tc_f5 50k
+ctc_f5 tc_f5 0 0.1p
 rsf11_7 s11_7_v s11_7_f 1k
 csf11_7 s11_7_f 0 10f
 rsf11_6 s11_6_v s11_6_f 1k
@@ -394,8 +432,8 @@ csf11_1 s11_1_f 0 10f
 rsf11_0 s11_0_v s11_0_f 1k
 csf11_0 s11_0_f 0 10f
 boff_f5 off_f5 0 v = v(range)*((128*v(s11_7_f) + 64*v(s11_6_f) + 32*v(s11_5_f) + 16*v(s11_4_f) + 8*v(s11_3_f) + 4*v(s11_2_f) + 2*v(s11_1_f) + 1*v(s11_0_f))/{vdd} - 128)/128
-bip_f5 ip_f5_s 0 v = {vcm + cm_f5} + (v(th_f5) + v(off_f5))/2
-bin_f5 in_f5_s 0 v = {vcm + cm_f5} - (v(th_f5) + v(off_f5))/2
+bip_f5 ip_f5_s 0 v = v(tc_f5) + {cm_f5} + (v(th_f5) + v(off_f5))/2
+bin_f5 in_f5_s 0 v = v(tc_f5) + {cm_f5} - (v(th_f5) + v(off_f5))/2
 rip_f5 ip_f5_s ip_f5 50
 rin_f5 in_f5_s in_f5 50
 xf5 ip_f5 in_f5 fp1 fn1 cal_a strobe track track_b tr11_4_v tr11_3_v tr11_2_v tr11_1_v tr11_0_v out_f5 vdd 0 offset_position
@@ -404,6 +442,9 @@ xf5 ip_f5 in_f5 fp1 fn1 cal_a strobe track track_b tr11_4_v tr11_3_v tr11_2_v tr
 bth_f6 th_f6_s 0 v = v(fp2) - v(fn2)
 rth_f6 th_f6_s th_f6 100k
 cth_f6 th_f6 0 10p
+btc_f6 tc_f6_s 0 v = (v(fp2) + v(fn2))/2
+rtc_f6 tc_f6_s tc_f6 50k
+ctc_f6 tc_f6 0 0.1p
 rsf12_7 s12_7_v s12_7_f 1k
 csf12_7 s12_7_f 0 10f
 rsf12_6 s12_6_v s12_6_f 1k
@@ -421,8 +462,8 @@ csf12_1 s12_1_f 0 10f
 rsf12_0 s12_0_v s12_0_f 1k
 csf12_0 s12_0_f 0 10f
 boff_f6 off_f6 0 v = v(range)*((128*v(s12_7_f) + 64*v(s12_6_f) + 32*v(s12_5_f) + 16*v(s12_4_f) + 8*v(s12_3_f) + 4*v(s12_2_f) + 2*v(s12_1_f) + 1*v(s12_0_f))/{vdd} - 128)/128
-bip_f6 ip_f6_s 0 v = {vcm + cm_f6} + (v(th_f6) + v(off_f6))/2
-bin_f6 in_f6_s 0 v = {vcm + cm_f6} - (v(th_f6) + v(off_f6))/2
+bip_f6 ip_f6_s 0 v = v(tc_f6) + {cm_f6} + (v(th_f6) + v(off_f6))/2
+bin_f6 in_f6_s 0 v = v(tc_f6) + {cm_f6} - (v(th_f6) + v(off_f6))/2
 rip_f6 ip_f6_s ip_f6 50
 rin_f6 in_f6_s in_f6 50
 xf6 ip_f6 in_f6 fp2 fn2 cal_a strobe track track_b tr12_4_v tr12_3_v tr12_2_v tr12_1_v tr12_0_v out_f6 vdd 0 offset_position
@@ -431,6 +472,9 @@ xf6 ip_f6 in_f6 fp2 fn2 cal_a strobe track track_b tr12_4_v tr12_3_v tr12_2_v tr
 bth_f7 th_f7_s 0 v = v(fp3) - v(fn3)
 rth_f7 th_f7_s th_f7 100k
 cth_f7 th_f7 0 10p
+btc_f7 tc_f7_s 0 v = (v(fp3) + v(fn3))/2
+rtc_f7 tc_f7_s tc_f7 50k
+ctc_f7 tc_f7 0 0.1p
 rsf13_7 s13_7_v s13_7_f 1k
 csf13_7 s13_7_f 0 10f
 rsf13_6 s13_6_v s13_6_f 1k
@@ -448,8 +492,8 @@ csf13_1 s13_1_f 0 10f
 rsf13_0 s13_0_v s13_0_f 1k
 csf13_0 s13_0_f 0 10f
 boff_f7 off_f7 0 v = v(range)*((128*v(s13_7_f) + 64*v(s13_6_f) + 32*v(s13_5_f) + 16*v(s13_4_f) + 8*v(s13_3_f) + 4*v(s13_2_f) + 2*v(s13_1_f) + 1*v(s13_0_f))/{vdd} - 128)/128
-bip_f7 ip_f7_s 0 v = {vcm + cm_f7} + (v(th_f7) + v(off_f7))/2
-bin_f7 in_f7_s 0 v = {vcm + cm_f7} - (v(th_f7) + v(off_f7))/2
+bip_f7 ip_f7_s 0 v = v(tc_f7) + {cm_f7} + (v(th_f7) + v(off_f7))/2
+bin_f7 in_f7_s 0 v = v(tc_f7) + {cm_f7} - (v(th_f7) + v(off_f7))/2
 rip_f7 ip_f7_s ip_f7 50
 rin_f7 in_f7_s in_f7 50
 xf7 ip_f7 in_f7 fp3 fn3 cal_a strobe track track_b tr13_4_v tr13_3_v tr13_2_v tr13_1_v tr13_0_v out_f7 vdd 0 offset_position
@@ -540,8 +584,8 @@ set xtrtol=7
 
 * -- Held common mode ---------------------------------------------------
 * The plate switches inject charge that depends on the level, so every
-* position's sources are shifted once until its plates hold vcm at the
-* strobe.
+* position's sources are shifted once until its plates hold the common
+* mode of its own taps at the strobe.
 tran 100p 10.15n
 meas tran held_p_c1 find v(xc1.inp) at=10.1n
 meas tran held_n_c1 find v(xc1.inn) at=10.1n
@@ -571,34 +615,47 @@ meas tran held_p_f6 find v(xf6.inp) at=10.1n
 meas tran held_n_f6 find v(xf6.inn) at=10.1n
 meas tran held_p_f7 find v(xf7.inp) at=10.1n
 meas tran held_n_f7 find v(xf7.inn) at=10.1n
-let middle = v(vcm_ref)[0]
-let shift = middle - (held_p_c1 + held_n_c1)/2
+meas tran taps_c1 find v(tc_c1) at=10.1n
+meas tran taps_c2 find v(tc_c2) at=10.1n
+meas tran taps_c3 find v(tc_c3) at=10.1n
+meas tran taps_c4 find v(tc_c4) at=10.1n
+meas tran taps_c5 find v(tc_c5) at=10.1n
+meas tran taps_c6 find v(tc_c6) at=10.1n
+meas tran taps_c7 find v(tc_c7) at=10.1n
+meas tran taps_f1 find v(tc_f1) at=10.1n
+meas tran taps_f2 find v(tc_f2) at=10.1n
+meas tran taps_f3 find v(tc_f3) at=10.1n
+meas tran taps_f4 find v(tc_f4) at=10.1n
+meas tran taps_f5 find v(tc_f5) at=10.1n
+meas tran taps_f6 find v(tc_f6) at=10.1n
+meas tran taps_f7 find v(tc_f7) at=10.1n
+let shift = taps_c1 - (held_p_c1 + held_n_c1)/2
 alterparam cm_c1 = $&shift
-let shift = middle - (held_p_c2 + held_n_c2)/2
+let shift = taps_c2 - (held_p_c2 + held_n_c2)/2
 alterparam cm_c2 = $&shift
-let shift = middle - (held_p_c3 + held_n_c3)/2
+let shift = taps_c3 - (held_p_c3 + held_n_c3)/2
 alterparam cm_c3 = $&shift
-let shift = middle - (held_p_c4 + held_n_c4)/2
+let shift = taps_c4 - (held_p_c4 + held_n_c4)/2
 alterparam cm_c4 = $&shift
-let shift = middle - (held_p_c5 + held_n_c5)/2
+let shift = taps_c5 - (held_p_c5 + held_n_c5)/2
 alterparam cm_c5 = $&shift
-let shift = middle - (held_p_c6 + held_n_c6)/2
+let shift = taps_c6 - (held_p_c6 + held_n_c6)/2
 alterparam cm_c6 = $&shift
-let shift = middle - (held_p_c7 + held_n_c7)/2
+let shift = taps_c7 - (held_p_c7 + held_n_c7)/2
 alterparam cm_c7 = $&shift
-let shift = middle - (held_p_f1 + held_n_f1)/2
+let shift = taps_f1 - (held_p_f1 + held_n_f1)/2
 alterparam cm_f1 = $&shift
-let shift = middle - (held_p_f2 + held_n_f2)/2
+let shift = taps_f2 - (held_p_f2 + held_n_f2)/2
 alterparam cm_f2 = $&shift
-let shift = middle - (held_p_f3 + held_n_f3)/2
+let shift = taps_f3 - (held_p_f3 + held_n_f3)/2
 alterparam cm_f3 = $&shift
-let shift = middle - (held_p_f4 + held_n_f4)/2
+let shift = taps_f4 - (held_p_f4 + held_n_f4)/2
 alterparam cm_f4 = $&shift
-let shift = middle - (held_p_f5 + held_n_f5)/2
+let shift = taps_f5 - (held_p_f5 + held_n_f5)/2
 alterparam cm_f5 = $&shift
-let shift = middle - (held_p_f6 + held_n_f6)/2
+let shift = taps_f6 - (held_p_f6 + held_n_f6)/2
 alterparam cm_f6 = $&shift
-let shift = middle - (held_p_f7 + held_n_f7)/2
+let shift = taps_f7 - (held_p_f7 + held_n_f7)/2
 alterparam cm_f7 = $&shift
 reset
 

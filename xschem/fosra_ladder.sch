@@ -173,63 +173,63 @@ T {outer segment, coarse scale 1.040} 1260 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 660 0 0 {name=C1 model=cap_mim_m3_1 W=27.2 L=27.2 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1560 630 0 1 {name=l91 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 1560 690 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {6 pF keeps tap dip below 1 mV} 1520 710 0 0 0.2 0.2 {}
+T {6 pF holds the reference} 1520 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 660 0 0 {name=C2 model=cap_mim_m3_1 W=27.2 L=27.2 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1820 630 0 1 {name=l93 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 1820 690 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {6 pF keeps tap dip below 1 mV} 1780 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 880 0 0 {name=C3 model=cap_mim_m3_1 W=27.2 L=27.2 MF=4 spiceprefix=X}
+T {6 pF holds the reference} 1780 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 880 0 0 {name=C3 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 850 0 1 {name=l95 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 0 910 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {6 pF keeps tap dip below 1 mV} -40 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 880 0 0 {name=C4 model=cap_mim_m3_1 W=27.2 L=27.2 MF=4 spiceprefix=X}
+T {0.5 pF, dips with the plates} -40 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 880 0 0 {name=C4 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 260 850 0 1 {name=l97 sig_type=std_logic lab=cp1}
 C {lab_pin.sym} 260 910 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {6 pF keeps tap dip below 1 mV} 220 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 880 0 0 {name=C5 model=cap_mim_m3_1 W=27.2 L=27.2 MF=4 spiceprefix=X}
+T {0.5 pF, dips with the plates} 220 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 880 0 0 {name=C5 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 850 0 1 {name=l99 sig_type=std_logic lab=cp2}
 C {lab_pin.sym} 520 910 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {6 pF keeps tap dip below 1 mV} 480 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 880 0 0 {name=C6 model=cap_mim_m3_1 W=27.2 L=27.2 MF=4 spiceprefix=X}
+T {0.5 pF, dips with the plates} 480 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 880 0 0 {name=C6 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 780 850 0 1 {name=l101 sig_type=std_logic lab=cp3}
 C {lab_pin.sym} 780 910 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {6 pF keeps tap dip below 1 mV} 740 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 880 0 0 {name=C7 model=cap_mim_m3_1 W=27.2 L=27.2 MF=4 spiceprefix=X}
+T {0.5 pF, dips with the plates} 740 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 880 0 0 {name=C7 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 850 0 1 {name=l103 sig_type=std_logic lab=cn1}
 C {lab_pin.sym} 1040 910 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {6 pF keeps tap dip below 1 mV} 1000 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 880 0 0 {name=C8 model=cap_mim_m3_1 W=27.2 L=27.2 MF=4 spiceprefix=X}
+T {0.5 pF, dips with the plates} 1000 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 880 0 0 {name=C8 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 850 0 1 {name=l105 sig_type=std_logic lab=cn2}
 C {lab_pin.sym} 1300 910 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {6 pF keeps tap dip below 1 mV} 1260 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 880 0 0 {name=C9 model=cap_mim_m3_1 W=27.2 L=27.2 MF=4 spiceprefix=X}
+T {0.5 pF, dips with the plates} 1260 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 880 0 0 {name=C9 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 850 0 1 {name=l107 sig_type=std_logic lab=cn3}
 C {lab_pin.sym} 1560 910 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {6 pF keeps tap dip below 1 mV} 1520 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 880 0 0 {name=C10 model=cap_mim_m3_1 W=27.2 L=27.2 MF=4 spiceprefix=X}
+T {0.5 pF, dips with the plates} 1520 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 880 0 0 {name=C10 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1820 850 0 1 {name=l109 sig_type=std_logic lab=fp1}
 C {lab_pin.sym} 1820 910 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {6 pF keeps tap dip below 1 mV} 1780 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1100 0 0 {name=C11 model=cap_mim_m3_1 W=27.2 L=27.2 MF=4 spiceprefix=X}
+T {0.5 pF, dips with the plates} 1780 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1100 0 0 {name=C11 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1070 0 1 {name=l111 sig_type=std_logic lab=fp2}
 C {lab_pin.sym} 0 1130 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {6 pF keeps tap dip below 1 mV} -40 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1100 0 0 {name=C12 model=cap_mim_m3_1 W=27.2 L=27.2 MF=4 spiceprefix=X}
+T {0.5 pF, dips with the plates} -40 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1100 0 0 {name=C12 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 260 1070 0 1 {name=l113 sig_type=std_logic lab=fp3}
 C {lab_pin.sym} 260 1130 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {6 pF keeps tap dip below 1 mV} 220 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1100 0 0 {name=C13 model=cap_mim_m3_1 W=27.2 L=27.2 MF=4 spiceprefix=X}
+T {0.5 pF, dips with the plates} 220 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1100 0 0 {name=C13 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 1070 0 1 {name=l115 sig_type=std_logic lab=fn1}
 C {lab_pin.sym} 520 1130 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {6 pF keeps tap dip below 1 mV} 480 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1100 0 0 {name=C14 model=cap_mim_m3_1 W=27.2 L=27.2 MF=4 spiceprefix=X}
+T {0.5 pF, dips with the plates} 480 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1100 0 0 {name=C14 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 780 1070 0 1 {name=l117 sig_type=std_logic lab=fn2}
 C {lab_pin.sym} 780 1130 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {6 pF keeps tap dip below 1 mV} 740 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1100 0 0 {name=C15 model=cap_mim_m3_1 W=27.2 L=27.2 MF=4 spiceprefix=X}
+T {0.5 pF, dips with the plates} 740 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1100 0 0 {name=C15 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1070 0 1 {name=l119 sig_type=std_logic lab=fn3}
 C {lab_pin.sym} 1040 1130 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {6 pF keeps tap dip below 1 mV} 1000 1150 0 0 0.2 0.2 {}
+T {0.5 pF, dips with the plates} 1000 1150 0 0 0.2 0.2 {}
 T {fosra_ladder.sch  Reference ladder, coarse and fine taps} -200 -390 0 0 0.5 0.5 {}
 T {Segments from vrefn up, in units of 7.8125 mV:} -200 -330 0 0 0.3 0.3 {}
 T {39.04 8.32 8.32 6.31 0.67 0.67 0.67 | mirror (total 128).} -200 -300 0 0 0.3 0.3 {}
