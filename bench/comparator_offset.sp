@@ -13,7 +13,7 @@ comparator_offset
 * seven votes ended on the same fourteen codes (doc/failures.rst).
 
 .param period = 10n
-.param t_rel  = 92.5n
+.param t_rel  = 84.5n
 .param cm_c1=0 cm_c2=0 cm_c3=0 cm_c4=0 cm_c5=0 cm_c6=0 cm_c7=0
 .param cm_f1=0 cm_f2=0 cm_f3=0 cm_f4=0 cm_f5=0 cm_f6=0 cm_f7=0
 
@@ -44,9 +44,9 @@ ven en 0 pwl(0 0 't_rel - 1n' 0 't_rel - 0.95n' {vdd})
 
 * -- Search windows ------------------------------------------------------
 * untrimmed: eight decisions at the clk rises from 15 ns, +-64 mV full scale
-* trimmed: eight decisions at the clk rises from 155 ns, +-32 mV full scale
-vrun   run   0 pwl(0 0 12n 0 12.05n {vdd} 90n {vdd} 90.05n 0 147n 0 147.05n {vdd} 227n {vdd} 227.05n 0)
-vrange range 0 pwl(0 64m 146n 64m 146.05n 32m)
+* trimmed: eight decisions at the clk rises from 145 ns, +-32 mV full scale
+vrun   run   0 pwl(0 0 12n 0 12.05n {vdd} 87n {vdd} 87.05n 0 137n 0 137.05n {vdd} 217n {vdd} 217.05n 0)
+vrange range 0 pwl(0 64m 136n 64m 136.05n 32m)
 
 * -- Positions -----------------------------------------------------------
 * The plates and their switches stand for the top plates at 2.2 pF / 7
@@ -660,25 +660,7 @@ alterparam cm_f7 = $&shift
 reset
 
 * -- Searches ---------------------------------------------------------------
-save v(run) v(range) v(done) v(strobe) v(off_c1) v(off_c2) v(off_c3) v(off_c4) v(off_c5) v(off_c6)
-+ v(off_c7) v(off_f1) v(off_f2) v(off_f3) v(off_f4) v(off_f5) v(off_f6) v(off_f7) v(xc1.inp) v(xc1.inn)
-+ v(xc2.inp) v(xc2.inn) v(xc3.inp) v(xc3.inn) v(xc4.inp) v(xc4.inn) v(xc5.inp) v(xc5.inn) v(xc6.inp)
-+ v(xc6.inn) v(xc7.inp) v(xc7.inn) v(xf1.inp) v(xf1.inn) v(xf2.inp) v(xf2.inn) v(xf3.inp) v(xf3.inn)
-+ v(xf4.inp) v(xf4.inn) v(xf5.inp) v(xf5.inn) v(xf6.inp) v(xf6.inn) v(xf7.inp) v(xf7.inn) v(vmid) v(cp1)
-+ v(cp2) v(cp3) v(cn1) v(cn2) v(cn3) v(fp1) v(fp2) v(fp3) v(fn1) v(fn2) v(fn3) v(tr0_4_v) v(tr0_3_v)
-+ v(tr0_2_v) v(tr0_1_v) v(tr0_0_v) v(tr1_4_v) v(tr1_3_v) v(tr1_2_v) v(tr1_1_v) v(tr1_0_v) v(tr2_4_v)
-+ v(tr2_3_v) v(tr2_2_v) v(tr2_1_v) v(tr2_0_v) v(tr3_4_v) v(tr3_3_v) v(tr3_2_v) v(tr3_1_v) v(tr3_0_v)
-+ v(tr4_4_v) v(tr4_3_v) v(tr4_2_v) v(tr4_1_v) v(tr4_0_v) v(tr5_4_v) v(tr5_3_v) v(tr5_2_v) v(tr5_1_v)
-+ v(tr5_0_v) v(tr6_4_v) v(tr6_3_v) v(tr6_2_v) v(tr6_1_v) v(tr6_0_v) v(tr7_4_v) v(tr7_3_v) v(tr7_2_v)
-+ v(tr7_1_v) v(tr7_0_v) v(tr8_4_v) v(tr8_3_v) v(tr8_2_v) v(tr8_1_v) v(tr8_0_v) v(tr9_4_v) v(tr9_3_v)
-+ v(tr9_2_v) v(tr9_1_v) v(tr9_0_v) v(tr10_4_v) v(tr10_3_v) v(tr10_2_v) v(tr10_1_v) v(tr10_0_v)
-+ v(tr11_4_v) v(tr11_3_v) v(tr11_2_v) v(tr11_1_v) v(tr11_0_v) v(tr12_4_v) v(tr12_3_v) v(tr12_2_v)
-+ v(tr12_1_v) v(tr12_0_v) v(tr13_4_v) v(tr13_3_v) v(tr13_2_v) v(tr13_1_v) v(tr13_0_v)
-tran 100p 228n
-rusage totiter traniter tranpoints trantime
-set wr_singlescale
-set wr_vecnames
-wrdata offset.txt v(run) v(range) v(done) v(strobe) v(off_c1) v(off_c2) v(off_c3) v(off_c4) v(off_c5)
+save v(run) v(range) v(done) v(strobe) v(cal_a) v(off_c1) v(off_c2) v(off_c3) v(off_c4) v(off_c5)
 + v(off_c6) v(off_c7) v(off_f1) v(off_f2) v(off_f3) v(off_f4) v(off_f5) v(off_f6) v(off_f7) v(xc1.inp)
 + v(xc1.inn) v(xc2.inp) v(xc2.inn) v(xc3.inp) v(xc3.inn) v(xc4.inp) v(xc4.inn) v(xc5.inp) v(xc5.inn)
 + v(xc6.inp) v(xc6.inn) v(xc7.inp) v(xc7.inn) v(xf1.inp) v(xf1.inn) v(xf2.inp) v(xf2.inn) v(xf3.inp)
@@ -692,5 +674,51 @@ wrdata offset.txt v(run) v(range) v(done) v(strobe) v(off_c1) v(off_c2) v(off_c3
 + v(tr9_3_v) v(tr9_2_v) v(tr9_1_v) v(tr9_0_v) v(tr10_4_v) v(tr10_3_v) v(tr10_2_v) v(tr10_1_v)
 + v(tr10_0_v) v(tr11_4_v) v(tr11_3_v) v(tr11_2_v) v(tr11_1_v) v(tr11_0_v) v(tr12_4_v) v(tr12_3_v)
 + v(tr12_2_v) v(tr12_1_v) v(tr12_0_v) v(tr13_4_v) v(tr13_3_v) v(tr13_2_v) v(tr13_1_v) v(tr13_0_v)
++ v(xc1.xcmp.gate_p) v(xc1.xcmp.gate_n) v(xc1.xcmp.gate_refp) v(xc1.xcmp.gate_refn) v(xc2.xcmp.gate_p)
++ v(xc2.xcmp.gate_n) v(xc2.xcmp.gate_refp) v(xc2.xcmp.gate_refn) v(xc3.xcmp.gate_p) v(xc3.xcmp.gate_n)
++ v(xc3.xcmp.gate_refp) v(xc3.xcmp.gate_refn) v(xc4.xcmp.gate_p) v(xc4.xcmp.gate_n)
++ v(xc4.xcmp.gate_refp) v(xc4.xcmp.gate_refn) v(xc5.xcmp.gate_p) v(xc5.xcmp.gate_n)
++ v(xc5.xcmp.gate_refp) v(xc5.xcmp.gate_refn) v(xc6.xcmp.gate_p) v(xc6.xcmp.gate_n)
++ v(xc6.xcmp.gate_refp) v(xc6.xcmp.gate_refn) v(xc7.xcmp.gate_p) v(xc7.xcmp.gate_n)
++ v(xc7.xcmp.gate_refp) v(xc7.xcmp.gate_refn) v(xf1.xcmp.gate_p) v(xf1.xcmp.gate_n)
++ v(xf1.xcmp.gate_refp) v(xf1.xcmp.gate_refn) v(xf2.xcmp.gate_p) v(xf2.xcmp.gate_n)
++ v(xf2.xcmp.gate_refp) v(xf2.xcmp.gate_refn) v(xf3.xcmp.gate_p) v(xf3.xcmp.gate_n)
++ v(xf3.xcmp.gate_refp) v(xf3.xcmp.gate_refn) v(xf4.xcmp.gate_p) v(xf4.xcmp.gate_n)
++ v(xf4.xcmp.gate_refp) v(xf4.xcmp.gate_refn) v(xf5.xcmp.gate_p) v(xf5.xcmp.gate_n)
++ v(xf5.xcmp.gate_refp) v(xf5.xcmp.gate_refn) v(xf6.xcmp.gate_p) v(xf6.xcmp.gate_n)
++ v(xf6.xcmp.gate_refp) v(xf6.xcmp.gate_refn) v(xf7.xcmp.gate_p) v(xf7.xcmp.gate_n)
++ v(xf7.xcmp.gate_refp) v(xf7.xcmp.gate_refn)
+tran 100p 218n
+rusage totiter traniter tranpoints trantime
+set wr_singlescale
+set wr_vecnames
+wrdata offset.txt v(run) v(range) v(done) v(strobe) v(cal_a) v(off_c1) v(off_c2) v(off_c3) v(off_c4)
++ v(off_c5) v(off_c6) v(off_c7) v(off_f1) v(off_f2) v(off_f3) v(off_f4) v(off_f5) v(off_f6) v(off_f7)
++ v(xc1.inp) v(xc1.inn) v(xc2.inp) v(xc2.inn) v(xc3.inp) v(xc3.inn) v(xc4.inp) v(xc4.inn) v(xc5.inp)
++ v(xc5.inn) v(xc6.inp) v(xc6.inn) v(xc7.inp) v(xc7.inn) v(xf1.inp) v(xf1.inn) v(xf2.inp) v(xf2.inn)
++ v(xf3.inp) v(xf3.inn) v(xf4.inp) v(xf4.inn) v(xf5.inp) v(xf5.inn) v(xf6.inp) v(xf6.inn) v(xf7.inp)
++ v(xf7.inn) v(vmid) v(cp1) v(cp2) v(cp3) v(cn1) v(cn2) v(cn3) v(fp1) v(fp2) v(fp3) v(fn1) v(fn2) v(fn3)
++ v(tr0_4_v) v(tr0_3_v) v(tr0_2_v) v(tr0_1_v) v(tr0_0_v) v(tr1_4_v) v(tr1_3_v) v(tr1_2_v) v(tr1_1_v)
++ v(tr1_0_v) v(tr2_4_v) v(tr2_3_v) v(tr2_2_v) v(tr2_1_v) v(tr2_0_v) v(tr3_4_v) v(tr3_3_v) v(tr3_2_v)
++ v(tr3_1_v) v(tr3_0_v) v(tr4_4_v) v(tr4_3_v) v(tr4_2_v) v(tr4_1_v) v(tr4_0_v) v(tr5_4_v) v(tr5_3_v)
++ v(tr5_2_v) v(tr5_1_v) v(tr5_0_v) v(tr6_4_v) v(tr6_3_v) v(tr6_2_v) v(tr6_1_v) v(tr6_0_v) v(tr7_4_v)
++ v(tr7_3_v) v(tr7_2_v) v(tr7_1_v) v(tr7_0_v) v(tr8_4_v) v(tr8_3_v) v(tr8_2_v) v(tr8_1_v) v(tr8_0_v)
++ v(tr9_4_v) v(tr9_3_v) v(tr9_2_v) v(tr9_1_v) v(tr9_0_v) v(tr10_4_v) v(tr10_3_v) v(tr10_2_v) v(tr10_1_v)
++ v(tr10_0_v) v(tr11_4_v) v(tr11_3_v) v(tr11_2_v) v(tr11_1_v) v(tr11_0_v) v(tr12_4_v) v(tr12_3_v)
++ v(tr12_2_v) v(tr12_1_v) v(tr12_0_v) v(tr13_4_v) v(tr13_3_v) v(tr13_2_v) v(tr13_1_v) v(tr13_0_v)
++ v(xc1.xcmp.gate_p) v(xc1.xcmp.gate_n) v(xc1.xcmp.gate_refp) v(xc1.xcmp.gate_refn) v(xc2.xcmp.gate_p)
++ v(xc2.xcmp.gate_n) v(xc2.xcmp.gate_refp) v(xc2.xcmp.gate_refn) v(xc3.xcmp.gate_p) v(xc3.xcmp.gate_n)
++ v(xc3.xcmp.gate_refp) v(xc3.xcmp.gate_refn) v(xc4.xcmp.gate_p) v(xc4.xcmp.gate_n)
++ v(xc4.xcmp.gate_refp) v(xc4.xcmp.gate_refn) v(xc5.xcmp.gate_p) v(xc5.xcmp.gate_n)
++ v(xc5.xcmp.gate_refp) v(xc5.xcmp.gate_refn) v(xc6.xcmp.gate_p) v(xc6.xcmp.gate_n)
++ v(xc6.xcmp.gate_refp) v(xc6.xcmp.gate_refn) v(xc7.xcmp.gate_p) v(xc7.xcmp.gate_n)
++ v(xc7.xcmp.gate_refp) v(xc7.xcmp.gate_refn) v(xf1.xcmp.gate_p) v(xf1.xcmp.gate_n)
++ v(xf1.xcmp.gate_refp) v(xf1.xcmp.gate_refn) v(xf2.xcmp.gate_p) v(xf2.xcmp.gate_n)
++ v(xf2.xcmp.gate_refp) v(xf2.xcmp.gate_refn) v(xf3.xcmp.gate_p) v(xf3.xcmp.gate_n)
++ v(xf3.xcmp.gate_refp) v(xf3.xcmp.gate_refn) v(xf4.xcmp.gate_p) v(xf4.xcmp.gate_n)
++ v(xf4.xcmp.gate_refp) v(xf4.xcmp.gate_refn) v(xf5.xcmp.gate_p) v(xf5.xcmp.gate_n)
++ v(xf5.xcmp.gate_refp) v(xf5.xcmp.gate_refn) v(xf6.xcmp.gate_p) v(xf6.xcmp.gate_n)
++ v(xf6.xcmp.gate_refp) v(xf6.xcmp.gate_refn) v(xf7.xcmp.gate_p) v(xf7.xcmp.gate_n)
++ v(xf7.xcmp.gate_refp) v(xf7.xcmp.gate_refn)
 .endc
 .end

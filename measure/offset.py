@@ -16,6 +16,7 @@ POSITIONS = [("c1", "cn3", "cp3"), ("c2", "cn2", "cp2"), ("c3", "cn1", "cp1"), (
 NAMES = [name for name, _, _ in POSITIONS]
 SETTLE = 2e-9
 BEFORE_STROBE = 50e-12
+WINDOW = 0.4e-9
 
 
 def held_error(table, name, refp, refn, instant):
@@ -72,6 +73,51 @@ def analyse(table, vdd):
     return result
 
 
+def dip(table, column, edge):
+    """Mean change of a node over the decision window after a strobe edge."""
+    time = table["time"]
+    values = waves.column(table, column)
+    before = float(codes.value_at(time, values, edge - BEFORE_STROBE))
+    instants = np.linspace(edge, edge + WINDOW, 41)
+    return float(np.mean(codes.value_at(time, values, instants))) - before
+
+
+def kickback(table, vdd):
+    """Gate and tap dips at the last calibration strobe and the last trimmed strobe.
+
+    For each comparator the signal-gate dip less the reference-gate dip is
+    taken on both sides in both modes; its change from calibration to
+    conversion is what the search cannot see. The taps are compared with the
+    plates of the positions they serve.
+    """
+    level = vdd / 2
+    time = table["time"]
+    strobes = codes.crossings(time, waves.column(table, "v(strobe)"), level)
+    cal = codes.value_at(time, waves.column(table, "v(cal_a)"), strobes + 2 * WINDOW) > level
+    closes = codes.crossings(time, waves.column(table, "v(run)"), level, rising=False)
+    if not np.any(cal) or len(closes) != 2:
+        raise trip.TripError("no calibration strobe or no trimmed window")
+    period = float(np.median(np.diff(strobes)))
+    calibration = strobes[cal][-1]
+    conversion = strobes[(strobes > calibration) & (strobes < closes[1] - period / 2)]
+    if len(conversion) == 0:
+        raise trip.TripError("no strobe in the trimmed window")
+    conversion = conversion[-1]
+
+    result = {}
+    for name, refp, refn in POSITIONS:
+        gate = f"v(x{name}.xcmp."
+        sides = []
+        for signal, reference in (("gate_p", "gate_refp"), ("gate_n", "gate_refn")):
+            modes = [dip(table, gate + signal + ")", edge) - dip(table, gate + reference + ")", edge)
+                     for edge in (calibration, conversion)]
+            sides.append(modes[1] - modes[0])
+        taps = max(abs(dip(table, f"v({tap})", edge)) for tap in (refp, refn) for edge in (calibration, conversion))
+        plates = max(abs(dip(table, f"v(x{name}.{plate})", conversion)) for plate in ("inp", "inn"))
+        result[name] = {"difference": max(sides, key=abs), "tap": taps, "plate": plates}
+    return result
+
+
 def worst(result, label):
     """Largest magnitude among the positions, and its position."""
     name = max(NAMES, key=lambda item: abs(result[item][label]))
@@ -81,7 +127,8 @@ def worst(result, label):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    result = analyse(waves.read_table(os.path.join(folder, "offset.txt")), vdd)
+    table = waves.read_table(os.path.join(folder, "offset.txt"))
+    result = analyse(table, vdd)
     for label in ("untrimmed", "trimmed"):
         for name in NAMES:
             print(f"offset_{label}_{name}_mv = {1e3 * result[name][label]:.3f}")
@@ -89,6 +136,13 @@ def main():
         print(f"trim_code_{name} = {result[name]['code']}")
     for label in ("untrimmed", "trimmed"):
         print(f"offset_{label}_mv = {1e3 * worst(result, label)[0]:.3f}")
+
+    dips = kickback(table, vdd)
+    for name in NAMES:
+        print(f"dip_difference_{name}_mv = {1e3 * dips[name]['difference']:.3f}")
+    print(f"dip_difference_mv = {1e3 * worst(dips, 'difference')[0]:.3f}")
+    excess = max(dips[name]["tap"] - dips[name]["plate"] for name in NAMES)
+    print(f"tap_dip_excess_mv = {1e3 * excess:.3f}")
     return 0
 
 
