@@ -7,15 +7,15 @@ comparator_delay
 .option num_threads=1 method=gear
 
 * -- Test position ------------------------------------------------------
-* Taps at vcm +- tap through the ladder's 2 kohm and 1.5 pF, the signal
+* Taps at vcm +- tap through the ladder's 2 kohm and 0.5 pF, the signal
 * gates on a top-plate-like 1 kohm and 2 pF, the next stage an inverter.
 .subckt delay_case vdd tap=0 vin=0 bits=0
 vrp     rp_source  0          {vcm + tap}
 rrp     rp_source  refp       2k
-crp     refp       0          1.5p
+crp     refp       0          0.5p
 vrn     rn_source  0          {vcm - tap}
 rrn     rn_source  refn       2k
-crn     refn       0          1.5p
+crn     refn       0          0.5p
 
 vip     ip_source  0          {vcm + vin/2}
 rip     ip_source  inp        1k

@@ -19,15 +19,15 @@ comparator_trim
 .param slopecal = 0.6/2u
 
 * -- Test position ------------------------------------------------------
-* Taps at vcm +- tap through the ladder's 2 kohm and 1.5 pF, the signal
+* Taps at vcm +- tap through the ladder's 2 kohm and 0.5 pF, the signal
 * gates on a top-plate-like 1 kohm and 2 pF, the next stage 5 fF.
 .subckt trim_case vdd tap=0 start=0 rate=0 calv=0 b4=0 b3=0 b2=0 b1=0 b0=0
 vrp     rp_source  0          {vcm + tap}
 rrp     rp_source  refp       2k
-crp     refp       0          1.5p
+crp     refp       0          0.5p
 vrn     rn_source  0          {vcm - tap}
 rrn     rn_source  refn       2k
-crn     refn       0          1.5p
+crn     refn       0          0.5p
 
 vip     ip_source  0          pwl(0 {vcm + start/2} {duration} {vcm + (start + rate*duration)/2})
 rip     ip_source  inp        1k

@@ -46,7 +46,8 @@ def analyse(table, vdd):
     if len(opens) != 2 or len(closes) != 2:
         raise trip.TripError(f"expected two search windows, found {len(opens)} and {len(closes)} edges")
     finish = codes.crossings(time, waves.column(table, "v(done)"), level)
-    if len(finish) == 0 or finish[0] > opens[1]:
+    cal_end = codes.crossings(time, waves.column(table, "v(cal_a)"), level, rising=False)
+    if len(finish) == 0 or finish[0] > opens[1] or len(cal_end) == 0 or cal_end[-1] > opens[1]:
         raise trip.TripError("calibration has not finished when the trimmed search starts")
     strobes = codes.crossings(time, waves.column(table, "v(strobe)"), level)
     if len(strobes) < 3:
@@ -112,9 +113,10 @@ def kickback(table, vdd):
             modes = [dip(table, gate + signal + ")", edge) - dip(table, gate + reference + ")", edge)
                      for edge in (calibration, conversion)]
             sides.append(modes[1] - modes[0])
-        taps = max(abs(dip(table, f"v({tap})", edge)) for tap in (refp, refn) for edge in (calibration, conversion))
+        taps = [max(abs(dip(table, f"v({tap})", edge)) for tap in (refp, refn)) for edge in (calibration, conversion)]
         plates = max(abs(dip(table, f"v(x{name}.{plate})", conversion)) for plate in ("inp", "inn"))
-        result[name] = {"difference": max(sides, key=abs), "tap": taps, "plate": plates}
+        result[name] = {"difference": max(sides, key=abs), "tap_cal": taps[0], "tap_conversion": taps[1],
+                        "plate": plates}
     return result
 
 
@@ -141,8 +143,9 @@ def main():
     for name in NAMES:
         print(f"dip_difference_{name}_mv = {1e3 * dips[name]['difference']:.3f}")
     print(f"dip_difference_mv = {1e3 * worst(dips, 'difference')[0]:.3f}")
-    excess = max(dips[name]["tap"] - dips[name]["plate"] for name in NAMES)
-    print(f"tap_dip_excess_mv = {1e3 * excess:.3f}")
+    for mode in ("cal", "conversion"):
+        excess = max(dips[name][f"tap_{mode}"] - dips[name]["plate"] for name in NAMES)
+        print(f"tap_dip_excess_{mode}_mv = {1e3 * excess:.3f}")
     return 0
 
 
