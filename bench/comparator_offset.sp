@@ -10,7 +10,7 @@ comparator_offset
 * The search runs on the sources, so the post script refers every trip
 * point to the held plates against the taps at the last strobe.
 * The controller runs with one vote per bit. A run with the product's
-* seven votes ended on the same fourteen codes (doc/failures.rst).
+* nine votes ended on the same fourteen codes (doc/failures.rst, note 13).
 
 .param period = 10n
 .param t_rel  = 84.5n

@@ -150,3 +150,45 @@ Coarse logic (``coarse_logic``)
    rising comparator first reached the latch through an NMOS gated by the inverted subtract, which closes one inverter
    late, so an input inverter now lets it pull the node up through a PMOS gated by subtract itself. The latch node
    drove the b2_b driver and the b1 gates, which slowed capture, so b2_b moved behind a minimum buffer.
+
+11 Calibration misses under mismatch, the cause
+===============================================
+
+Note 6 blamed the signal-gate dip at the strobe. A deck with one release-1 comparator at k = 7, tt, fed from stiff
+sources and calibrated by an ideal capacitor on Di (bisected in calibration mode, then held while the trip point was
+bisected in conversion) confirmed it and showed two more parts. Over seeds 1 to 4 the conversion trip point lay 2.8,
+-1.8, 3.8 and 9.2 mV from the calibrated one beyond the half step. With the switches bypassed by 1 Ω the spread fell
+to 0.8 to 1.2 mV, and with ten times wider switches to 1.2 to 1.8 mV, so switch resistance times gate current was
+the main term. The gate current was 65 µA at the strobe, and at the high gates its slope against gate voltage times
+the switch resistance came near one, so at k = 7 the gate followed little of the input. The signal switches were
+also driven from a minimum inverter on cal while the reference switches sat on the rails, which alone moved the
+nominal k = 7 trip point by 7 mV. The fix is in note 12.
+
+12 Kickback compensation and tap decoupling
+===========================================
+
+Every gate node now carries two NMOS devices whose channel charge leaves as the input device's arrives: one with
+source and drain on a buffered strobe (the charge taken as the tail falls and by the Miller current until the
+decision), and one on a NAND of Di+ and Di- (the charge taken as Di falls to ground). The signal and calibration
+switches are 2 µm wide and driven from local cal_b and cal_d inverters, and four half-size devices on refp and refn
+take back the charge of the calibration switches when cal falls. In the one-comparator deck the conversion trip point
+then moved with the tap capacitance: a mirror error of ±1.5, ±1.0 and ±0.66 mV at k = 1 and 7 for 2 pF, 0.5 pF and
+0.32 pF per gate, because a plate dips by the residual charge over 314 fF while a 6 pF tap hardly moved. The taps
+therefore carry 0.5 pF each, and ``comparator_offset`` at tt without mismatch went from a worst trimmed offset of
+4.9 mV (6 pF taps) to 2.1 mV. Smaller taps also drain the ladder faster: the charge that the switches leave when
+calibration ends took about 200 ns to leave a ladder with 6 pF taps (note 13).
+
+13 Offset bench on held plates
+==============================
+
+The first held-plate ``comparator_offset`` took 8 min 46 s at tt against 1 min 46 s for release 1 (3852 time points,
+15508 Newton iterations, 78% of the time in device evaluation). The plate switches had their bodies on the source
+side and needed 20 iterations a point; with the bodies on the plate side it fell to 3.9. A largest step of 0.2 ns
+moved trimmed trip points by up to 4 mV against 0.05 ns, while 0.1 ns agreed with 0.05 ns except where a calibration
+decision sat on a code edge, so the bench keeps 0.1 ns. Breakpoints every 0.1 ns around the strobe with a 0.5 ns
+largest step gave more points, not fewer. The plate switches put 7 mV of level-dependent charge on the plates, so the
+bench shifts each position's sources until its plates hold the common mode of its own taps at the strobe, and refers
+every trip point to the held plates at the window's last strobe. The sources follow the taps' common mode, because
+the ladder drifted by up to 1.5 mV for some 200 ns after calibration (6 pF taps) and 5.8 mV for some 40 ns (1 pF),
+which moved the k = 1 and 7 trip points by twice that. The drift is a ladder transient after calibration and is
+left to the whole-converter benches.

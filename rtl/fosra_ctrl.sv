@@ -2,7 +2,7 @@
 // fosra_ctrl.sv  Offset calibration and output encoder
 // ----------------------------------------------------------------------
 module fosra_ctrl #(
-    parameter int VOTES = 1
+    parameter int VOTES = 9
 ) (
     input  logic             clk,
     input  logic             rst_n,

@@ -114,7 +114,7 @@ module fosra_ctrl_tb;
             cycles++;
         end
         check($sformatf("%s cal low at done", what), (voted ? cal_voted : cal) === 1'b0);
-        check($sformatf("%s cycles %0d within 48", what, cycles), cycles <= (voted ? 48 : 8));
+        check($sformatf("%s cycles %0d within 48", what, cycles), cycles <= 48);
         for (int m = 0; m < 14; m++) begin
             int expected = (target[m] < 0) ? 0 : target[m];
             int found    = voted ? trim_voted[m] : trim[m];
