@@ -152,8 +152,7 @@ Coarse logic (``coarse_logic``)
    drove the b2_b driver and the b1 gates, which slowed capture, so b2_b moved behind a minimum buffer.
 
 11 Sampler gate charge in the clock power
-==================================
-
+=========================================
 
 With two real samplers in place of 150 fF on each phase, ``clockgen_timing`` at tt read about 400 µW on the clock
 generator's supply. Each sampler draws 280 fC from track and 273 fC from track_b on every rising edge (a deck kept
@@ -424,7 +423,7 @@ Sample      Calibrated, missing   Held at 16, missing           Final trim codes
 
 Calibration removes most of the missing codes, and sample 1 still loses the codes at the outer coarse transitions
 (k = 1 and k = 7), where the trimmed offset is largest (note 6). The eight runs took 52 CPU-minutes.
-=======
+
 23 Calibration misses under mismatch, the cause
 ===============================================
 
