@@ -393,27 +393,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1760 0 0 {name=C23 model=cap_mim_m3_1 W=5
 C {lab_pin.sym} 1560 1730 0 1 {name=l237 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1560 1790 0 1 {name=l238 sig_type=std_logic lab=vss}
 T {fixed unit, tracks Cu edge} 1520 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 1760 0 0 {name=C24 model=cap_mim_m3_1 W=5.44 L=5.44 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1820 1730 0 1 {name=l239 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1820 1790 0 1 {name=l240 sig_type=std_logic lab=vss}
-T {fixed unit, tracks Cu edge} 1780 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1980 0 0 {name=C25 model=cap_mim_m3_1 W=5.44 L=5.44 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1950 0 1 {name=l241 sig_type=std_logic lab=top}
-C {lab_pin.sym} 0 2010 0 1 {name=l242 sig_type=std_logic lab=vss}
-T {fixed unit, tracks Cu edge} -40 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1980 0 0 {name=C26 model=cap_mim_m3_1 W=5.44 L=5.44 MF=1 spiceprefix=X}
-C {lab_pin.sym} 260 1950 0 1 {name=l243 sig_type=std_logic lab=top}
-C {lab_pin.sym} 260 2010 0 1 {name=l244 sig_type=std_logic lab=vss}
-T {fixed unit, tracks Cu edge} 220 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1980 0 0 {name=C27 model=cap_mim_m3_1 W=5.44 L=5.44 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 1950 0 1 {name=l245 sig_type=std_logic lab=top}
-C {lab_pin.sym} 520 2010 0 1 {name=l246 sig_type=std_logic lab=vss}
-T {fixed unit, tracks Cu edge} 480 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1980 0 0 {name=C28 model=cap_mim_m3_1 W=5.44 L=5.44 MF=1 spiceprefix=X}
-C {lab_pin.sym} 780 1950 0 1 {name=l247 sig_type=std_logic lab=top}
-C {lab_pin.sym} 780 2010 0 1 {name=l248 sig_type=std_logic lab=vss}
-T {fixed unit, tracks Cu edge} 740 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1980 0 0 {name=C29 model=cap_mim_m3_1 W=4.33 L=4.33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1980 0 0 {name=C29 model=cap_mim_m3_1 W=3.15 L=3.15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1950 0 1 {name=l249 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1040 2010 0 1 {name=l250 sig_type=std_logic lab=vss}
 T {trims step to the coarse scale} 1000 2030 0 0 0.2 0.2 {}
