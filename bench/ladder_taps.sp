@@ -17,7 +17,7 @@ xladder vrefp vrefn vmid cp1 cp2 cp3 cn1 cn2 cn3 fp1 fp2 fp3 fn1 fn2 fn3 0 fosra
 .param middle = '(vrefp + vrefn) / 2'
 * tap scales placed from the whole converter at tt
 .param coarse = '1.040 * (vrefp - vrefn) / 16'
-.param fine   = '0.671 * (vrefp - vrefn) / 128'
+.param fine   = '1.040 * (vrefp - vrefn) / 128'
 
 .tran 1n 20n
 .save v(vmid) v(cp1) v(cp2) v(cp3) v(cn1) v(cn2) v(cn3)

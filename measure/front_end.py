@@ -60,7 +60,7 @@ def analyse(table, vdd, middle):
         xp, xn = at("v(xfe.xp)", instant), at("v(xfe.xn)", instant)
         return xp - xn, (xp + xn) / 2 - at("v(xfe.vmid)", instant)
 
-    common = {"coarse": [], "late": [], "fine": []}
+    common = {"coarse": [], "late": [], "fine": [], "fine_late": []}
     vmid = []
     steps = {}
     spacing = []
@@ -76,6 +76,7 @@ def analyse(table, vdd, middle):
         vmid.append(at("v(xfe.vmid)", strobe))
         common["late"].append(plates(strobe + LATE)[1])
         common["fine"].append(plates(fine)[1])
+        common["fine_late"].append(plates(fine + LATE)[1])
         if code in (0, 7):
             steps[code] = plates(fine)[0] - plates(instants["subtract"] - BEFORE_SUBTRACT)[0]
             spacing.append((at("v(xfe.cp3)", strobe) - at("v(xfe.cn3)", strobe)) / 3)

@@ -20,7 +20,7 @@ def pulse(time, starts, width):
     return np.where(high, VDD, 0.0)
 
 
-def front_table(common=((3e-3, -8e-3, -33e-3),) * 4, spacing=0.125, step=0.13,
+def front_table(common=((3e-3, -8e-3, -33e-3, -21e-3),) * 4, spacing=0.125, step=0.13,
                 codes=(0, 7, 3, 4), vmid_error=2e-3):
     """A front end whose plates take known values at each instant of each conversion."""
     time = np.arange(0, 56e-9, STEP)
@@ -30,10 +30,10 @@ def front_table(common=((3e-3, -8e-3, -33e-3),) * 4, spacing=0.125, step=0.13,
     diff = np.zeros_like(time)
     bits = {name: np.zeros_like(time) for name in ("v(b2)", "v(b1)", "v(b0)")}
 
-    for hold, (coarse, late, fine), code in zip(HOLDS, common, codes):
+    for hold, (coarse, late, fine, fine_late), code in zip(HOLDS, common, codes):
         held = 0.45 * np.sign(code - 3.5)
         for start, stop, value in ((hold, hold + 0.75e-9, coarse), (hold + 0.75e-9, hold + 3e-9, late),
-                                   (hold + 3e-9, hold + 5e-9, fine)):
+                                   (hold + 3e-9, hold + 3.65e-9, fine), (hold + 3.65e-9, hold + 5e-9, fine_late)):
             mode[(time >= start) & (time < stop)] = value
         inside = (time >= hold) & (time < hold + PERIOD)
         diff[inside] = np.where(time[inside] < hold + 2.3e-9, held, held - (code - 3.5) * step)
@@ -56,6 +56,7 @@ def test_known_plates():
     assert result["common"]["coarse"] == pytest.approx([3e-3] * 4, abs=1e-9)
     assert result["common"]["late"] == pytest.approx([-8e-3] * 4, abs=1e-9)
     assert result["common"]["fine"] == pytest.approx([-33e-3] * 4, abs=1e-9)
+    assert result["common"]["fine_late"] == pytest.approx([-21e-3] * 4, abs=1e-9)
     assert result["vmid_error"] == pytest.approx(2e-3, abs=1e-9)
     assert result["step"] == pytest.approx(0.13, rel=1e-6)
     assert result["ladder"] == pytest.approx(0.125, rel=1e-6)
@@ -68,12 +69,15 @@ def test_short_step_reads_below_one():
 
 
 def test_common_mode_in_either_order():
-    rising = [(value, 0.0, 0.0) for value in (1e-3, 2e-3, 3e-3, 5e-3)]
+    rising = [(value, 0.0, 0.0, -value) for value in (1e-3, 2e-3, 3e-3, 5e-3)]
     for order in (rising, rising[::-1]):
         values = front_end.analyse(front_table(common=order), VDD, MIDDLE)["common"]["coarse"]
         assert values.mean() == pytest.approx(2.75e-3, abs=1e-9)
         assert values.max() - values.min() == pytest.approx(4e-3, abs=1e-9)
-        assert list(values) == pytest.approx([value for value, _, _ in order], abs=1e-9)
+        assert list(values) == pytest.approx([value for value, _, _, _ in order], abs=1e-9)
+        late = front_end.analyse(front_table(common=order), VDD, MIDDLE)["common"]["fine_late"]
+        assert late.max() - late.min() == pytest.approx(4e-3, abs=1e-9)
+        assert list(late) == pytest.approx([-value for value, _, _, _ in order], abs=1e-9)
 
 
 def test_swapped_strobes_fail():

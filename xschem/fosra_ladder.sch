@@ -55,86 +55,86 @@ C {lab_pin.sym} 1560 -30 0 1 {name=l19 sig_type=std_logic lab=cn1}
 C {lab_pin.sym} 1560 30 0 1 {name=l20 sig_type=std_logic lab=cn2}
 C {lab_pin.sym} 1540 0 0 0 {name=l21 sig_type=std_logic lab=vss}
 T {62.5 mV x 1.040 coarse scale} 1520 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1820 0 0 0 {name=R8 W=5.73 L=12.61 model=res_high_po spiceprefix=X mult=8}
+C {sky130_fd_pr/res_high_po.sym} 1820 0 0 0 {name=R8 W=5.73 L=10.17 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 1820 -30 0 1 {name=l22 sig_type=std_logic lab=cn1_fn3_1}
 C {lab_pin.sym} 1820 30 0 1 {name=l23 sig_type=std_logic lab=cn1}
 C {lab_pin.sym} 1800 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {fills coarse 1.040 to fine 0.671} 1780 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=R9 W=5.73 L=12.61 model=res_high_po spiceprefix=X mult=8}
+T {1/8 coarse step, fine scale 1.040} 1780 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=R9 W=5.73 L=10.17 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 0 190 0 1 {name=l25 sig_type=std_logic lab=cn1_fn3_2}
 C {lab_pin.sym} 0 250 0 1 {name=l26 sig_type=std_logic lab=cn1_fn3_1}
 C {lab_pin.sym} -20 220 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {fills coarse 1.040 to fine 0.671} -40 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 260 220 0 0 {name=R10 W=5.73 L=12.61 model=res_high_po spiceprefix=X mult=8}
+T {1/8 coarse step, fine scale 1.040} -40 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 260 220 0 0 {name=R10 W=5.73 L=10.17 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 260 190 0 1 {name=l28 sig_type=std_logic lab=cn1_fn3_3}
 C {lab_pin.sym} 260 250 0 1 {name=l29 sig_type=std_logic lab=cn1_fn3_2}
 C {lab_pin.sym} 240 220 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {fills coarse 1.040 to fine 0.671} 220 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 220 0 0 {name=R11 W=5.73 L=12.61 model=res_high_po spiceprefix=X mult=8}
+T {1/8 coarse step, fine scale 1.040} 220 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 220 0 0 {name=R11 W=5.73 L=10.17 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 520 190 0 1 {name=l31 sig_type=std_logic lab=cn1_fn3_4}
 C {lab_pin.sym} 520 250 0 1 {name=l32 sig_type=std_logic lab=cn1_fn3_3}
 C {lab_pin.sym} 500 220 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {fills coarse 1.040 to fine 0.671} 480 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 780 220 0 0 {name=R12 W=5.73 L=12.61 model=res_high_po spiceprefix=X mult=8}
+T {1/8 coarse step, fine scale 1.040} 480 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 780 220 0 0 {name=R12 W=5.73 L=10.17 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 780 190 0 1 {name=l34 sig_type=std_logic lab=fn3}
 C {lab_pin.sym} 780 250 0 1 {name=l35 sig_type=std_logic lab=cn1_fn3_4}
 C {lab_pin.sym} 760 220 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {fills coarse 1.040 to fine 0.671} 740 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 220 0 0 {name=R13 W=5.73 L=6.11 model=res_high_po spiceprefix=X mult=8}
+T {1/8 coarse step, fine scale 1.040} 740 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 220 0 0 {name=R13 W=5.73 L=10.17 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 1040 190 0 1 {name=l37 sig_type=std_logic lab=fn2}
 C {lab_pin.sym} 1040 250 0 1 {name=l38 sig_type=std_logic lab=fn3}
 C {lab_pin.sym} 1020 220 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {7.8 mV x 0.671 fine scale, 8 in parallel} 1000 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 220 0 0 {name=R14 W=5.73 L=6.11 model=res_high_po spiceprefix=X mult=8}
+T {1/8 coarse step, fine scale 1.040} 1000 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 220 0 0 {name=R14 W=5.73 L=10.17 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 1300 190 0 1 {name=l40 sig_type=std_logic lab=fn1}
 C {lab_pin.sym} 1300 250 0 1 {name=l41 sig_type=std_logic lab=fn2}
 C {lab_pin.sym} 1280 220 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {7.8 mV x 0.671 fine scale, 8 in parallel} 1260 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1560 220 0 0 {name=R15 W=5.73 L=6.11 model=res_high_po spiceprefix=X mult=8}
+T {1/8 coarse step, fine scale 1.040} 1260 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1560 220 0 0 {name=R15 W=5.73 L=10.17 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 1560 190 0 1 {name=l43 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1560 250 0 1 {name=l44 sig_type=std_logic lab=fn1}
 C {lab_pin.sym} 1540 220 0 0 {name=l45 sig_type=std_logic lab=vss}
-T {7.8 mV x 0.671 fine scale, 8 in parallel} 1520 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1820 220 0 0 {name=R16 W=5.73 L=6.11 model=res_high_po spiceprefix=X mult=8}
+T {1/8 coarse step, fine scale 1.040} 1520 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1820 220 0 0 {name=R16 W=5.73 L=10.17 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 1820 190 0 1 {name=l46 sig_type=std_logic lab=fp1}
 C {lab_pin.sym} 1820 250 0 1 {name=l47 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1800 220 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {7.8 mV x 0.671 fine scale, 8 in parallel} 1780 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 440 0 0 {name=R17 W=5.73 L=6.11 model=res_high_po spiceprefix=X mult=8}
+T {1/8 coarse step, fine scale 1.040} 1780 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 440 0 0 {name=R17 W=5.73 L=10.17 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 0 410 0 1 {name=l49 sig_type=std_logic lab=fp2}
 C {lab_pin.sym} 0 470 0 1 {name=l50 sig_type=std_logic lab=fp1}
 C {lab_pin.sym} -20 440 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {7.8 mV x 0.671 fine scale, 8 in parallel} -40 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 260 440 0 0 {name=R18 W=5.73 L=6.11 model=res_high_po spiceprefix=X mult=8}
+T {1/8 coarse step, fine scale 1.040} -40 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 260 440 0 0 {name=R18 W=5.73 L=10.17 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 260 410 0 1 {name=l52 sig_type=std_logic lab=fp3}
 C {lab_pin.sym} 260 470 0 1 {name=l53 sig_type=std_logic lab=fp2}
 C {lab_pin.sym} 240 440 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {7.8 mV x 0.671 fine scale, 8 in parallel} 220 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 440 0 0 {name=R19 W=5.73 L=12.61 model=res_high_po spiceprefix=X mult=8}
+T {1/8 coarse step, fine scale 1.040} 220 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 440 0 0 {name=R19 W=5.73 L=10.17 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 520 410 0 1 {name=l55 sig_type=std_logic lab=fp3_cp1_1}
 C {lab_pin.sym} 520 470 0 1 {name=l56 sig_type=std_logic lab=fp3}
 C {lab_pin.sym} 500 440 0 0 {name=l57 sig_type=std_logic lab=vss}
-T {fills coarse 1.040 to fine 0.671} 480 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 780 440 0 0 {name=R20 W=5.73 L=12.61 model=res_high_po spiceprefix=X mult=8}
+T {1/8 coarse step, fine scale 1.040} 480 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 780 440 0 0 {name=R20 W=5.73 L=10.17 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 780 410 0 1 {name=l58 sig_type=std_logic lab=fp3_cp1_2}
 C {lab_pin.sym} 780 470 0 1 {name=l59 sig_type=std_logic lab=fp3_cp1_1}
 C {lab_pin.sym} 760 440 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {fills coarse 1.040 to fine 0.671} 740 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 440 0 0 {name=R21 W=5.73 L=12.61 model=res_high_po spiceprefix=X mult=8}
+T {1/8 coarse step, fine scale 1.040} 740 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 440 0 0 {name=R21 W=5.73 L=10.17 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 1040 410 0 1 {name=l61 sig_type=std_logic lab=fp3_cp1_3}
 C {lab_pin.sym} 1040 470 0 1 {name=l62 sig_type=std_logic lab=fp3_cp1_2}
 C {lab_pin.sym} 1020 440 0 0 {name=l63 sig_type=std_logic lab=vss}
-T {fills coarse 1.040 to fine 0.671} 1000 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 440 0 0 {name=R22 W=5.73 L=12.61 model=res_high_po spiceprefix=X mult=8}
+T {1/8 coarse step, fine scale 1.040} 1000 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 440 0 0 {name=R22 W=5.73 L=10.17 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 1300 410 0 1 {name=l64 sig_type=std_logic lab=fp3_cp1_4}
 C {lab_pin.sym} 1300 470 0 1 {name=l65 sig_type=std_logic lab=fp3_cp1_3}
 C {lab_pin.sym} 1280 440 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {fills coarse 1.040 to fine 0.671} 1260 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1560 440 0 0 {name=R23 W=5.73 L=12.61 model=res_high_po spiceprefix=X mult=8}
+T {1/8 coarse step, fine scale 1.040} 1260 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1560 440 0 0 {name=R23 W=5.73 L=10.17 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 1560 410 0 1 {name=l67 sig_type=std_logic lab=cp1}
 C {lab_pin.sym} 1560 470 0 1 {name=l68 sig_type=std_logic lab=fp3_cp1_4}
 C {lab_pin.sym} 1540 440 0 0 {name=l69 sig_type=std_logic lab=vss}
-T {fills coarse 1.040 to fine 0.671} 1520 490 0 0 0.2 0.2 {}
+T {1/8 coarse step, fine scale 1.040} 1520 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1820 440 0 0 {name=R24 W=5.73 L=10.17 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 410 0 1 {name=l70 sig_type=std_logic lab=cp2}
 C {lab_pin.sym} 1820 470 0 1 {name=l71 sig_type=std_logic lab=cp1}
