@@ -466,3 +466,82 @@ every trip point to the held plates at the window's last strobe. The sources fol
 the ladder drifted by up to 1.5 mV for some 200 ns after calibration (6 pF taps) and 5.8 mV for some 40 ns (1 pF),
 which moved the k = 1 and 7 trip points by twice that. The drift is a ladder transient after calibration and is
 left to the whole-converter benches.
+
+26 CDAC step against the ladder over corners (open)
+===================================================
+
+With the kickback-compensated comparator in place, ``front_end`` gave a CDAC step of 109.3, 116.1 and 104.3 mV per
+code at tt, ss_cold and ff_hot against a coarse tap spacing of 129.7 mV, which is -15.7%, -10.5% and -19.6%. The
+same bench with 300 fF of ideal capacitance added to each plate (a copy of the schematics kept outside the repository)
+put the plate at 2227, 2445 and 2022 fF at the three corners. Of that, about 730, 700 and 760 fF is not MIM and does
+not follow the MIM corner (+16% at ss_cold, -16% at ff_hot), and about 595 fF of it is the fourteen comparators'
+gates. The step is Cu over C_top, so with a non-MIM share p of C_top the step moves by about p times the MIM corner,
+and p was 0.33.
+
+The fixed capacitor of each CDAC went from eight units and a 4.33 µm unit to three units and a 3.15 µm unit, which
+brings the step back to the taps at tt. The fine taps were placed at 0.671 of nominal for a plate common mode of
+-29 mV at the fine strobe (note 7), which the early coarse reset moved to about +10 mV. A staircase of held inputs on
+the front end at tt, with every trim code at 16 (a deck kept outside the repository), found the fine thresholds at
+0.995 of their tap differences, so the new comparator hardly scales its fine thresholds with the common mode. The
+sixteen resistors from cn1 to cp1 are now equal, each one eighth of a coarse resistor, so that the fine taps sit at
+exactly one eighth of the coarse step (fpJ and fnJ at vmid ± J × 8.10 mV). Both ramps of ``adc_ramp`` at tt then
+showed every code, and ``adc_sine`` at tt gave 37.1 dB at 1.82 mW.
+
+The ±0.3% that the plan allows over the corners needs p near 0.02. The attempts are listed below, each from
+``front_end`` on the schematics at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Fixed capacitor of 8.6 units (main before this change)
+     - -15.73%
+     - -10.49%
+     - -19.57%
+   * - Fixed capacitor cut to 3.35 units, C_top 1.90 pF at tt (kept)
+     - -1.00%
+     - +5.76%
+     - -6.46%
+   * - Units of 6.88 µm, eight fixed units, drivers 1.6 times wider, C_top about 3.0 pF (copy outside the repository)
+     - +0.27%
+     - +4.91%
+     - -3.06%
+   * - Kept circuit with 389 fF less comparator load, made up by an ideal negative capacitor and six more fixed units
+       (copy outside the repository)
+     - -0.27%
+     - +3.64%
+     - -2.80%
+
+The last row stands for a comparator with the input capacitance of the first release. Even then the step moves by
+6.4% from ss_cold to ff_hot. A fit of the three corners with the step taken as Cu over m Cm + Co (m the MIM corner)
+gives a spread of about 3% with no comparator load at all and C_top of 1.9 pF, so neither a larger C_top within the
+sampler's distortion limit nor a smaller comparator reaches ±0.3%. What is needed is a non-MIM share of the switched
+capacitance equal to that of the plate, or references that follow the CDAC. Neither was found among the kit's devices
+that stay linear over the plate's swing. A C_top of 3 pF costs about 4 dB of sampler distortion at ss_cold.
+
+27 Plate common mode at the fine decision (open)
+================================================
+
+``front_end`` reads the plate common mode against vmid at the fine strobe's half-swing crossing and 0.3 ns later.
+The figures at tt, ss_cold and ff_hot are given below, with the schematics of note 26.
+
+============================================== ========= ========= =========
+Figure                                         tt        ss_cold   ff_hot
+============================================== ========= ========= =========
+Common mode at the coarse strobe, mV           6.75      6.63      7.50
+Common mode 0.3 ns later, mV                   4.31      4.13      5.38
+Common mode at the fine strobe, mV             10.16     10.90     4.44
+Common mode 0.3 ns after the fine strobe, mV   0.12      6.72      -0.23
+============================================== ========= ========= =========
+
+The coarse figures hold within 1 mV of their tt values, except 0.08 mV over at ff_hot 0.3 ns after the strobe. At the
+fine strobe the plates are still settling from the CDAC's common-mode spike after subtract (up to 40 mV, because the
+NMOS and PMOS drivers switch at different speeds), and the fine comparators' gate charge lowers the common mode by
+about 12 mV within 0.2 ns at tt. At ff_hot that dip has begun by the half-swing crossing, and at ss_cold it has not
+ended 0.3 ns later, so each instant lands on a slope of about 5 mV per 100 ps. Once the dip has passed, the common
+mode lies between -2.4 and +3 mV at every corner, lower for codes 0 and 7 than for 3 and 4, because the plates'
+non-MIM capacitance depends on their voltage.
