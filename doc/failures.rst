@@ -523,6 +523,12 @@ sampler's distortion limit nor a smaller comparator reaches ±0.3%. What is need
 capacitance equal to that of the plate, or references that follow the CDAC. Neither was found among the kit's devices
 that stay linear over the plate's swing. A C_top of 3 pF costs about 4 dB of sampler distortion at ss_cold.
 
+``adc_ramp`` with the kept circuit missed codes 8, 9 and 16 (ramp 1) and 47 and 55 (ramp 2) at ss_cold, where the
+step is 5.8% over the taps and the first code of each upper segment and the last of each lower one come five to
+seven times. At ff_hot, where it is 6.5% under, it missed code 7 (ramp 1) and codes 48 and 56 (ramp 2). The missing
+codes sit at the coarse transitions on the side that the sign of the step error predicts, so the centre of the
+corner spread was kept at tt.
+
 27 Plate common mode at the fine decision (open)
 ================================================
 
