@@ -545,9 +545,12 @@ Common mode 0.3 ns after the fine strobe, mV   0.12      6.72      -0.23
 ============================================== ========= ========= =========
 
 The coarse figures hold within 1 mV of their tt values, except 0.08 mV over at ff_hot 0.3 ns after the strobe. At the
-fine strobe the plates are still settling from the CDAC's common-mode spike after subtract (up to 40 mV, because the
-NMOS and PMOS drivers switch at different speeds), and the fine comparators' gate charge lowers the common mode by
-about 12 mV within 0.2 ns at tt. At ff_hot that dip has begun by the half-swing crossing, and at ss_cold it has not
+fine strobe the plates are still settling from a common-mode spike of up to 40 mV that follows subtract, and the
+fine comparators' gate charge lowers the common mode by about 12 mV within 0.2 ns at tt. At ff_hot that dip has begun by the half-swing crossing, and at ss_cold it has not
 ended 0.3 ns later, so each instant lands on a slope of about 5 mV per 100 ps. Once the dip has passed, the common
-mode lies between -2.4 and +3 mV at every corner, lower for codes 0 and 7 than for 3 and 4, because the plates'
-non-MIM capacitance depends on their voltage.
+mode lies between -2.7 and +4.4 mV at every corner, and it is about 4 mV lower for codes 0 and 7 than for 3 and 4,
+which points to the voltage dependence of the plates' non-MIM capacitance.
+
+No circuit change aimed at these figures has been tried yet, so none of the fine-strobe rows has an attempt on record.
+The terms come from the coarse comparators' reset after subtract, the fine comparators' gate charge and the CDAC's
+switching spike, and the staircase of note 26 found the fine thresholds hardly moved by them at tt.
