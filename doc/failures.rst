@@ -527,7 +527,8 @@ that stay linear over the plate's swing. A C_top of 3 pF costs about 4 dB of sam
 step is 5.8% over the taps and the first code of each upper segment and the last of each lower one come five to
 seven times. At ff_hot, where it is 6.5% under, it missed code 7 (ramp 1) and codes 48 and 56 (ramp 2). The missing
 codes sit at the coarse transitions on the side that the sign of the step error predicts, so the centre of the
-corner spread was kept at tt.
+corner spread was kept at tt. Ramp 1 at ss_cold on the copy with 389 fF less comparator load (the last row above)
+still missed codes 8 and 16.
 
 27 Plate common mode at the fine decision (open)
 ================================================
