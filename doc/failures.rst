@@ -529,6 +529,16 @@ codes sit at the coarse transitions on the side that the sign of the step error 
 corner spread was kept at tt. Ramp 1 at ss_cold on the copy with 389 fF less comparator load (the last row above)
 still missed codes 8 and 16.
 
+Two changes beyond the present plan were worked through on paper and not built. A start-up trim of the step would
+short the plates at code 4, switch to code 1 and let the trimmed k = 7 comparator compare 3 steps with 3 coarse
+spacings, with a small switched bank on each plate. It needs a second search after the comparators' own, and with
+nine votes per bit those take 46 of the 48 cycles. A four-bit step search of five votes a bit fits beside a comparator
+search of five votes a bit (26 + 20 cycles), but five votes keep a decision 1.5 mV from the trip point below one
+reversal in a thousand searches only at about 0.84 mV rms of noise, against 1.06 mV at ss_cold. Fine references
+picked from a full ladder by the coarse code would remove the capacitor ratio altogether, but each fine comparator's
+threshold would then move over the whole input range, where a trim taken at one position does not hold (R1). The row
+therefore stays open until the plan changes.
+
 27 Plate common mode at the fine decision (open)
 ================================================
 
