@@ -13,7 +13,7 @@ COSIM    := $(BUILD)/rtl/fosra_ctrl_cosim.so
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist cosim test pytest signoff ramp mismatch vcm crossed clean
+.PHONY: all netlist cosim test pytest signoff ramp mismatch vcm crossed late clean
 
 .DELETE_ON_ERROR:
 
@@ -39,11 +39,14 @@ OFFSET   := $(BUILD)/bench/offset_logic_cosim.so
 
 HELD     := $(BUILD)/bench/fosra_ctrl_held_cosim.so
 
+ONE_VOTE := $(BUILD)/bench/fosra_ctrl_one_vote_cosim.so
+
 $(COSIM): rtl/fosra_ctrl_cosim.v rtl/fosra_ctrl.sv rtl/cosim_ports.py
 $(OFFSET): bench/offset_logic_cosim.v bench/trip_search.sv rtl/fosra_ctrl.sv rtl/cosim_ports.py
 $(HELD): bench/fosra_ctrl_held_cosim.v rtl/fosra_ctrl.sv rtl/cosim_ports.py
+$(ONE_VOTE): bench/fosra_ctrl_one_vote_cosim.v rtl/fosra_ctrl.sv rtl/cosim_ports.py
 
-$(COSIM) $(OFFSET) $(HELD):
+$(COSIM) $(OFFSET) $(HELD) $(ONE_VOTE):
 	@mkdir -p $(@D)
 	rm -rf $(basename $@)_obj_dir $@
 	cd $(@D) && ngspice vlnggen -- -Wno-fatal -I$(CURDIR)/rtl -I$(CURDIR)/bench $(CURDIR)/$<
@@ -128,6 +131,15 @@ crossed: all
 	{ $(TIMED) signoff sim $(EXTRA) $(CROSSED_BENCHES) --corner $(subst $(space),$(comma),$(CROSSED_CORNERS)) \
 	    -j $(JOBS) --out $(BUILD)/crossed; } 2>&1 | tee $(BUILD)/crossed.txt || status=1; \
 	cat $(BUILD)/crossed/spec/table.md | tee -a $(BUILD)/crossed.txt; exit $$status
+
+# The whole converter at ss_cold with the input searched to within a few
+# microvolts of the k = 4 coarse threshold (design review R7).
+late: all $(ONE_VOTE)
+	@set -o pipefail; status=0; \
+	{ $(TIMED) signoff sim $(EXTRA) late_comparator --corner ss_cold --out $(BUILD)/late; } 2>&1 \
+	  | tee $(BUILD)/late.txt || status=1; \
+	grep -E '^(hold|threshold|near|late|latest)' $(BUILD)/late/spec/late_comparator/ss_cold/run.log \
+	  | tee -a $(BUILD)/late.txt; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -80,15 +80,16 @@ cgate_n xn 0 70f
 * -- Coarse comparators and coarse logic ------------------------------------
 * Odd positions carry trim code 0 and even ones code 31. Ready reaches the
 * clock generator directly, and a bench NMOS holds it low in cycles a and b.
-.param coarse0 = 0 coarse31 = 0 fine0 = 0 fine31 = 0
+.param off_c1 = 0 off_c2 = 0 off_c3 = 0 off_c4 = 0 off_c5 = 0 off_c6 = 0 off_c7 = 0
+.param off_f1 = 0 off_f2 = 0 off_f3 = 0 off_f4 = 0 off_f5 = 0 off_f6 = 0 off_f7 = 0
 
-xc1 coarse_clk coarse_sign t1 t1_b c1_first vdd position offset={coarse0} bits=0
-xc2 coarse_clk coarse_sign t2 t2_b c2_first vdd position offset={coarse31} bits=1
-xc3 coarse_clk coarse_sign t3 t3_b c3_first vdd position offset={coarse0} bits=0
-xc4 coarse_clk coarse_sign t4 t4_b c4_first vdd position offset={coarse31} bits=1
-xc5 coarse_clk coarse_sign t5 t5_b c5_first vdd position offset={coarse0} bits=0
-xc6 coarse_clk coarse_sign t6 t6_b c6_first vdd position offset={coarse31} bits=1
-xc7 coarse_clk coarse_sign t7 t7_b c7_first vdd position offset={coarse0} bits=0
+xc1 coarse_clk coarse_sign t1 t1_b c1_first vdd position offset={off_c1} bits=0
+xc2 coarse_clk coarse_sign t2 t2_b c2_first vdd position offset={off_c2} bits=1
+xc3 coarse_clk coarse_sign t3 t3_b c3_first vdd position offset={off_c3} bits=0
+xc4 coarse_clk coarse_sign t4 t4_b c4_first vdd position offset={off_c4} bits=1
+xc5 coarse_clk coarse_sign t5 t5_b c5_first vdd position offset={off_c5} bits=0
+xc6 coarse_clk coarse_sign t6 t6_b c6_first vdd position offset={off_c6} bits=1
+xc7 coarse_clk coarse_sign t7 t7_b c7_first vdd position offset={off_c7} bits=0
 xlogic t1 t2 t3 t4 t5 t6 t7 t1_b t2_b t3_b t4_b t5_b t6_b t7_b subtract
 +       b2 b1 b0 b2_b b1_b b0_b ready vdd 0 fosra_coarse_logic
 xclamp  ready clamp 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -100,79 +101,221 @@ xread0  b0 b0_read vdd 0 fosra_buffer
 * Code 0 positions take the sign of the cycle and code 31 positions the
 * opposite one, so that both output polarities decide in every cycle.
 
-xf1 fine_clk sign f1 f1_b f1_first vdd position offset={fine0} bits=0
-xf2 fine_clk sign_b f2 f2_b f2_first vdd position offset={fine31} bits=1
-xf3 fine_clk sign f3 f3_b f3_first vdd position offset={fine0} bits=0
-xf4 fine_clk sign_b f4 f4_b f4_first vdd position offset={fine31} bits=1
-xf5 fine_clk sign f5 f5_b f5_first vdd position offset={fine0} bits=0
-xf6 fine_clk sign_b f6 f6_b f6_first vdd position offset={fine31} bits=1
-xf7 fine_clk sign f7 f7_b f7_first vdd position offset={fine0} bits=0
+xf1 fine_clk sign f1 f1_b f1_first vdd position offset={off_f1} bits=0
+xf2 fine_clk sign_b f2 f2_b f2_first vdd position offset={off_f2} bits=1
+xf3 fine_clk sign f3 f3_b f3_first vdd position offset={off_f3} bits=0
+xf4 fine_clk sign_b f4 f4_b f4_first vdd position offset={off_f4} bits=1
+xf5 fine_clk sign f5 f5_b f5_first vdd position offset={off_f5} bits=0
+xf6 fine_clk sign_b f6 f6_b f6_first vdd position offset={off_f6} bits=1
+xf7 fine_clk sign f7 f7_b f7_first vdd position offset={off_f7} bits=0
 
 .control
 save v(clk) v(cal) v(ready) v(track) v(track_b) v(coarse_clk) v(fine_clk) v(subtract) v(xp) v(xn) v(b2) v(b1) v(b0) v(b2_b) v(b1_b) v(b0_b) i(vclock) i(vsense_t) i(vsense_tb) v(vdd)
 save v(c1_first) v(c2_first) v(c3_first) v(c4_first) v(c5_first) v(c6_first) v(c7_first) v(f1_first) v(f2_first) v(f3_first) v(f4_first) v(f5_first) v(f6_first) v(f7_first) v(t1) v(t2) v(f1) v(f2)
 
 * -- Trip points ------------------------------------------------------------
-* Bisect the four strobe and code pairs together on the first hold, which
-* strobes both sets because cal is high.
-set low1 = -0.1
-set low2 = -0.1
-set low3 = -0.1
-set low4 = -0.1
-set high1 = 0.1
-set high2 = 0.1
-set high3 = 0.1
-set high4 = 0.1
-repeat 10
-  let middle = ($low1 + $high1)/2
-  set middle1 = "$&middle"
-  let middle = ($low2 + $high2)/2
-  set middle2 = "$&middle"
-  let middle = ($low3 + $high3)/2
-  set middle3 = "$&middle"
-  let middle = ($low4 + $high4)/2
-  set middle4 = "$&middle"
-  alterparam coarse0 = $middle1
-  alterparam coarse31 = $middle2
-  alterparam fine0 = $middle3
-  alterparam fine31 = $middle4
+* Search the four groups of identical positions (code 0 and 31 on each
+* strobe) on the first hold, which strobes both sets because cal is high.
+* Each position of a group takes its own candidate, so five runs cut 0.2 V
+* to 0.2 mV or less, as ten halvings did.
+set low_a = -0.1
+set high_a = 0.1
+set low_b = -0.1
+set high_b = 0.1
+set low_c = -0.1
+set high_c = 0.1
+set low_d = -0.1
+set high_d = 0.1
+repeat 5
+  let value = ($low_a) + 1 * (($high_a) - ($low_a)) / 5
+  set candidate_c1 = "$&value"
+  alterparam off_c1 = $candidate_c1
+  let value = ($low_a) + 2 * (($high_a) - ($low_a)) / 5
+  set candidate_c3 = "$&value"
+  alterparam off_c3 = $candidate_c3
+  let value = ($low_a) + 3 * (($high_a) - ($low_a)) / 5
+  set candidate_c5 = "$&value"
+  alterparam off_c5 = $candidate_c5
+  let value = ($low_a) + 4 * (($high_a) - ($low_a)) / 5
+  set candidate_c7 = "$&value"
+  alterparam off_c7 = $candidate_c7
+  let value = ($low_b) + 1 * (($high_b) - ($low_b)) / 4
+  set candidate_c2 = "$&value"
+  alterparam off_c2 = $candidate_c2
+  let value = ($low_b) + 2 * (($high_b) - ($low_b)) / 4
+  set candidate_c4 = "$&value"
+  alterparam off_c4 = $candidate_c4
+  let value = ($low_b) + 3 * (($high_b) - ($low_b)) / 4
+  set candidate_c6 = "$&value"
+  alterparam off_c6 = $candidate_c6
+  let value = ($low_c) + 1 * (($high_c) - ($low_c)) / 5
+  set candidate_f1 = "$&value"
+  alterparam off_f1 = $candidate_f1
+  let value = ($low_c) + 2 * (($high_c) - ($low_c)) / 5
+  set candidate_f3 = "$&value"
+  alterparam off_f3 = $candidate_f3
+  let value = ($low_c) + 3 * (($high_c) - ($low_c)) / 5
+  set candidate_f5 = "$&value"
+  alterparam off_f5 = $candidate_f5
+  let value = ($low_c) + 4 * (($high_c) - ($low_c)) / 5
+  set candidate_f7 = "$&value"
+  alterparam off_f7 = $candidate_f7
+  let value = ($low_d) + 1 * (($high_d) - ($low_d)) / 4
+  set candidate_f2 = "$&value"
+  alterparam off_f2 = $candidate_f2
+  let value = ($low_d) + 2 * (($high_d) - ($low_d)) / 4
+  set candidate_f4 = "$&value"
+  alterparam off_f4 = $candidate_f4
+  let value = ($low_d) + 3 * (($high_d) - ($low_d)) / 4
+  set candidate_f6 = "$&value"
+  alterparam off_f6 = $candidate_f6
   reset
-  tran 50p 6.8n
+  tran 50p 5.4n
   let half = v(vdd)[0]/2
-  meas tran sample1 find v(t1) at=6.6n
-  meas tran sample2 find v(t2) at=6.6n
-  meas tran sample3 find v(f1) at=6.6n
-  meas tran sample4 find v(f2) at=6.6n
-  if sample1 > half
-    set high1 = "$middle1"
+
+  meas tran sample_c1 find v(t1) at=5.2n
+  if sample_c1 > half
+    let value = min($high_a, $candidate_c1)
+    set high_a = "$&value"
   else
-    set low1 = "$middle1"
+    let value = max($low_a, $candidate_c1)
+    set low_a = "$&value"
   end
-  if sample2 > half
-    set high2 = "$middle2"
+  meas tran sample_c3 find v(t3) at=5.2n
+  if sample_c3 > half
+    let value = min($high_a, $candidate_c3)
+    set high_a = "$&value"
   else
-    set low2 = "$middle2"
+    let value = max($low_a, $candidate_c3)
+    set low_a = "$&value"
   end
-  if sample3 > half
-    set high3 = "$middle3"
+  meas tran sample_c5 find v(t5) at=5.2n
+  if sample_c5 > half
+    let value = min($high_a, $candidate_c5)
+    set high_a = "$&value"
   else
-    set low3 = "$middle3"
+    let value = max($low_a, $candidate_c5)
+    set low_a = "$&value"
   end
-  if sample4 > half
-    set high4 = "$middle4"
+  meas tran sample_c7 find v(t7) at=5.2n
+  if sample_c7 > half
+    let value = min($high_a, $candidate_c7)
+    set high_a = "$&value"
   else
-    set low4 = "$middle4"
+    let value = max($low_a, $candidate_c7)
+    set low_a = "$&value"
+  end
+
+  meas tran sample_c2 find v(t2) at=5.2n
+  if sample_c2 > half
+    let value = min($high_b, $candidate_c2)
+    set high_b = "$&value"
+  else
+    let value = max($low_b, $candidate_c2)
+    set low_b = "$&value"
+  end
+  meas tran sample_c4 find v(t4) at=5.2n
+  if sample_c4 > half
+    let value = min($high_b, $candidate_c4)
+    set high_b = "$&value"
+  else
+    let value = max($low_b, $candidate_c4)
+    set low_b = "$&value"
+  end
+  meas tran sample_c6 find v(t6) at=5.2n
+  if sample_c6 > half
+    let value = min($high_b, $candidate_c6)
+    set high_b = "$&value"
+  else
+    let value = max($low_b, $candidate_c6)
+    set low_b = "$&value"
+  end
+
+  meas tran sample_f1 find v(f1) at=5.2n
+  if sample_f1 > half
+    let value = min($high_c, $candidate_f1)
+    set high_c = "$&value"
+  else
+    let value = max($low_c, $candidate_f1)
+    set low_c = "$&value"
+  end
+  meas tran sample_f3 find v(f3) at=5.2n
+  if sample_f3 > half
+    let value = min($high_c, $candidate_f3)
+    set high_c = "$&value"
+  else
+    let value = max($low_c, $candidate_f3)
+    set low_c = "$&value"
+  end
+  meas tran sample_f5 find v(f5) at=5.2n
+  if sample_f5 > half
+    let value = min($high_c, $candidate_f5)
+    set high_c = "$&value"
+  else
+    let value = max($low_c, $candidate_f5)
+    set low_c = "$&value"
+  end
+  meas tran sample_f7 find v(f7) at=5.2n
+  if sample_f7 > half
+    let value = min($high_c, $candidate_f7)
+    set high_c = "$&value"
+  else
+    let value = max($low_c, $candidate_f7)
+    set low_c = "$&value"
+  end
+
+  meas tran sample_f2 find v(f2) at=5.2n
+  if sample_f2 > half
+    let value = min($high_d, $candidate_f2)
+    set high_d = "$&value"
+  else
+    let value = max($low_d, $candidate_f2)
+    set low_d = "$&value"
+  end
+  meas tran sample_f4 find v(f4) at=5.2n
+  if sample_f4 > half
+    let value = min($high_d, $candidate_f4)
+    set high_d = "$&value"
+  else
+    let value = max($low_d, $candidate_f4)
+    set low_d = "$&value"
+  end
+  meas tran sample_f6 find v(f6) at=5.2n
+  if sample_f6 > half
+    let value = min($high_d, $candidate_f6)
+    set high_d = "$&value"
+  else
+    let value = max($low_d, $candidate_f6)
+    set low_d = "$&value"
   end
   destroy all
 end
-let trip = ($low1 + $high1)/2
-alterparam coarse0 = $&trip
-let trip = ($low2 + $high2)/2
-alterparam coarse31 = $&trip
-let trip = ($low3 + $high3)/2
-alterparam fine0 = $&trip
-let trip = ($low4 + $high4)/2
-alterparam fine31 = $&trip
+let trip_a = (($low_a) + ($high_a))/2
+alterparam off_c1 = $&trip_a
+alterparam off_c3 = $&trip_a
+alterparam off_c5 = $&trip_a
+alterparam off_c7 = $&trip_a
+let value = 1e3 * trip_a
+echo "trip_coarse0_mv = $&value"
+let trip_b = (($low_b) + ($high_b))/2
+alterparam off_c2 = $&trip_b
+alterparam off_c4 = $&trip_b
+alterparam off_c6 = $&trip_b
+let value = 1e3 * trip_b
+echo "trip_coarse31_mv = $&value"
+let trip_c = (($low_c) + ($high_c))/2
+alterparam off_f1 = $&trip_c
+alterparam off_f3 = $&trip_c
+alterparam off_f5 = $&trip_c
+alterparam off_f7 = $&trip_c
+let value = 1e3 * trip_c
+echo "trip_fine0_mv = $&value"
+let trip_d = (($low_d) + ($high_d))/2
+alterparam off_f2 = $&trip_d
+alterparam off_f4 = $&trip_d
+alterparam off_f6 = $&trip_d
+let value = 1e3 * trip_d
+echo "trip_fine31_mv = $&value"
 reset
 tran 50p 58n
 let half = v(vdd)[0]/2

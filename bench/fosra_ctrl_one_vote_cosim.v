@@ -1,0 +1,43 @@
+// ----------------------------------------------------------------------
+// fosra_ctrl_one_vote_cosim.v  Controller with one vote per trim bit
+// ----------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+`include "fosra_ctrl.sv"
+
+// Bench-only twin of fosra_ctrl_cosim for short whole-converter decks. The
+// simulated comparators are free of noise, so one vote settles each trim bit
+// as nine would, and calibration takes 6 cycles instead of 46.
+module fosra_ctrl_one_vote_cosim (
+    input  wire [18:0] din,
+    output wire [15:0] q4,
+    output wire [15:0] q3,
+    output wire [15:0] q2,
+    output wire [15:0] q1,
+    output wire [15:0] q0
+);
+
+    wire [13:0][4:0] trim;
+    wire             cal;
+    wire             done;
+    wire [5:0]       dout;
+    wire [79:0]      flat;
+
+    fosra_ctrl #(
+        .VOTES  (1)
+    ) u_ctrl (
+        .clk    (din[18]),
+        .rst_n  (din[17]),
+        .coarse (din[16:10]),
+        .fine   (din[9:3]),
+        .code   (din[2:0]),
+        .trim   (trim),
+        .cal    (cal),
+        .done   (done),
+        .dout   (dout)
+    );
+
+    assign flat = {cal, done, dout, 2'b00, trim};
+    assign {q4, q3, q2, q1, q0} = flat;
+
+endmodule
