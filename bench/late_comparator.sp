@@ -5,7 +5,8 @@
 * After a one-vote calibration the input is searched, one hold a cycle, for
 * the edge where the registered coarse code turns from 3 to 4. Near that
 * edge comparator k = 4 resolves about as subtract rises, and every code
-* must still read 31 or 32.
+* must still read 31 or 32. Every hold lies within 8 mV of the edge, and
+* late_error_lsb takes those within 10 uV.
 
 .param period = 10n
 .param t_stop = 296n
@@ -57,8 +58,8 @@ save v(clk) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xadc
 * hold, and the input for the next hold is set at the same stop.
 set first_hold = 100e-9
 set holds = 18
-set low = -8e-3
-set high = 8e-3
+set low = -4e-3
+set high = 4e-3
 stop when time = 96e-9
 run
 let common = v(vinp_s)[0]
@@ -91,14 +92,21 @@ while index < $holds
 end
 resume
 
+* An edge outside the window leaves one end where it started.
+let threshold = (($low) + ($high)) / 2
+if abs(threshold) gt 3.99e-3
+  echo "late_comparator: no code edge within 4 mV of zero"
+  quit 1
+end
+
 * -- Codes around the threshold -----------------------------------------
 * A hold's code is read 24 ns after it, just before the clk rise after the
 * one that registers it. Subtract and comparator k = 4 are taken at half
 * swing, the first crossing after each hold.
-let threshold = (($low) + ($high)) / 2
 let near_cycles = 0
 let late_cycles = 0
 let worst_error = 0
+let worst_any = 0
 let worst_late = -1
 let index = 0
 while index < $holds
@@ -121,7 +129,13 @@ while index < $holds
   let resolved = comparator_at lt 1
   let late = (comparator_at - subtract_at) * resolved - (1 - resolved)
   let value = 1e6 * (candidate - threshold)
-  echo "hold $&index: input $&value uV from the threshold, code $&code, k = 4 at half swing $&late s after subtract"
+  if resolved
+    let delay = 1e12 * late
+    echo "hold $&index: $&value uV from the edge, code $&code, k = 4 high $&delay ps after subtract"
+  else
+    echo "hold $&index: $&value uV from the edge, code $&code, k = 4 not high"
+  end
+  let worst_any = max(worst_any, error)
   if abs(candidate - threshold) le 10e-6
     let near_cycles = near_cycles + 1
     let worst_error = max(worst_error, error)
@@ -145,5 +159,6 @@ if near_cycles < 1
   quit 1
 end
 echo "late_error_lsb = $&worst_error"
+echo "code_error_lsb = $&worst_any"
 .endc
 .end

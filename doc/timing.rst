@@ -56,15 +56,15 @@ below.
      - Effect at tt
    * - time-out
      - timer capacitor (L 1 µm)
-     - W 15 µm
+     - W 12 µm
      - about 70 ps of delay for each µm
    * - settling
      - settle capacitor (L 1 µm)
      - W 7 µm
      - about 70 ps of delay for each µm
 
-The figures below come from ``clockgen_timing`` on the schematics with the first-release comparator. The bench loads
-the generator with two samplers, fourteen comparators, two CDACs and the coarse logic.
+The figures below come from ``clockgen_timing`` on the schematics with the kickback-compensated comparator (86
+devices). The bench loads the generator with two samplers, fourteen comparators, two CDACs and the coarse logic.
 
 .. list-table::
    :header-rows: 1
@@ -75,25 +75,29 @@ the generator with two samplers, fourteen comparators, two CDACs and the coarse 
      - ss_cold
      - ff_hot
    * - Non-overlap, track to coarse_clk (ps)
-     - 200
-     - 271
-     - 157
+     - 202
+     - 274
+     - 159
    * - Skew, track to track_b (ps)
      - 10
      - 6
      - 23
    * - clk fall to coarse_clk (ps)
-     - 431
-     - 568
-     - 354
+     - 433
+     - 571
+     - 356
    * - Time-out (ns)
-     - 1.46
-     - 1.82
-     - 1.34
+     - 1.26
+     - 1.56
+     - 1.14
+   * - Time-out after the last 2 mV coarse output (ns)
+     - 0.33
+     - 0.35
+     - 0.33
    * - Ready after the last coarse output, 30 mV (ps)
-     - 352
-     - 528
-     - 292
+     - 362
+     - 521
+     - 299
    * - Subtract to fine_clk (ns)
      - 0.90
      - 1.13
@@ -103,13 +107,13 @@ the generator with two samplers, fourteen comparators, two CDACs and the coarse 
      - 1.00
      - 0.69
    * - Fine decision at 2 mV to capture (ns)
-     - 1.01
-     - -0.44
-     - 1.46
+     - 1.55
+     - 0.64
+     - 1.95
    * - Clock generator power without the sampler gates (µW)
-     - 177
-     - 146
-     - 227
+     - 173
+     - 143
+     - 222
 
 3 Retuning
 ==========
@@ -117,9 +121,9 @@ the generator with two samplers, fourteen comparators, two CDACs and the coarse 
 The time-out must exceed the slowest 2 mV coarse decision plus the setup of the thermometer latches at every corner,
 and stay within 2.0 ns. After a change of the comparator, run ``clockgen_timing`` at the three corners and set the
 timer capacitor so that ``code_errors`` is 0 and ``timeout_margin_ns`` (subtract after the last coarse output's half
-swing) is at least 0.15 ns at each corner, then check ``timeout_ns``. The time-out moves by 1.25 and 0.91 times its tt
-value at ss_cold and ff_hot, against 1.27 and 0.88 for the first-release comparator, so a comparator that keeps those
-ratios needs the knob set at tt only.
+swing) is at least 0.15 ns at each corner, then check ``timeout_ns``. The time-out moves by 1.24 and 0.91 times its tt
+value at ss_cold and ff_hot, against 1.30 and 0.87 for the last 2 mV coarse output, so the margin is smallest at
+ss_cold and the knob must be checked there.
 
 The settling delay must exceed ``residue_settle_ns`` by about 0.05 ns at every corner, so that ``settle_error_mv``
 stays below 0.5 mV. It depends on the CDAC and the code register, not on the comparator, and needs retuning only
