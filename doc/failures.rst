@@ -424,7 +424,7 @@ Sample      Calibrated, missing   Held at 16, missing           Final trim codes
 
 Calibration removes most of the missing codes, and sample 1 still loses the codes at the outer coarse transitions
 (k = 1 and k = 7), where the trimmed offset is largest (note 6). The eight runs took 52 CPU-minutes.
-=======
+
 23 Calibration misses under mismatch, the cause
 ===============================================
 
@@ -466,3 +466,58 @@ every trip point to the held plates at the window's last strobe. The sources fol
 the ladder drifted by up to 1.5 mV for some 200 ns after calibration (6 pF taps) and 5.8 mV for some 40 ns (1 pF),
 which moved the k = 1 and 7 trip points by twice that. The drift is a ladder transient after calibration and is
 left to the whole-converter benches.
+
+26 Hold phase at ss_cold with the faster comparator
+===================================================
+
+With the kickback-compensated comparator (1.11 ns at 2 mV at ss_cold in ``comparator_delay``), ``clockgen_timing``
+at ss_cold left 0.39 ns from the last fine output to the capturing clk rise, against 0.5 ns. The time-out was still
+sized for the first-release comparator and came 0.62 ns after the last 2 mV coarse output. The timer capacitor went
+from 15 µm to 12 µm, which moves the fine strobe about 0.26 ns earlier at ss_cold, and this closes note 16. Both
+states are given below (``clockgen_timing``, schematic, the 15 µm runs with the earlier trip search of note 27).
+
+The columns name the corner (tt, ss_cold, ff_hot) and the timer capacitor in µm.
+
+========================================== ======= ======= ======= ======= ======= =======
+Figure                                     tt 15   tt 12   ss 15   ss 12   ff 15   ff 12
+========================================== ======= ======= ======= ======= ======= =======
+Time-out (ns)                              1.470   1.258   1.823   1.565   1.337   1.144
+Last 2 mV coarse output to subtract (ns)   0.544   0.328   0.618   0.354   0.526   0.335
+Last fine output to capture (ns)           1.330   1.552   0.390   0.638   1.764   1.951
+Code errors at the time-out                0       0       0       0       0       0
+Residue at the fine strobe (mV)            0.248   0.239   0.224   0.230   0.201   0.196
+========================================== ======= ======= ======= ======= ======= =======
+
+27 Clock bench run time
+=======================
+
+``clockgen_timing`` took 196 s, 484 s and 447 s of CPU time at tt, ss_cold and ff_hot with the kickback-compensated
+comparator, against about 75 s before. Most of it went into operating points. The bench starts eleven transients
+(ten halvings of the trip search and the timing run), and at ss_cold the direct Newton iteration and both gmin
+stepping methods failed in all eleven, so each point came from source stepping (ff_hot 9 of 11, tt 1 of 11). An
+operating point alone at ss_cold took 58 s and 6866 iterations. Nodesets on the clock generator's nodes and on the
+top plates and ``itl1 = 400`` did not help, and ``gminsteps = 0`` ended in a transient operating point, which can
+leave a latch half-way. Alone, the comparator, the coarse logic and the front end converge directly, while the clock
+generator needs dynamic gmin stepping (178 iterations).
+
+The positions of each group in the bench (odd and even coarse, odd and even fine) are identical, so the search now
+gives each position its own candidate, which cuts the interval into four or five parts a run. Five runs reach
+0.06 to 0.2 mV where ten halvings reached 0.2 mV, and each run stops at 5.4 ns, 1.2 ns after the slowest 2 mV
+decision at ss_cold. The same schematic (timer at 12 µm) at ss_cold gave the figures below with both searches.
+
+==================================== ============= =============
+Figure                               Ten halvings  Five runs
+==================================== ============= =============
+Time-out (ns)                        1.565         1.565
+Last 2 mV coarse output to subtract  0.358         0.354
+Last fine output to capture (ns)     0.643         0.638
+Residue settling (ns)                1.005         1.001
+Residue at the fine strobe (mV)      0.230         0.230
+Code errors                          0             0
+Clock generator power (µW)           143.3         143.1
+CPU time (s)                         540           297
+==================================== ============= =============
+
+The runs of 12 µm took 128 s at tt and 263 s at ff_hot, against 196 s and 447 s for the ten halvings of 15 µm. The
+two ss_cold runs were made with five and six ngspice processes on the eight cores, so their ratio carries the spread
+of note 19.
