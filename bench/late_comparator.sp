@@ -101,8 +101,9 @@ end
 
 * -- Codes around the threshold -----------------------------------------
 * A hold's code is read 24 ns after it, just before the clk rise after the
-* one that registers it. Subtract and comparator k = 4 are taken at half
-* swing, the first crossing after each hold.
+* one that registers it. Subtract and comparator k = 4 are taken at the
+* first time point past half swing after each hold, so their difference is
+* only as fine as the time step there (up to 100 ps).
 let near_cycles = 0
 let late_cycles = 0
 let worst_error = 0

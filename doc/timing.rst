@@ -128,3 +128,36 @@ ss_cold and the knob must be checked there.
 The settling delay must exceed ``residue_settle_ns`` by about 0.05 ns at every corner, so that ``settle_error_mv``
 stays below 0.5 mV. It depends on the CDAC and the code register, not on the comparator, and needs retuning only
 when their sizes or the top-plate capacitance change. Both knobs and ``margin_ns`` are then read again.
+
+4 Late coarse comparator
+========================
+
+A coarse comparator that resolves as subtract rises must cost at most 1 LSB, because the CDAC and the output
+register both take the code registered at subtract. ``late_comparator`` (``make late``, outside CI) holds the whole
+converter at ss_cold after a one-vote calibration and searches the input, one hold a cycle, for the edge where the
+registered coarse code turns from 3 to 4. Eighteen holds lie within 4 mV of that edge and ten of them within 10 µV.
+Its figures on the schematics at ss_cold are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - ss_cold
+   * - Edge of the registered code, differential input (mV)
+     - -0.73
+   * - Holds within 10 µV of the edge
+     - 10
+   * - Worst code error within 10 µV, against 31 and 32 (LSB)
+     - 0
+   * - Worst code error over the eighteen holds (LSB)
+     - 0
+   * - Holds with k = 4 high after subtract rose
+     - 1 (266 µV below the edge, 194 ps late, read 31)
+   * - CPU time (s)
+     - 224 to 301
+
+Near the edge comparator k = 4 goes high about 100 to 200 ps before subtract, and the thermometer latch takes it or
+not, so codes 31 and 32 alternate within a few microvolts. The comparator's trip point also moves by about 0.5 mV
+with the previous decision, so the hold 266 µV below the edge, which followed a low decision, resolved after
+subtract. The times are read at the first time point past half swing, so they are as coarse as the 100 ps step.
