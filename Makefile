@@ -138,7 +138,7 @@ late: all $(ONE_VOTE)
 	@set -o pipefail; status=0; \
 	{ $(TIMED) signoff sim $(EXTRA) late_comparator --corner ss_cold --out $(BUILD)/late; } 2>&1 \
 	  | tee $(BUILD)/late.txt || status=1; \
-	grep -E '^(hold|threshold|near|late|latest)' $(BUILD)/late/spec/late_comparator/ss_cold/run.log \
+	grep -E '^(hold|threshold|near|late|latest|code_error)' $(BUILD)/late/spec/late_comparator/ss_cold/run.log \
 	  | tee -a $(BUILD)/late.txt; exit $$status
 
 clean:

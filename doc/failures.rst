@@ -488,6 +488,11 @@ Code errors at the time-out                0       0       0       0       0    
 Residue at the fine strobe (mV)            0.248   0.239   0.224   0.230   0.201   0.196
 ========================================== ======= ======= ======= ======= ======= =======
 
+``adc_ramp`` at tt, ramp 1, with both timer sizes (the 15 µm run from the same deck with only that device changed)
+missed the same codes (4, 5, 6, 7 and 15, a fine-scale fault of note 17), ended calibration in 46 cycles with the same
+trim codes, and read the same code in 63 of 64 samples. The sample 7.8 mV below the next one, near the 23 to 24
+transition, read 24 with 15 µm and 23 with 12 µm.
+
 27 Clock bench run time
 =======================
 
@@ -521,3 +526,16 @@ CPU time (s)                         540           297
 The runs of 12 µm took 128 s at tt and 263 s at ff_hot, against 196 s and 447 s for the ten halvings of 15 µm. The
 two ss_cold runs were made with five and six ngspice processes on the eight cores, so their ratio carries the spread
 of note 19.
+
+28 Whole-converter run time
+===========================
+
+``adc_ramp`` at tt, ramp 1, with the kickback-compensated comparator and nine votes ran 113.6 cycles (2.25 of reset,
+46 of calibration, 64 conversions and the register latency) in 879 s of CPU time, 7.7 s a cycle, and the same deck
+with the 15 µm timer took 850 s. ``late_comparator`` took 224 s for 29.6 cycles at ss_cold. The ramp run stored
+15759 time points, 139 a cycle (128 in calibration, 146 in conversion). Of these about 100 sit at the largest step of
+100 ps, spread evenly over the whole cycle, hold phase included, and about 40 fall within 0.5 ns after the two clk
+edges. The comparators' decisions, subtract and the fine strobe are therefore resolved at the largest step, which
+note 19 showed to be needed. With that step kept, the cost follows the number of MOS devices (86 a comparator in
+place of 66) and the cycles, and no bench option was found that lowers it without moving the decisions. Two ramps at
+three corners and one sine at tt come to about 100 CPU-minutes at this rate.

@@ -129,6 +129,58 @@ The settling delay must exceed ``residue_settle_ns`` by about 0.05 ns at every c
 stays below 0.5 mV. It depends on the CDAC and the code register, not on the comparator, and needs retuning only
 when their sizes or the top-plate capacitance change. Both knobs and ``margin_ns`` are then read again.
 
+3.1 Crossed corners
+-------------------
+
+The same figures at the crossed corners of ``make crossed`` are given below (``clockgen_timing`` and
+``coarse_logic``, schematic). The time-out margin is smallest at ss_cold_high_vdd, where the higher supply speeds
+the timer more than the comparator, and the hold margin is smallest at ss_cold_rc_low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - ss_cold_high_vdd
+     - ff_hot_low_vdd
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+   * - Non-overlap, track to coarse_clk (ps)
+     - 212
+     - 187
+     - 273
+     - 160
+   * - Time-out (ns)
+     - 1.25
+     - 1.30
+     - 1.57
+     - 1.14
+   * - Time-out after the last 2 mV coarse output (ns)
+     - 0.24
+     - 0.44
+     - 0.36
+     - 0.33
+   * - Code errors at the time-out
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Residue at the fine strobe (mV)
+     - 0.17
+     - 0.19
+     - 0.24
+     - 0.20
+   * - Fine decision at 2 mV to capture (ns)
+     - 1.47
+     - 1.60
+     - 0.63
+     - 1.95
+   * - Code errors in ``coarse_logic``
+     - 0
+     - 0
+     - 0
+     - 0
+
 4 Late coarse comparator
 ========================
 
