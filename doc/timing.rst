@@ -121,9 +121,9 @@ devices). The bench loads the generator with two samplers, fourteen comparators,
 The time-out must exceed the slowest 2 mV coarse decision plus the setup of the thermometer latches at every corner,
 and stay within 2.0 ns. After a change of the comparator, run ``clockgen_timing`` at the three corners and set the
 timer capacitor so that ``code_errors`` is 0 and ``timeout_margin_ns`` (subtract after the last coarse output's half
-swing) is at least 0.15 ns at each corner, then check ``timeout_ns``. The time-out moves by 1.24 and 0.91 times its tt
-value at ss_cold and ff_hot, against 1.30 and 0.87 for the last 2 mV coarse output, so the margin is smallest at
-ss_cold and the knob must be checked there.
+swing, row timeout_coverage) is at least 0.15 ns at each corner, then check ``timeout_ns``. The time-out moves by
+1.24 and 0.91 times its tt value at ss_cold and ff_hot, against 1.30 and 0.87 for the last 2 mV coarse output, so the
+margin is smallest at ss_cold and the knob must be checked there.
 
 The settling delay must exceed ``residue_settle_ns`` by about 0.05 ns at every corner, so that ``settle_error_mv``
 stays below 0.5 mV. It depends on the CDAC and the code register, not on the comparator, and needs retuning only
