@@ -133,7 +133,8 @@ crossed: all
 	cat $(BUILD)/crossed/spec/table.md | tee -a $(BUILD)/crossed.txt; exit $$status
 
 # The whole converter at ss_cold with the input searched to within a few
-# microvolts of the k = 4 coarse threshold (design review R7).
+# microvolts of the k = 4 coarse threshold (design review R7), about 30
+# cycles and 4 to 5 CPU-minutes.
 late: all $(ONE_VOTE)
 	@set -o pipefail; status=0; \
 	{ $(TIMED) signoff sim $(EXTRA) late_comparator --corner ss_cold --out $(BUILD)/late; } 2>&1 \
