@@ -539,3 +539,8 @@ edges. The comparators' decisions, subtract and the fine strobe are therefore re
 note 19 showed to be needed. With that step kept, the cost follows the number of MOS devices (86 a comparator in
 place of 66) and the cycles, and no bench option was found that lowers it without moving the decisions. Two ramps at
 three corners and one sine at tt come to about 100 CPU-minutes at this rate.
+
+The clk edges were also tried without breakpoints. The same ramp deck with its pulse source replaced by a tanh of a
+sine (40 ps from 10% to 90%, crossing half swing where the pulse does) stored 117 points a cycle in place of 139 and
+took 761 s of CPU time, but it ended with other trim codes, five of the 64 codes changed and it missed codes 6, 7 and
+15 in place of 4, 5, 6, 7 and 15. The pulse source was kept.
