@@ -6,6 +6,11 @@
 * timestep at the comparators' strobe edges.
 .option num_threads=1 method=gear klu
 
+* Straight to source stepping when the direct operating point fails. Both
+* gmin stepping methods fail at ss_cold and ff_hot before source stepping
+* succeeds, and cost two thirds of the run there.
+.option gminsteps=0
+
 * -- Comparator position --------------------------------------------------
 * Taps at vcm through the ladder's 2 kohm and 1.5 pF. The signal gates sit
 * at the trip point plus 2 mV times the sign of the cycle, behind 100 ohm

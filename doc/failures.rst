@@ -501,31 +501,46 @@ comparator, against about 75 s before. Most of it went into operating points. Th
 (ten halvings of the trip search and the timing run), and at ss_cold the direct Newton iteration and both gmin
 stepping methods failed in all eleven, so each point came from source stepping (ff_hot 9 of 11, tt 1 of 11). An
 operating point alone at ss_cold took 58 s and 6866 iterations. Nodesets on the clock generator's nodes and on the
-top plates and ``itl1 = 400`` did not help, and ``gminsteps = 0`` ended in a transient operating point, which can
-leave a latch half-way. Alone, the comparator, the coarse logic and the front end converge directly, while the clock
-generator needs dynamic gmin stepping (178 iterations).
+top plates and ``itl1 = 400`` did not help that operating point, and with ``gminsteps = 0`` it ended in a transient
+operating point, which can leave a latch half-way. The transients of the bench behave better (below). Alone, the
+comparator, the coarse logic and the front end converge directly, while the clock generator needs dynamic gmin
+stepping (178 iterations).
 
 The positions of each group in the bench (odd and even coarse, odd and even fine) are identical, so the search now
 gives each position its own candidate, which cuts the interval into four or five parts a run. Five runs reach
 0.06 to 0.2 mV where ten halvings reached 0.2 mV, and each run stops at 5.4 ns, 1.2 ns after the slowest 2 mV
 decision at ss_cold. The same schematic (timer at 12 µm) at ss_cold gave the figures below with both searches.
 
-==================================== ============= =============
-Figure                               Ten halvings  Five runs
-==================================== ============= =============
-Time-out (ns)                        1.565         1.565
-Last 2 mV coarse output to subtract  0.358         0.354
-Last fine output to capture (ns)     0.643         0.638
-Residue settling (ns)                1.005         1.001
-Residue at the fine strobe (mV)      0.230         0.230
-Code errors                          0             0
-Clock generator power (µW)           143.3         143.1
-CPU time (s)                         540           297
-==================================== ============= =============
+======================================== ============= =============
+Figure                                   Ten halvings  Five runs
+======================================== ============= =============
+Time-out (ns)                            1.565         1.565
+Last 2 mV coarse output to subtract (ns) 0.358         0.354
+Last fine output to capture (ns)         0.643         0.638
+Residue settling (ns)                    1.005         1.001
+Residue at the fine strobe (mV)          0.230         0.230
+Code errors                              0             0
+Clock generator power (µW)               143.3         143.1
+CPU time (s)                             540           297
+======================================== ============= =============
 
 The runs of 12 µm took 128 s at tt and 263 s at ff_hot, against 196 s and 447 s for the ten halvings of 15 µm. The
 two ss_cold runs were made with five and six ngspice processes on the eight cores, so their ratio carries the spread
 of note 19.
+
+The operating points then set what was left. Both gmin stepping methods fail before source stepping succeeds,
+so the bench sets ``gminsteps = 0`` and goes to source stepping as soon as the direct iteration fails. With the
+same schematic and the four-way search, the figures at ss_cold and tt agreed to every printed digit, and at ff_hot,
+where one of six points had come from dynamic gmin stepping, to 2.6 ps and 0.5 µV. The CPU time of the runs is
+given below.
+
+=========== ==================== ============== ==============
+Corner      Ten halvings, 15 µm  Five runs      gminsteps = 0
+=========== ==================== ============== ==============
+tt          196 s                128 s          102 s
+ss_cold     484 s                299 s          97 s
+ff_hot      449 s                264 s          108 s
+=========== ==================== ============== ==============
 
 28 Whole-converter run time
 ===========================
