@@ -493,6 +493,11 @@ missed the same codes (4, 5, 6, 7 and 15, a fine-scale fault of note 17), ended 
 trim codes, and read the same code in 63 of 64 samples. The sample 7.8 mV below the next one, near the 23 to 24
 transition, read 24 with 15 µm and 23 with 12 µm.
 
+``adc_ramp`` at ss_cold with the 12 µm timer then calibrated in 46 cycles, and ramp 1 missed code 7 alone and ramp
+2 code 56 alone, both at the outer coarse transitions (k = 1 and k = 7), where the first release lost every fine
+code. Those two codes and the uneven segments (code 0 twelve times, code 63 thirteen times) belong to the tap scale
+and the top-plate common mode (note 21), not to the hold phase. Each ramp took about 800 s of CPU time.
+
 27 Clock bench run time
 =======================
 
