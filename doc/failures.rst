@@ -564,3 +564,101 @@ which points to the voltage dependence of the plates' non-MIM capacitance.
 No circuit change aimed at these figures has been tried yet, so none of the fine-strobe rows has an attempt on record.
 The terms come from the coarse comparators' reset after subtract, the fine comparators' gate charge and the CDAC's
 switching spike, and the staircase of note 26 found the fine thresholds hardly moved by them at tt.
+
+28 Hold phase at ss_cold with the faster comparator
+===================================================
+
+With the kickback-compensated comparator (1.11 ns at 2 mV at ss_cold in ``comparator_delay``), ``clockgen_timing``
+at ss_cold left 0.39 ns from the last fine output to the capturing clk rise, against 0.5 ns. The time-out was still
+sized for the first-release comparator and came 0.62 ns after the last 2 mV coarse output. The timer capacitor went
+from 15 µm to 12 µm, which moves the fine strobe about 0.26 ns earlier at ss_cold, and this closes note 16. Both
+states are given below (``clockgen_timing``, schematic, the 15 µm runs with the earlier trip search of note 29).
+
+The columns name the corner (tt, ss_cold, ff_hot) and the timer capacitor in µm.
+
+========================================== ======= ======= ======= ======= ======= =======
+Figure                                     tt 15   tt 12   ss 15   ss 12   ff 15   ff 12
+========================================== ======= ======= ======= ======= ======= =======
+Time-out (ns)                              1.470   1.258   1.823   1.565   1.337   1.144
+Last 2 mV coarse output to subtract (ns)   0.544   0.328   0.618   0.354   0.526   0.335
+Last fine output to capture (ns)           1.330   1.552   0.390   0.638   1.764   1.951
+Code errors at the time-out                0       0       0       0       0       0
+Residue at the fine strobe (mV)            0.248   0.239   0.224   0.230   0.201   0.196
+========================================== ======= ======= ======= ======= ======= =======
+
+``adc_ramp`` at tt, ramp 1, with both timer sizes (the 15 µm run from the same deck with only that device changed)
+missed the same codes (4, 5, 6, 7 and 15, a fine-scale fault of note 17), ended calibration in 46 cycles with the same
+trim codes, and read the same code in 63 of 64 samples. The sample 7.8 mV below the next one, near the 23 to 24
+transition, read 24 with 15 µm and 23 with 12 µm.
+
+``adc_ramp`` at ss_cold with the 12 µm timer then calibrated in 46 cycles, and ramp 1 missed code 7 alone and ramp
+2 code 56 alone, both at the outer coarse transitions (k = 1 and k = 7), where the first release lost every fine
+code. Those two codes and the uneven segments (code 0 twelve times, code 63 thirteen times) belong to the tap scale
+and the top-plate common mode (note 21), not to the hold phase. Each ramp took about 800 s of CPU time.
+
+29 Clock bench run time
+=======================
+
+``clockgen_timing`` took 196 s, 484 s and 447 s of CPU time at tt, ss_cold and ff_hot with the kickback-compensated
+comparator, against about 75 s before. Most of it went into operating points. The bench starts eleven transients
+(ten halvings of the trip search and the timing run), and at ss_cold the direct Newton iteration and both gmin
+stepping methods failed in all eleven, so each point came from source stepping (ff_hot 9 of 11, tt 1 of 11). An
+operating point alone at ss_cold took 58 s and 6866 iterations. Nodesets on the clock generator's nodes and on the
+top plates and ``itl1 = 400`` did not help that operating point, and with ``gminsteps = 0`` it ended in a transient
+operating point, which can leave a latch half-way. The transients of the bench behave better (below). Alone, the
+comparator, the coarse logic and the front end converge directly, while the clock generator needs dynamic gmin
+stepping (178 iterations).
+
+The positions of each group in the bench (odd and even coarse, odd and even fine) are identical, so the search now
+gives each position its own candidate, which cuts the interval into four or five parts a run. Five runs reach
+0.06 to 0.2 mV where ten halvings reached 0.2 mV, and each run stops at 5.4 ns, 1.2 ns after the slowest 2 mV
+decision at ss_cold. The same schematic (timer at 12 µm) at ss_cold gave the figures below with both searches.
+
+======================================== ============= =============
+Figure                                   Ten halvings  Five runs
+======================================== ============= =============
+Time-out (ns)                            1.565         1.565
+Last 2 mV coarse output to subtract (ns) 0.358         0.354
+Last fine output to capture (ns)         0.643         0.638
+Residue settling (ns)                    1.005         1.001
+Residue at the fine strobe (mV)          0.230         0.230
+Code errors                              0             0
+Clock generator power (µW)               143.3         143.1
+CPU time (s)                             540           297
+======================================== ============= =============
+
+The runs of 12 µm took 128 s at tt and 263 s at ff_hot, against 196 s and 447 s for the ten halvings of 15 µm. The
+two ss_cold runs were made with five and six ngspice processes on the eight cores, so their ratio carries the spread
+of note 19.
+
+The operating points then set what was left. Both gmin stepping methods fail before source stepping succeeds,
+so the bench sets ``gminsteps = 0`` and goes to source stepping as soon as the direct iteration fails. With the
+same schematic and the four-way search, the figures at ss_cold and tt agreed to every printed digit, and at ff_hot,
+where one of six points had come from dynamic gmin stepping, to 2.6 ps and 0.5 µV. The CPU time of the runs is
+given below.
+
+=========== ==================== ============== ==============
+Corner      Ten halvings, 15 µm  Five runs      gminsteps = 0
+=========== ==================== ============== ==============
+tt          196 s                128 s          102 s
+ss_cold     484 s                299 s          97 s
+ff_hot      449 s                264 s          108 s
+=========== ==================== ============== ==============
+
+30 Whole-converter run time
+===========================
+
+``adc_ramp`` at tt, ramp 1, with the kickback-compensated comparator and nine votes ran 113.6 cycles (2.25 of reset,
+46 of calibration, 64 conversions and the register latency) in 879 s of CPU time, 7.7 s a cycle, and the same deck
+with the 15 µm timer took 850 s. ``late_comparator`` took 224 s for 29.6 cycles at ss_cold. The ramp run stored
+15759 time points, 139 a cycle (128 in calibration, 146 in conversion). Of these about 100 sit at the largest step of
+100 ps, spread evenly over the whole cycle, hold phase included, and about 40 fall within 0.5 ns after the two clk
+edges. The comparators' decisions, subtract and the fine strobe are therefore resolved at the largest step, which
+note 19 showed to be needed. With that step kept, the cost follows the number of MOS devices (86 a comparator in
+place of 66) and the cycles, and no bench option was found that lowers it without moving the decisions. Two ramps at
+three corners and one sine at tt come to about 100 CPU-minutes at this rate.
+
+The clk edges were also tried without breakpoints. The same ramp deck with its pulse source replaced by a tanh of a
+sine (40 ps from 10% to 90%, crossing half swing where the pulse does) stored 117 points a cycle in place of 139 and
+took 761 s of CPU time, but it ended with other trim codes, five of the 64 codes changed and it missed codes 6, 7 and
+15 in place of 4, 5, 6, 7 and 15. The pulse source was kept.
