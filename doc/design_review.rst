@@ -69,7 +69,9 @@ bench, test or run of this repository that covers it.
        as low.
      - ``coarse_logic`` at every corner (a comparator that resolves from 300 ps before to 100 ps after subtract reads
        3 or 4 and holds it, one never resolved reads low); ``clockgen_timing`` (code at the time-out with every coarse
-       comparator at 2 mV). The whole-converter run at ss_cold within 10 µV of a threshold is listed in signoff/pending
+       comparator at 2 mV, and the margin of the last 2 mV output before subtract as ``timeout_coverage``);
+       ``late_comparator`` at ss_cold (``make late``, outside CI), where 10 of 18 holds lay within 10 µV of the 3 to 4
+       transition and none read more than 0 LSB off
    * - R8
      - A 125 µA ladder tap carrying two switching gates dips 80 to 160 mV at the coarse strobe.
      - medium
@@ -79,8 +81,8 @@ bench, test or run of this repository that covers it.
 2 Second reading
 ================
 
-A second reading of the plan, with nothing simulated, gave the five cases below. None has been run on the circuit yet,
-and each open case stands in signoff/pending.
+A second reading of the plan, with nothing simulated, gave the five cases below. Each was then run on the circuit as
+the table says.
 
 .. list-table::
    :header-rows: 1
@@ -95,30 +97,84 @@ and each open case stands in signoff/pending.
      - With one decision per trim bit, a noise of 1 mV rms reverses a decision taken 0.8 mV from the trip point about
        one time in five, so a trimmed comparator can end beyond 3 mV at ff_hot. Silent transient runs cannot show it.
      - medium
-     - Open. ``fosra_ctrl`` takes a majority of ``VOTES`` decisions per bit (tested with three in the Icarus bench),
-       and the converter runs with one until a ``.noise`` estimate sets the count.
-     - ``tests/logic/fosra_ctrl_tb.sv`` for the vote; the noise run is pending
+     - Fixed. ``comparator_noise`` gives a ``.noise`` estimate of the input-referred noise at every corner, and
+       ``VOTES`` = 9 follows from its worst figure. The trim step is held to 3 mV at every corner, and calibration
+       takes 46 cycles. The estimate misses the plan's 1.0 mV budget at tt and ss_cold (signoff/pending).
+     - ``comparator_noise``, ``comparator_trim`` (``trim_step_max``), ``adc_ramp`` (``calibration_cycles``),
+       ``tests/logic/fosra_ctrl_tb.sv`` for the vote
    * - S2
      - A fine decision that ends late in the hold phase, a popcount and the output register's setup can exceed the
        0.55 ns left before clk rises at ss_cold, and the clock tree can delay capture past the comparator reset.
      - medium
      - Partly fixed. ``fosra_ctrl`` registers the raw comparator outputs on clk rise and encodes them in the next
-       cycle. The input delays for the flow come with the flow.
-     - ``tests/logic/fosra_ctrl_tb.sv`` (two-cycle latency); the flow is pending
+       cycle, and ``clockgen_timing`` prints the fine decision's margin to capture (``hold_margin``). The input delays
+       for the controller's flow come with the flow (signoff/pending).
+     - ``tests/logic/fosra_ctrl_tb.sv`` (two-cycle latency), ``clockgen_timing``
    * - S3
      - The fallback of trimming the outer coarse comparators in place puts the drift into the trim code, and the CDAC
        cannot set the top plates to ±125, ±250 or ±375 mV from one subtract input.
      - low
-     - The fallback is not built and is dropped. Drift is taken by the tap scales and the CDAC's fixed capacitor.
+     - Already handled. The fallback was dropped from the plan and is not built.
      - none needed
    * - S4
      - The whole-converter benches calibrate identical comparators, so trim bits crossed between two positions, or a
        controller that leaves every code at mid-scale, still convert without a missing code.
      - medium
-     - Open: a fixed-seed mismatch sample on ``adc_ramp``.
-     - pending
+     - ``make mismatch`` runs ``adc_ramp`` at tt on fixed-seed mismatch samples, calibrated and with every trim code
+       held at 16, and prints the fourteen final trim codes.
+     - ``make mismatch`` (README.md, section 1)
    * - S5
      - An input common mode 10 mV off moves the 375 mV threshold by about 19 mV, and no row runs away from 1.0 V.
      - medium
-     - Open: the tolerance goes in the port table and the ramps run at both limits.
-     - pending
+     - ``make vcm`` runs both ramps at tt with vcm at 0.99 V and 1.01 V, and the port table gives the tolerance.
+     - ``make vcm`` (README.md, sections 1 and 2)
+
+3 Review of the revision
+========================
+
+The plan was revised after the first release, and one reader with the specification and the revised plan found the
+five cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - T1
+     - A tap carries more conducting gates in calibration than in conversion, so its strobe dip is trimmed in and
+       then missing, and the outer thresholds fall by 7.6 to 12.2 mV.
+     - high
+     - Each gate carries compensation devices that return the input device's channel charge (doc/failures.rst, note
+       24), and the taps carry 0.5 pF. The difference of the signal-gate and reference-gate dips between the two
+       modes is printed as ``dip_difference``.
+     - ``comparator_offset`` (held plates, 20 samples at every corner), ``adc_ramp``
+   * - T2
+     - Common-mode terms of 2 mV each and a CDAC step 1% high take code 55 down to 4.5 mV wide at ff_hot.
+     - high
+     - Open. ``front_end`` prints the plate common mode at each strobe and the CDAC step against the tap spacing at
+       every corner, with the plan's limits. The step moves by ±6% over the corners, because the comparators' gates
+       and the sampler do not follow the MIM corner (doc/failures.rst, note 26), and ``adc_ramp`` misses codes at the
+       outer coarse transitions at ss_cold and ff_hot (signoff/pending).
+     - ``front_end``, ``adc_ramp`` at every corner
+   * - T3
+     - A 2 mV coarse decision of 1.2 ns and 0.5 ns of coarse logic do not fit a 1.3 ns budget to subtract at ss_cold.
+     - high
+     - Fixed. The time-out copies the comparator's first stage and latches every 2 mV decision at every corner, and
+       the fine decision ends 0.64 ns before capture at ss_cold.
+     - ``clockgen_timing`` (``timeout_code``, ``timeout_coverage``, ``hold_margin``), ``comparator_delay``,
+       ``late_comparator``
+   * - T4
+     - With early coarse precharge, a transparent coarse latch follows the precharged comparators to 000.
+     - high
+     - Fixed. b2 b1 b0 are registered on the rising edge of subtract and held until capture.
+     - ``coarse_logic``, ``adc_ramp``
+   * - T5
+     - Seven votes miss the noise target with a 5 mV step, and the runs outgrow the CPU budget.
+     - medium
+     - Fixed for the noise (S1). The CPU time of every bench and of the whole of ``.ci/run`` is measured and given in
+       README.md, section 3.
+     - ``comparator_noise``, ``comparator_trim``, README.md, section 3
