@@ -13,7 +13,7 @@ COSIM    := $(BUILD)/rtl/fosra_ctrl_cosim.so
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist cosim test pytest signoff ramp mismatch vcm crossed clean
+.PHONY: all netlist cosim test pytest signoff ramp mismatch votes vcm crossed clean
 
 .DELETE_ON_ERROR:
 
@@ -38,15 +38,17 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 OFFSET   := $(BUILD)/bench/offset_logic_cosim.so
 
 HELD     := $(BUILD)/bench/fosra_ctrl_held_cosim.so
+VOTED    := $(BUILD)/bench/offset_logic_votes_cosim.so
 
 $(COSIM): rtl/fosra_ctrl_cosim.v rtl/fosra_ctrl.sv rtl/cosim_ports.py
 $(OFFSET): bench/offset_logic_cosim.v bench/trip_search.sv rtl/fosra_ctrl.sv rtl/cosim_ports.py
 $(HELD): bench/fosra_ctrl_held_cosim.v rtl/fosra_ctrl.sv rtl/cosim_ports.py
+$(VOTED): $(BUILD)/bench/offset_logic_votes_cosim.v bench/trip_search.sv rtl/fosra_ctrl.sv rtl/cosim_ports.py
 
-$(COSIM) $(OFFSET) $(HELD):
+$(COSIM) $(OFFSET) $(HELD) $(VOTED):
 	@mkdir -p $(@D)
 	rm -rf $(basename $@)_obj_dir $@
-	cd $(@D) && ngspice vlnggen -- -Wno-fatal -I$(CURDIR)/rtl -I$(CURDIR)/bench $(CURDIR)/$<
+	cd $(@D) && ngspice vlnggen -- -Wno-fatal -I$(CURDIR)/rtl -I$(CURDIR)/bench $(abspath $<)
 	$(PYTHON) rtl/cosim_ports.py $< $(basename $@)_obj_dir
 	@test -f $@ || { echo "vlnggen made no $@"; exit 1; }
 
@@ -103,6 +105,39 @@ mismatch: all $(HELD) $(HELD_DECK)
 	  grep -E '^(cal_cycles|missing)' $$log | sed 's/^/  /'; \
 	  echo "  trim codes: $$(grep -E '^trim_code' $$log | sed 's/trim_code_//; s/ = /=/' | tr '\n' ' ')"; \
 	done | tee -a $(BUILD)/mismatch.txt; exit $$status
+
+# The offset bench with the product's vote count. The wrapper and the deck
+# are copies of the sign-off ones with VOTES = 9 and the trimmed window
+# moved 400 ns later, past the 46 cycles of calibration. Two samples at tt
+# (the least that signoff draws), to compare with samples 1 and 2 of the
+# one-vote bench.
+VOTES_WRAPPER := $(BUILD)/bench/offset_logic_votes_cosim.v
+VOTES_DECK    := $(BUILD)/bench/comparator_offset_votes.sp
+
+$(VOTES_WRAPPER): bench/offset_logic_cosim.v
+	@mkdir -p $(@D)
+	sed -e 's|parameter int VOTES = 1|parameter int VOTES = 9|' $< > $@
+	@grep -q 'VOTES = 9' $@ || { echo "no VOTES parameter in $<"; rm -f $@; exit 1; }
+
+$(VOTES_DECK): bench/comparator_offset.sp
+	@mkdir -p $(@D)
+	sed -e '1s|.*|comparator_offset_votes|' \
+	  -e 's|build/bench/offset_logic_cosim.so|build/bench/offset_logic_votes_cosim.so|' \
+	  -e 's|138n 0 138.05n {vdd} 219.5n {vdd} 219.55n 0)|538n 0 538.05n {vdd} 619.5n {vdd} 619.55n 0)|' \
+	  -e 's|136n 64m 136.05n 32m)|536n 64m 536.05n 32m)|' \
+	  -e 's|^tran 100p 220n$$|tran 100p 620n|' $< > $@
+	@test $$(grep -c -e offset_logic_votes_cosim -e 619.55n -e 536.05n -e '^tran 100p 620n' $@) -eq 4 || \
+	  { echo "timeline or library line not found in $<"; rm -f $@; exit 1; }
+
+votes: all $(VOTED) $(VOTES_DECK)
+	@set -o pipefail; status=0; \
+	{ $(TIMED) signoff sim $(EXTRA) comparator_offset_votes --corner tt --samples 2 -j $(JOBS) \
+	    --out $(BUILD)/votes; } 2>&1 | tee $(BUILD)/votes.txt || status=1; \
+	for log in $(BUILD)/votes/spec/*/*/post.log; do \
+	  run=$${log%/post.log}; echo "$${run#$(BUILD)/votes/spec/}:"; \
+	  echo "  trim codes: $$(grep -E '^trim_code' $$log | sed 's/trim_code_//; s/ = /=/' | tr '\n' ' ')"; \
+	  grep -E '^offset_(un)?trimmed_mv' $$log | sed 's/^/  /'; \
+	done | tee -a $(BUILD)/votes.txt; exit $$status
 
 # Both ramps at tt with the input common mode 10 mV either side of 1.0 V.
 # Four whole-converter runs, as for mismatch.

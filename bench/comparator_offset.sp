@@ -45,7 +45,7 @@ ven en 0 pwl(0 0 't_rel - 1n' 0 't_rel - 0.95n' {vdd})
 * -- Search windows ------------------------------------------------------
 * untrimmed: eight decisions at the clk rises from 15 ns, +-64 mV full scale
 * trimmed: eight decisions at the clk rises from 145 ns, +-32 mV full scale
-vrun   run   0 pwl(0 0 12n 0 12.05n {vdd} 87n {vdd} 87.05n 0 137n 0 137.05n {vdd} 217n {vdd} 217.05n 0)
+vrun   run   0 pwl(0 0 12n 0 12.05n {vdd} 89.5n {vdd} 89.55n 0 138n 0 138.05n {vdd} 219.5n {vdd} 219.55n 0)
 vrange range 0 pwl(0 64m 136n 64m 136.05n 32m)
 
 * -- Positions -----------------------------------------------------------
@@ -522,7 +522,12 @@ aread [clk_buf rst_n_buf out_c7_buf out_c6_buf out_c5_buf out_c4_buf out_c3_buf 
 .model fosra_read adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 
 * -- Controller and trip search, one library --------------------------------
-.model offset_logic_model d_cosim simulation="$ROOT/build/bench/offset_logic_cosim.so" delay=1e-11
+* The output delay must exceed the largest time step. With a shorter one,
+* d_cosim shortens the step that follows each clk edge after the library
+* has run, and an output bit posted in that step can be lost (a trim bit
+* or done stays at its old value). The post script replays the logic from
+* the decisions and fails on any such loss.
+.model offset_logic_model d_cosim simulation="$ROOT/build/bench/offset_logic_cosim.so" delay=150p
 alogic [clk_d rst_n_d run_d out_f7_d out_f6_d out_f5_d out_f4_d out_f3_d out_f2_d out_f1_d out_c7_d
 + out_c6_d out_c5_d out_c4_d out_c3_d out_c2_d out_c1_d]
 + [cal_q done_q z5_q z4_q z3_q z2_q z1_q z0_q tr13_4_q tr13_3_q tr13_2_q tr13_1_q tr13_0_q tr12_4_q
@@ -660,7 +665,9 @@ alterparam cm_f7 = $&shift
 reset
 
 * -- Searches ---------------------------------------------------------------
-save v(run) v(range) v(done) v(strobe) v(cal_a) v(off_c1) v(off_c2) v(off_c3) v(off_c4) v(off_c5)
+save v(run) v(range) v(done) v(strobe) v(cal_a)
++ v(out_c1) v(out_c2) v(out_c3) v(out_c4) v(out_c5) v(out_c6) v(out_c7) v(out_f1) v(out_f2) v(out_f3) v(out_f4) v(out_f5) v(out_f6) v(out_f7)
++ v(off_c1) v(off_c2) v(off_c3) v(off_c4) v(off_c5)
 + v(off_c6) v(off_c7) v(off_f1) v(off_f2) v(off_f3) v(off_f4) v(off_f5) v(off_f6) v(off_f7) v(xc1.inp)
 + v(xc1.inn) v(xc2.inp) v(xc2.inn) v(xc3.inp) v(xc3.inn) v(xc4.inp) v(xc4.inn) v(xc5.inp) v(xc5.inn)
 + v(xc6.inp) v(xc6.inn) v(xc7.inp) v(xc7.inn) v(xf1.inp) v(xf1.inn) v(xf2.inp) v(xf2.inn) v(xf3.inp)
@@ -688,11 +695,13 @@ save v(run) v(range) v(done) v(strobe) v(cal_a) v(off_c1) v(off_c2) v(off_c3) v(
 + v(xf5.xcmp.gate_refp) v(xf5.xcmp.gate_refn) v(xf6.xcmp.gate_p) v(xf6.xcmp.gate_n)
 + v(xf6.xcmp.gate_refp) v(xf6.xcmp.gate_refn) v(xf7.xcmp.gate_p) v(xf7.xcmp.gate_n)
 + v(xf7.xcmp.gate_refp) v(xf7.xcmp.gate_refn)
-tran 100p 218n
+tran 100p 220n
 rusage totiter traniter tranpoints trantime
 set wr_singlescale
 set wr_vecnames
-wrdata offset.txt v(run) v(range) v(done) v(strobe) v(cal_a) v(off_c1) v(off_c2) v(off_c3) v(off_c4)
+wrdata offset.txt v(run) v(range) v(done) v(strobe) v(cal_a)
++ v(out_c1) v(out_c2) v(out_c3) v(out_c4) v(out_c5) v(out_c6) v(out_c7) v(out_f1) v(out_f2) v(out_f3) v(out_f4) v(out_f5) v(out_f6) v(out_f7)
++ v(off_c1) v(off_c2) v(off_c3) v(off_c4)
 + v(off_c5) v(off_c6) v(off_c7) v(off_f1) v(off_f2) v(off_f3) v(off_f4) v(off_f5) v(off_f6) v(off_f7)
 + v(xc1.inp) v(xc1.inn) v(xc2.inp) v(xc2.inn) v(xc3.inp) v(xc3.inn) v(xc4.inp) v(xc4.inn) v(xc5.inp)
 + v(xc5.inn) v(xc6.inp) v(xc6.inn) v(xc7.inp) v(xc7.inn) v(xf1.inp) v(xf1.inn) v(xf2.inp) v(xf2.inn)

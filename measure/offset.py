@@ -17,6 +17,9 @@ NAMES = [name for name, _, _ in POSITIONS]
 SETTLE = 2e-9
 BEFORE_STROBE = 50e-12
 WINDOW = 0.4e-9
+DECIDED = 4.5e-9
+TRIM_BITS = 5
+SEARCH_BITS = 8
 
 
 def held_error(table, name, refp, refn, instant):
@@ -72,6 +75,74 @@ def analyse(table, vdd):
         bits = [waves.column(table, f"v(tr{index}_{bit}_v)")[-1] > level for bit in range(4, -1, -1)]
         result[name]["code"] = int("".join("1" if bit else "0" for bit in bits), 2)
     return result
+
+
+def replay(table, vdd):
+    """Checks every trim and search code against the decisions that set it.
+
+    d_cosim cannot take back a time step, so an output edge of the logic
+    can be lost when ngspice rejects a step. The controller and the trip
+    search are therefore run again from the recorded comparator outputs,
+    read DECIDED after each strobe, and every code that a comparator saw at
+    a strobe must match. Returns the vote count found.
+    """
+    level = vdd / 2
+    time = table["time"]
+    strobes = codes.crossings(time, waves.column(table, "v(strobe)"), level)
+    if len(strobes) < 3:
+        raise trip.TripError("fewer than three strobes")
+    period = float(np.median(np.diff(strobes)))
+    calibration = strobes[codes.value_at(time, waves.column(table, "v(cal_a)"), strobes + 2 * WINDOW) > level]
+    if len(calibration) == 0 or len(calibration) % TRIM_BITS:
+        raise trip.TripError(f"{len(calibration)} calibration strobes, not a multiple of {TRIM_BITS}")
+    votes = len(calibration) // TRIM_BITS
+    run = waves.column(table, "v(run)")
+    opens = codes.crossings(time, run, level)
+    closes = codes.crossings(time, run, level, rising=False)
+    if len(opens) != 2 or len(closes) != 2:
+        raise trip.TripError(f"expected two search windows, found {len(opens)} and {len(closes)} edges")
+    full_scale = waves.column(table, "v(range)")
+    middle = 1 << (SEARCH_BITS - 1)
+
+    def high(column, instants):
+        return codes.value_at(time, waves.column(table, column), instants) > level
+
+    for index, name in enumerate(NAMES):
+        decided = high(f"v(out_{name})", calibration + DECIDED)
+        seen = np.zeros(len(calibration), dtype=int)
+        for bit in range(TRIM_BITS):
+            seen += high(f"v(tr{index}_{bit}_v)", calibration).astype(int) << bit
+        code = 1 << (TRIM_BITS - 1)
+        for step, bit in enumerate(range(TRIM_BITS - 1, -1, -1)):
+            group = slice(step * votes, (step + 1) * votes)
+            if np.any(seen[group] != code):
+                raise trip.TripError(f"{name}: trim code {seen[group].tolist()} at the strobes of bit {bit}, "
+                                     f"{code} by the decisions")
+            keep = np.count_nonzero(decided[group]) > votes // 2
+            code = (code & ~(1 << bit)) | (keep << bit) | ((1 << bit) >> 1)
+        final = sum(int(high(f"v(tr{index}_{bit}_v)", time[-1])) << bit for bit in range(TRIM_BITS))
+        if final != code:
+            raise trip.TripError(f"{name}: final trim code {final}, {code} by the decisions")
+
+        value = waves.column(table, f"v(off_{name})")
+        for opening, close in zip(opens, closes):
+            inside = strobes[(strobes > opening - period / 2) & (strobes < close - period / 2)]
+            if len(inside) != SEARCH_BITS:
+                raise trip.TripError(f"{name}: {len(inside)} strobes in a search window, not {SEARCH_BITS}")
+            code = middle
+            for instant in list(inside) + [close - SETTLE]:
+                scale = float(codes.value_at(time, full_scale, instant))
+                seen = round(float(codes.value_at(time, value, instant)) / scale * middle + middle)
+                if seen != code:
+                    raise trip.TripError(f"{name}: search code {seen} at {instant * 1e9:.1f} ns, "
+                                         f"{code} by the decisions")
+                if instant == close - SETTLE:
+                    break
+                trial = code & -code
+                if high(f"v(out_{name})", instant + DECIDED):
+                    code &= ~trial
+                code |= trial >> 1
+    return votes
 
 
 def dip(table, column, edge):
@@ -130,6 +201,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     table = waves.read_table(os.path.join(folder, "offset.txt"))
+    print(f"votes = {replay(table, vdd)}")
     result = analyse(table, vdd)
     for label in ("untrimmed", "trimmed"):
         for name in NAMES:
