@@ -123,10 +123,10 @@ $(VOTES_DECK): bench/comparator_offset.sp
 	@mkdir -p $(@D)
 	sed -e '1s|.*|comparator_offset_votes|' \
 	  -e 's|build/bench/offset_logic_cosim.so|build/bench/offset_logic_votes_cosim.so|' \
-	  -e 's|138n 0 138.05n {vdd} 219.5n {vdd} 219.55n 0)|538n 0 538.05n {vdd} 619.5n {vdd} 619.55n 0)|' \
-	  -e 's|136n 64m 136.05n 32m)|536n 64m 536.05n 32m)|' \
-	  -e 's|^tran 100p 220n$$|tran 100p 620n|' $< > $@
-	@test $$(grep -c -e offset_logic_votes_cosim -e 619.55n -e 536.05n -e '^tran 100p 620n' $@) -eq 4 || \
+	  -e 's|118n 0 118.05n {vdd} 199.5n {vdd} 199.55n 0)|518n 0 518.05n {vdd} 599.5n {vdd} 599.55n 0)|' \
+	  -e 's|116n 64m 116.05n 32m)|516n 64m 516.05n 32m)|' \
+	  -e 's|^tran 100p 200n$$|tran 100p 600n|' $< > $@
+	@test $$(grep -c -e offset_logic_votes_cosim -e 599.55n -e 516.05n -e '^tran 100p 600n' $@) -eq 4 || \
 	  { echo "timeline or library line not found in $<"; rm -f $@; exit 1; }
 
 votes: all $(VOTED) $(VOTES_DECK)

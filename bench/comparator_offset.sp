@@ -9,11 +9,12 @@ comparator_offset
 * trip points leave that drift of the ladder out.
 * The search runs on the sources, so the post script refers every trip
 * point to the held plates against the taps at the last strobe.
-* The controller runs with one vote per bit. A run with the product's
-* nine votes ended on the same fourteen codes (doc/failures.rst, note 25).
+* The controller runs with one vote per bit. make votes runs the product's
+* nine, which ended on the same fourteen codes and trip points
+* (doc/failures.rst, note 27).
 
 .param period = 10n
-.param t_rel  = 84.5n
+.param t_rel  = 64.5n
 .param cm_c1=0 cm_c2=0 cm_c3=0 cm_c4=0 cm_c5=0 cm_c6=0 cm_c7=0
 .param cm_f1=0 cm_f2=0 cm_f3=0 cm_f4=0 cm_f5=0 cm_f6=0 cm_f7=0
 
@@ -43,10 +44,11 @@ rrst    rst_s    rst_n 50
 ven en 0 pwl(0 0 't_rel - 1n' 0 't_rel - 0.95n' {vdd})
 
 * -- Search windows ------------------------------------------------------
-* untrimmed: eight decisions at the clk rises from 15 ns, +-64 mV full scale
-* trimmed: eight decisions at the clk rises from 145 ns, +-32 mV full scale
-vrun   run   0 pwl(0 0 12n 0 12.05n {vdd} 89.5n {vdd} 89.55n 0 138n 0 138.05n {vdd} 219.5n {vdd} 219.55n 0)
-vrange range 0 pwl(0 64m 136n 64m 136.05n 32m)
+* untrimmed: six decisions at the clk rises from 15 ns, +-64 mV full scale,
+* which places the trip within 1 mV
+* trimmed: eight decisions at the clk rises from 125 ns, +-32 mV full scale
+vrun   run   0 pwl(0 0 12n 0 12.05n {vdd} 69.5n {vdd} 69.55n 0 118n 0 118.05n {vdd} 199.5n {vdd} 199.55n 0)
+vrange range 0 pwl(0 64m 116n 64m 116.05n 32m)
 
 * -- Positions -----------------------------------------------------------
 * The plates and their switches stand for the top plates at 2.2 pF / 7
@@ -695,7 +697,7 @@ save v(run) v(range) v(done) v(strobe) v(cal_a)
 + v(xf5.xcmp.gate_refp) v(xf5.xcmp.gate_refn) v(xf6.xcmp.gate_p) v(xf6.xcmp.gate_n)
 + v(xf6.xcmp.gate_refp) v(xf6.xcmp.gate_refn) v(xf7.xcmp.gate_p) v(xf7.xcmp.gate_n)
 + v(xf7.xcmp.gate_refp) v(xf7.xcmp.gate_refn)
-tran 100p 220n
+tran 100p 200n
 rusage totiter traniter tranpoints trantime
 set wr_singlescale
 set wr_vecnames

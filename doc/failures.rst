@@ -466,3 +466,41 @@ every trip point to the held plates at the window's last strobe. The sources fol
 the ladder drifted by up to 1.5 mV for some 200 ns after calibration (6 pF taps) and 5.8 mV for some 40 ns (1 pF),
 which moved the k = 1 and 7 trip points by twice that. The drift is a ladder transient after calibration and is
 left to the whole-converter benches.
+
+26 Logic outputs lost in d_cosim
+================================
+
+The first 20-sample ``comparator_offset`` at tt on the reworked comparator gave codes that no search can reach. In
+sample 3 the trial bit 2 never reached the trim bank of any comparator (01000 stood where 01100 was due), and the
+trimmed offsets read 18.9 and 27.8 mV in samples 3 and 4. In samples 1, 2 and 6 cal fell but done never rose, so the
+post script stopped. An earlier 20-sample run of the same bench had stopped on done in sample 16.
+
+A deck with the library alone, clocked through the same bridges, gave every code right, so the loss needs the
+analog circuit. d_cosim runs the library only once a step has been accepted, and when the outputs come more than the
+output delay after the input event that caused them, it sets a breakpoint in the past to cut the step short. With
+``delay=1e-11`` and steps of up to 100 ps this happened at almost every clk edge, and output bits that had been
+posted earlier in the same step were taken back with it, while the library kept them as sent. A first fix that took
+the decisions with XSPICE flip-flops at clk rise and clocked the library 2 ns later still lost bits in sample 2 (four
+of fourteen comparators on the first calibration step). The bench now sets ``delay=150p``, longer than the largest
+step, so outputs are always posted directly, and samples 1 and 2 at tt ran clean.
+
+The post script now replays the controller and the trip search from the recorded comparator outputs and fails when
+any trim or search code that a comparator saw at a strobe differs from the replay. It also prints the vote count that
+it finds. ``adc_ramp`` and ``adc_sine`` still run ``fosra_ctrl_cosim`` with ``delay=1e-11``, so they can lose trim
+bits, done and output code bits in the same way.
+
+The same two samples, run with the library clocked 2 ns after clk rise and with its outputs 150 ps after it, ended on
+the same fourteen trim codes each, but 12 of the 56 trip points moved by 0.25 to 1.0 mV (one to four search steps).
+The trip point found depends on the path of the search, so a change of the time steps alone moves it by that much.
+
+27 Nine votes in the offset bench
+=================================
+
+``comparator_offset`` runs the trim search with one vote a bit, while the controller takes nine. ``make votes`` runs
+a copy of the bench with the controller built for nine votes and the trimmed window moved 400 ns later, past the 46
+cycles of calibration. At tt on mismatch samples 1 and 2 it found nine votes a bit in the replay of both runs, and
+ended on the same fourteen trim codes as the one-vote bench on the same samples, with every untrimmed and trimmed trip
+point equal to the last digit (1.031 and 1.327 mV after trim). The comparators make no noise in a transient, so the
+votes of a bit agree, and the one-vote bench stands for the product's search. Both runs searched the untrimmed trip
+point with eight decisions. Each nine-vote run took 327 s of CPU
+time against 157 s for the one-vote bench.

@@ -22,6 +22,14 @@ TRIM_BITS = 5
 SEARCH_BITS = 8
 
 
+def window_strobes(strobes, opening, close, period):
+    """Strobes whose decisions the search takes: those read at a clk rise while run is high."""
+    inside = strobes[(strobes > opening - period / 2) & (strobes < close - period / 2)]
+    if not 1 <= len(inside) <= SEARCH_BITS:
+        raise trip.TripError(f"{len(inside)} decisions in a search window, not 1 to {SEARCH_BITS}")
+    return inside
+
+
 def held_error(table, name, refp, refn, instant):
     """Held plate difference less tap difference less search value, at one instant."""
     def at(column):
@@ -62,13 +70,15 @@ def analyse(table, vdd):
         value = waves.column(table, f"v(off_{name})")
         result[name] = {}
         for opening, close, label in zip(opens, closes, ("untrimmed", "trimmed")):
-            last = strobes[(strobes > opening) & (strobes < close - period / 2)]
+            decided = window_strobes(strobes, opening, close, period)
+            last = decided[decided > opening]
             if len(last) == 0:
                 raise trip.TripError(f"{name}, {label}: no strobe inside the window")
             instant = close - SETTLE
             try:
                 found = trip.search_trip(float(codes.value_at(time, value, instant)),
-                                         float(codes.value_at(time, full_scale, instant)))
+                                         float(codes.value_at(time, full_scale, instant)),
+                                         bits=SEARCH_BITS, decisions=len(decided))
             except trip.TripError as error:
                 raise trip.TripError(f"{name}, {label}: {error}") from error
             result[name][label] = found + held_error(table, name, refp, refn, last[-1] - BEFORE_STROBE)
@@ -126,9 +136,7 @@ def replay(table, vdd):
 
         value = waves.column(table, f"v(off_{name})")
         for opening, close in zip(opens, closes):
-            inside = strobes[(strobes > opening - period / 2) & (strobes < close - period / 2)]
-            if len(inside) != SEARCH_BITS:
-                raise trip.TripError(f"{name}: {len(inside)} strobes in a search window, not {SEARCH_BITS}")
+            inside = window_strobes(strobes, opening, close, period)
             code = middle
             for instant in list(inside) + [close - SETTLE]:
                 scale = float(codes.value_at(time, full_scale, instant))

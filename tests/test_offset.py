@@ -15,8 +15,10 @@ TAPS = {"vmid": 0.0, "cp1": 0.065, "cp2": 0.130, "cp3": 0.195, "cn1": -0.065, "c
 
 
 PERIOD = 10e-9
-FIRST = (12.05e-9, 89.55e-9)
-SECOND = (138.05e-9, 219.55e-9)
+FIRST = (12.05e-9, 69.55e-9)
+SECOND = (118.05e-9, 199.55e-9)
+CAL_START = 63.8e-9
+RANGE_SWITCH = 116e-9
 
 
 def stepped(time, edges, values):
@@ -36,7 +38,7 @@ def search_steps(trip_point, full_scale, strobes):
     return seen, decided, code
 
 
-def offset_table(untrimmed, trimmed, injection, done_at=137.2e-9, dips=None, votes=1):
+def offset_table(untrimmed, trimmed, injection, done_at=117.2e-9, dips=None, votes=1):
     """Columns as comparator_offset.sp writes them for known held trip points.
 
     injection is the held difference less the source difference of each
@@ -53,11 +55,11 @@ def offset_table(untrimmed, trimmed, injection, done_at=137.2e-9, dips=None, vot
     strobe = ((time - 0.2e-9) % PERIOD) < 5e-9
     rises = np.arange(10.2e-9, stop, PERIOD)
     table = {"time": time, "v(run)": np.where(first | second, VDD, 0.0),
-             "v(range)": np.where(time < 136e-9 + shift, 64e-3, 32e-3),
+             "v(range)": np.where(time < RANGE_SWITCH + shift, 64e-3, 32e-3),
              "v(done)": np.where(time > done_at, VDD, 0.0),
              "v(strobe)": np.where(strobe, VDD, 0.0),
-             "v(cal_a)": np.where((time > 83.8e-9) & (time < done_at + 0.1e-9), VDD, 0.0)}
-    calibration = rises[(rises > 85e-9) & (rises < done_at)]
+             "v(cal_a)": np.where((time > CAL_START) & (time < done_at + 0.1e-9), VDD, 0.0)}
+    calibration = rises[(rises > CAL_START) & (rises < done_at)]
     windows = [(rises[(rises > FIRST[0] - PERIOD / 2) & (rises < FIRST[1] - PERIOD / 2)], 64e-3),
                (rises[(rises > SECOND[0] + shift - PERIOD / 2) & (rises < SECOND[1] + shift - PERIOD / 2)], 32e-3)]
     # the gates dip while the strobe is high, by dips[name] = (cal, conversion)
@@ -105,7 +107,7 @@ def test_recovers_held_trip_points():
     injection = np.linspace(7e-3, -7e-3, 14)
     result = offset.analyse(offset_table(untrimmed, trimmed, injection), VDD)
     for index, name in enumerate(offset.NAMES):
-        assert result[name]["untrimmed"] == pytest.approx(untrimmed[index], abs=0.26e-3)
+        assert result[name]["untrimmed"] == pytest.approx(untrimmed[index], abs=1.001e-3)
         assert result[name]["trimmed"] == pytest.approx(trimmed[index], abs=0.13e-3)
         assert result[name]["code"] == index + 9
 
@@ -131,7 +133,7 @@ def test_trip_beyond_the_trimmed_search_fails():
 
 def test_late_calibration_fails():
     with pytest.raises(trip.TripError):
-        offset.analyse(offset_table(np.zeros(14), np.zeros(14), np.zeros(14), done_at=140e-9), VDD)
+        offset.analyse(offset_table(np.zeros(14), np.zeros(14), np.zeros(14), done_at=120e-9), VDD)
 
 
 def test_missing_plate_fails():
@@ -172,14 +174,14 @@ def test_lost_trim_bit_fails():
     table = offset_table(np.zeros(14), np.zeros(14), np.zeros(14))
     # trim code of c2 is 10 = 01010; drop the trial bit 2 set after the second decision
     time = table["time"]
-    table["v(tr1_2_v)"] = np.where((time > 106e-9) & (time < 117e-9), 0.0, table["v(tr1_2_v)"])
+    table["v(tr1_2_v)"] = np.where((time > 86e-9) & (time < 97e-9), 0.0, table["v(tr1_2_v)"])
     with pytest.raises(trip.TripError, match="c2: trim code"):
         offset.replay(table, VDD)
 
 
 def test_lost_done_edge_fails():
     table = offset_table(np.zeros(14), np.zeros(14), np.zeros(14))
-    table["v(cal_a)"] = np.where(table["time"] > 83.8e-9, VDD, 0.0)
+    table["v(cal_a)"] = np.where(table["time"] > CAL_START, VDD, 0.0)
     with pytest.raises(trip.TripError):
         offset.replay(table, VDD)
 
@@ -187,7 +189,7 @@ def test_lost_done_edge_fails():
 def test_lost_search_bit_fails():
     table = offset_table(np.full(14, 10e-3), np.zeros(14), np.zeros(14))
     time = table["time"]
-    late = (time > 57e-9) & (time < 67e-9)
+    late = (time > 37e-9) & (time < 47e-9)
     table["v(off_f5)"] = np.where(late, table["v(off_f5)"] - 0.5e-3, table["v(off_f5)"])
     with pytest.raises(trip.TripError, match="f5: search code"):
         offset.replay(table, VDD)
