@@ -502,5 +502,38 @@ cycles of calibration. At tt on mismatch samples 1 and 2 it found nine votes a b
 ended on the same fourteen trim codes as the one-vote bench on the same samples, with every untrimmed and trimmed trip
 point equal to the last digit (1.031 and 1.327 mV after trim). The comparators make no noise in a transient, so the
 votes of a bit agree, and the one-vote bench stands for the product's search. Both runs searched the untrimmed trip
-point with eight decisions. Each nine-vote run took 327 s of CPU
-time against 157 s for the one-vote bench.
+point with eight decisions. Each nine-vote run took 327 s of CPU time against 157 s for the one-vote bench.
+
+28 Run time of the offset bench
+===============================
+
+``signoff run`` runs ``comparator_offset`` 60 times. The split of one run was taken at tt on mismatch sample 1, from
+ngspice's own statistics and from a copy of the deck that stopped after the operating point and the held-common-mode
+run. Parsing and subcircuit expansion took 5.6 s, the operating point 1.9 s (172 iterations, with gmin stepping) and
+the 10.15 ns held-common-mode run 5.8 s. The rest is the main transient, where about three quarters of the time goes
+to device evaluation, at about 3.9 Newton iterations a time point. A clock cycle holds about 145 time points, 100 of
+them set by the 100 ps largest step and most of the others within 0.5 ns after clk rise and after the strobe.
+
+The changes tried are listed below, each on mismatch samples 1 and 2 at tt against the run before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Change
+     - Time points, CPU time
+     - Trip points
+   * - Logic outputs 150 ps after clk rise, not 2 ns (note 26)
+     - about 8 fewer a cycle
+     - 12 of 56 moved by 0.25 to 1.0 mV, trim codes equal
+   * - Six untrimmed decisions in place of eight, calibration and trimmed window 20 ns earlier, 200 ns in all (kept)
+     - 3169 and 3209 in place of 3480 and 3529, 129 s a sample in place of 158 s (user and sys)
+     - trimmed trip points and trim codes equal to the last digit, untrimmed within 0.76 mV (the search now places
+       it within 1 mV)
+   * - Largest step 200 ps (not kept)
+     - 2465 in place of 3209
+     - trimmed trip points moved by up to 4.2 mV and four trim codes changed (sample 1)
+
+The cost follows the device count times the Newton iterations, so only a larger step, which moves the trip points, or
+fewer cycles would cut it further. The operating point, the parsing and the held-common-mode run together take about
+a tenth of a run.
