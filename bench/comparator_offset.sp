@@ -39,6 +39,7 @@ rtrack  track_s  track 100
 vtrackb trackb_s 0 pulse({vdd} 0 5.3n 300p 300p 4.1n {period})
 rtrackb trackb_s track_b 100
 vrst    rst_s    0 pwl(0 0 {t_rel} 0 't_rel + 50p' {vdd})
+vprime  prime    0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 rrst    rst_s    rst_n 50
 * cal reaches the comparators only from the release on
 ven en 0 pwl(0 0 't_rel - 1n' 0 't_rel - 0.95n' {vdd})
@@ -518,20 +519,19 @@ xin_out_f3 out_f3 out_f3_buf vdd 0 fosra_buffer
 xin_out_f2 out_f2 out_f2_buf vdd 0 fosra_buffer
 xin_out_f1 out_f1 out_f1_buf vdd 0 fosra_buffer
 aread [clk_buf rst_n_buf out_c7_buf out_c6_buf out_c5_buf out_c4_buf out_c3_buf out_c2_buf out_c1_buf
-+ out_f7_buf out_f6_buf out_f5_buf out_f4_buf out_f3_buf out_f2_buf out_f1_buf en run]
++ out_f7_buf out_f6_buf out_f5_buf out_f4_buf out_f3_buf out_f2_buf out_f1_buf en run prime]
 + [clk_d rst_n_d out_c7_d out_c6_d out_c5_d out_c4_d out_c3_d out_c2_d out_c1_d out_f7_d out_f6_d
-+ out_f5_d out_f4_d out_f3_d out_f2_d out_f1_d en_d run_d] fosra_read
++ out_f5_d out_f4_d out_f3_d out_f2_d out_f1_d en_d run_d prime_d] fosra_read
 .model fosra_read adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 
 * -- Controller and trip search, one library --------------------------------
-* The output delay must exceed the largest time step. With a shorter one,
-* d_cosim shortens the step that follows each clk edge after the library
-* has run, and an output bit posted in that step can be lost (a trim bit
-* or done stays at its old value). The post script replays the logic from
-* the decisions and fails on any such loss.
+* d_cosim can drop the first rise of an output (doc/failures.rst, note 26),
+* so prime takes every output high and low before the first clk rise, and
+* the post script replays the logic from the decisions and fails on any
+* code that differs.
 .model offset_logic_model d_cosim simulation="$ROOT/build/bench/offset_logic_cosim.so" delay=150p
-alogic [clk_d rst_n_d run_d out_f7_d out_f6_d out_f5_d out_f4_d out_f3_d out_f2_d out_f1_d out_c7_d
-+ out_c6_d out_c5_d out_c4_d out_c3_d out_c2_d out_c1_d]
+alogic [clk_d rst_n_d run_d prime_d out_f7_d out_f6_d out_f5_d out_f4_d out_f3_d out_f2_d out_f1_d
++ out_c7_d out_c6_d out_c5_d out_c4_d out_c3_d out_c2_d out_c1_d]
 + [cal_q done_q z5_q z4_q z3_q z2_q z1_q z0_q tr13_4_q tr13_3_q tr13_2_q tr13_1_q tr13_0_q tr12_4_q
 + tr12_3_q tr12_2_q tr12_1_q tr12_0_q tr11_4_q tr11_3_q tr11_2_q tr11_1_q tr11_0_q tr10_4_q tr10_3_q
 + tr10_2_q tr10_1_q tr10_0_q tr9_4_q tr9_3_q tr9_2_q tr9_1_q tr9_0_q tr8_4_q tr8_3_q tr8_2_q tr8_1_q
