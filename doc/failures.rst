@@ -475,19 +475,20 @@ sample 3 the trial bit 2 never reached the trim bank of any comparator (01000 st
 trimmed offsets read 18.9 and 27.8 mV in samples 3 and 4. In samples 1, 2 and 6 cal fell but done never rose, so the
 post script stopped. An earlier 20-sample run of the same bench had stopped on done in sample 16.
 
-A deck with the library alone, clocked through the same bridges, gave every code right, so the loss needs the
-analog circuit. d_cosim runs the library only once a step has been accepted, and when the outputs come more than the
-output delay after the input event that caused them, it sets a breakpoint in the past to cut the step short. With
-``delay=1e-11`` and steps of up to 100 ps this happened at almost every clk edge, and output bits that had been
-posted earlier in the same step were taken back with it, while the library kept them as sent. A first fix that took
-the decisions with XSPICE flip-flops at clk rise and clocked the library 2 ns later still lost bits in sample 2 (four
-of fourteen comparators on the first calibration step). The bench now sets ``delay=150p``, longer than the largest
-step, so outputs are always posted directly, and samples 1 and 2 at tt ran clean.
+Every lost edge was the first rise of its output bit. A deck with the library alone, clocked through the same
+bridges, gave every code right, and a copy of the deck of a failing run (ss_cold, sample 1, with the output delay at
+150 ps) ran clean when it was simply run again, so the loss changes from run to run. d_cosim compares each new output
+with a record of what it has posted, and that record is allocated without a value. Where it happens to read high, the
+first rise of the bit is never posted, while the library counts it as sent. Two earlier trials missed the cause: an
+output delay of 150 ps in place of 10 ps ran clean on samples 1 and 2 at tt and then lost bits in samples 1 and 3 at
+ss_cold, and a library clocked 2 ns after clk rise behind XSPICE flip-flops lost bits in sample 2 at tt.
 
-The post script now replays the controller and the trip search from the recorded comparator outputs and fails when
-any trim or search code that a comparator saw at a strobe differs from the replay. It also prints the vote count that
-it finds. ``adc_ramp`` and ``adc_sine`` still run ``fosra_ctrl_cosim`` with ``delay=1e-11``, so they can lose trim
-bits, done and output code bits in the same way.
+The wrapper now takes a prime input, and until the first clk rise every output follows it. The bench holds prime high
+for 2 ns and then low, so every bit is posted high and low once and the record matches the circuit from then on. The
+post script replays the controller and the trip search from the recorded comparator outputs and fails when any trim
+or search code that a comparator saw at a strobe differs from the replay, and it prints the vote count that it finds.
+``adc_ramp`` and ``adc_sine`` run ``fosra_ctrl_cosim`` without such a start, so they can lose the first rise of a trim
+bit, of done or of an output code bit in the same way.
 
 The same two samples, run with the library clocked 2 ns after clk rise and with its outputs 150 ps after it, ended on
 the same fourteen trim codes each, but 12 of the 56 trip points moved by 0.25 to 1.0 mV (one to four search steps).
