@@ -471,11 +471,11 @@ left to the whole-converter benches.
 ================================
 
 The first 20-sample ``comparator_offset`` at tt on the reworked comparator gave codes that no search can reach. In
-sample 3 the trial bit 2 never reached the trim bank of any comparator (01000 stood where 01100 was due), and the
+sample 3 the trial bit 2 never reached the trim banks of c1, c4 and c7 (01000 stood where 01100 was due), and the
 trimmed offsets read 18.9 and 27.8 mV in samples 3 and 4. In samples 1, 2 and 6 cal fell but done never rose, so the
 post script stopped. An earlier 20-sample run of the same bench had stopped on done in sample 16.
 
-Every lost edge was the first rise of its output bit. A deck with the library alone, clocked through the same
+Each lost edge that was looked at was the first rise of its output bit. A deck with the library alone, clocked through the same
 bridges, gave every code right, and a copy of the deck of a failing run (ss_cold, sample 1, with the output delay at
 150 ps) ran clean when it was simply run again, so the loss changes from run to run. d_cosim compares each new output
 with a record of what it has posted, and that record is allocated without a value. Where it happens to read high, the
