@@ -475,18 +475,18 @@ sample 3 the trial bit 2 never reached the trim banks of c1, c4 and c7 (01000 st
 trimmed offsets read 18.9 and 27.8 mV in samples 3 and 4. In samples 1, 2 and 6 cal fell but done never rose, so the
 post script stopped. An earlier 20-sample run of the same bench had stopped on done in sample 16.
 
-Each lost edge that was looked at was the first rise of its output bit. A deck with the library alone, clocked through the same
-bridges, gave every code right, and a copy of the deck of a failing run (ss_cold, sample 1, with the output delay at
-150 ps) ran clean when it was simply run again, so the loss changes from run to run. d_cosim compares each new output
-with a record of what it has posted, and that record is allocated without a value. Where it happens to read high, the
-first rise of the bit is never posted, while the library counts it as sent. Two earlier trials missed the cause: an
-output delay of 150 ps in place of 10 ps ran clean on samples 1 and 2 at tt and then lost bits in samples 1 and 3 at
-ss_cold, and a library clocked 2 ns after clk rise behind XSPICE flip-flops lost bits in sample 2 at tt.
+Each lost edge that was looked at was the first rise of its output bit. A deck with the library alone, clocked through
+the same bridges, gave every code right, and a copy of the deck of a failing run (ss_cold, sample 1, with the output
+delay at 150 ps) ran clean when it was simply run again, so the loss changes from run to run. d_cosim compares each
+new output with a record of what it has posted, and that record is allocated without a value. Where it happens to read
+high, the first rise of the bit is never posted, while the library counts it as sent. Two earlier trials missed the
+cause: an output delay of 150 ps in place of 10 ps ran clean on samples 1 and 2 at tt and then lost bits in samples 1
+and 3 at ss_cold, and a library clocked 2 ns after clk rise behind XSPICE flip-flops lost bits in sample 2 at tt.
 
 The wrapper now takes a prime input, and until the first clk rise every output follows it. The bench holds prime high
 for 2 ns and then low, so every bit is posted high and low once and the record matches the circuit from then on. The
-post script replays the controller and the trip search from the recorded comparator outputs and fails when any trim
-or search code that a comparator saw at a strobe differs from the replay, and it prints the vote count that it finds.
+post script replays the controller and the trip search from the recorded comparator outputs and fails when any trim or
+search code that a comparator saw at a strobe differs from the replay, and it prints the vote count that it finds.
 ``adc_ramp`` and ``adc_sine`` run ``fosra_ctrl_cosim`` without such a start, so they can lose the first rise of a trim
 bit, of done or of an output code bit in the same way.
 
