@@ -538,3 +538,61 @@ The changes tried are listed below, each on mismatch samples 1 and 2 at tt again
 The cost follows the device count times the Newton iterations, so only a larger step, which moves the trip points, or
 fewer cycles would cut it further. The operating point, the parsing and the held-common-mode run together take about
 a tenth of a run.
+
+29 Trimmed offset at the outer coarse positions, ff_hot
+=======================================================
+
+``comparator_offset`` with 20 mismatch samples met the 3 mV limit at ss_cold (worst 2.03 mV, c3, sample 13) and
+missed it at ff_hot in three samples: 3.63 mV (c1, sample 1), 3.65 mV (c2, sample 12) and 3.31 mV (c2, sample 13),
+with the 0.6 µm trim unit. Two causes add up there. The step of one trim code, taken from each comparator's untrimmed
+and trimmed trip points and its code, was 3.6 to 3.9 mV at c1, c2 and c7 at ff_hot, against 2.6 mV at k = 4, because
+at the outer positions only the pair on the high taps conducts and the input-referred gain halves. The residue of a
+search is up to half of that. On top of it the trimmed trip points at ff_hot sat outward by 1.2 to 1.4 mV on average at
+c1, c2, c5, c6 and c7 (negative below the middle, positive above it), which calibration cannot see. At ss_cold the same
+averages stayed within 0.9 mV and the outer step was 2.7 mV.
+
+The limit of 3 mV on the trim step is checked by ``comparator_trim`` at k = 4 only, where the step is smallest. The
+trim unit went from 0.6 µm to 0.48 µm (with the half-step device). On samples 1 and 12 at ff_hot, rerun from their
+own decks with the new unit, the outer step fell to 2.9 to 3.3 mV and the worst trimmed offsets to 2.87 and 1.86 mV.
+The smaller unit shortens integration, so the decision at 2 mV at ss_cold fell from 1.11 ns to 1.08 ns and the noise
+estimate rose from 1.08 to 1.11 mV at tt (note 30). The k = 4 step at ss_cold, estimated the same way, falls from 1.9
+mV to about 1.55 mV, below the 1.8 mV that ``trim_step_min`` asks for, while the codes of the 20 ss_cold samples (5 to
+27) stay inside the bank with room for the smaller step.
+
+30 Comparator noise above 1.0 mV (open)
+=======================================
+
+``comparator_noise`` gave 1.08 mV at tt, 1.06 mV at ss_cold and 0.90 mV at ff_hot with the 0.6 µm trim unit, always
+at k = 7, where the estimate is about twice that at k = 4 because only one pair conducts. At tt and k = 7, ngspice's
+per-device summary put 92% of the unweighted noise power in the two conducting input devices, 3.7% in the trim
+inverters, 3.0% in the gate switches and 1.1% in the latch, so only more transconductance or a longer integration can
+bring the row down by the 14% of power it needs. The variants below were each run as a copy of the deck with the
+comparator netlist changed, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Variant
+     - Noise at k = 7, tt / ss_cold / ff_hot
+     - Cost
+   * - Di capacitors 2 fF to 4 fF
+     - 1.05 mV at tt
+     - slower decision, not measured
+   * - Input devices 10 µm to 12 µm
+     - 1.02 mV at tt
+     - 20% more input gate area on the top plates
+   * - Tail device 1.0 µm to 0.8 µm
+     - 0.93 / 0.96 / 0.84 mV
+     - integration at tt 0.51 ns in place of 0.41 ns
+   * - Trim unit 0.48 µm (kept, note 29)
+     - 1.11 / 1.10 / 0.95 mV
+     - decision at 2 mV, ss_cold, 1.08 ns
+   * - Trim unit 0.48 µm and tail 0.8 µm
+     - 1.01 / 0.95 / 0.86 mV
+     - decision at 2 mV, ss_cold, 1.19 ns
+
+The tail at 0.8 µm meets the row with the 0.6 µm trim unit, but slows the decision, and the hold phase at ss_cold has
+no time to give (note 16). The gate capacitance on each top plate at hold, from an .ac run at 100 MHz with the strobe
+low and the plates at 1.0 V, is 42.5 fF at tt, 42.2 fF at ss_cold and 42.3 fF at ff_hot, and the trim unit does not
+change it. The row stays open at 1.11 mV.
