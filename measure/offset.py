@@ -90,11 +90,11 @@ def analyse(table, vdd):
 def replay(table, vdd):
     """Checks every trim and search code against the decisions that set it.
 
-    d_cosim cannot take back a time step, so an output edge of the logic
-    can be lost when ngspice rejects a step. The controller and the trip
-    search are therefore run again from the recorded comparator outputs,
-    read DECIDED after each strobe, and every code that a comparator saw at
-    a strobe must match. Returns the vote count found.
+    d_cosim can drop an output edge of the logic (doc/failures.rst, note
+    26), so the controller and the trip search are run again from the
+    recorded comparator outputs, read DECIDED after each strobe, and every
+    code that a comparator saw at a strobe must match. Returns the vote
+    count found.
     """
     level = vdd / 2
     time = table["time"]
@@ -135,21 +135,23 @@ def replay(table, vdd):
             raise trip.TripError(f"{name}: final trim code {final}, {code} by the decisions")
 
         value = waves.column(table, f"v(off_{name})")
+
+        def search_code(instant):
+            scale = float(codes.value_at(time, full_scale, instant))
+            return round(float(codes.value_at(time, value, instant)) / scale * middle + middle)
+
         for opening, close in zip(opens, closes):
-            inside = window_strobes(strobes, opening, close, period)
             code = middle
-            for instant in list(inside) + [close - SETTLE]:
-                scale = float(codes.value_at(time, full_scale, instant))
-                seen = round(float(codes.value_at(time, value, instant)) / scale * middle + middle)
-                if seen != code:
-                    raise trip.TripError(f"{name}: search code {seen} at {instant * 1e9:.1f} ns, "
+            for instant in window_strobes(strobes, opening, close, period):
+                if search_code(instant) != code:
+                    raise trip.TripError(f"{name}: search code {search_code(instant)} at {instant * 1e9:.1f} ns, "
                                          f"{code} by the decisions")
-                if instant == close - SETTLE:
-                    break
                 trial = code & -code
                 if high(f"v(out_{name})", instant + DECIDED):
                     code &= ~trial
                 code |= trial >> 1
+            if search_code(close - SETTLE) != code:
+                raise trip.TripError(f"{name}: final search code {search_code(close - SETTLE)}, {code} by the decisions")
     return votes
 
 
