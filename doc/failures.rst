@@ -598,7 +598,7 @@ low and the plates at 1.0 V, is 42.5 fF at tt, 42.2 fF at ss_cold and 42.3 fF at
 change it. The row stays open at 1.11 mV.
 
 With the 0.48 µm unit, ``comparator_offset`` with 20 samples met the limit at ss_cold (worst 1.88 mV, c2, sample 14,
-untrimmed 9.0 to 32.1 mV) and missed it at ff_hot in one sample, 3.26 mV at c7 in sample 9, where the 0.6 µm unit
+untrimmed 7.1 to 32.1 mV) and missed it at ff_hot in one sample, 3.26 mV at c7 in sample 9, where the 0.6 µm unit
 had given 1.76 mV (all other samples 1.40 to 2.87 mV). The outward shift at ff_hot stayed (0.8 to 1.2 mV on average at
 c1, c2, c3, c5, c6 and c7), and it is the part left to remove. It grows with the threshold and shows in the dip
 difference between the modes (0.31 to 0.61 mV at ff_hot against the 0.25 mV stretch row), so the kickback
