@@ -594,8 +594,8 @@ comparator netlist changed, on the schematic.
 
 The tail at 0.8 µm meets the row with the 0.6 µm trim unit, but slows the decision, and the hold phase at ss_cold has
 no time to give (note 16). The gate capacitance on each top plate at hold, from an .ac run at 100 MHz with the strobe
-low and the plates at 1.0 V, is 42.5 fF at tt, 42.2 fF at ss_cold and 42.3 fF at ff_hot, and the trim unit does not
-change it. The row stays open at 1.11 mV.
+low and the plates at 1.0 V, is 42.5 fF at tt, 42.2 fF at ss_cold and 42.3 fF at ff_hot with the 0.6 µm unit. The trim
+devices sit on Di, and the capacitance was not measured again with the 0.48 µm unit. The row stays open at 1.11 mV.
 
 With the 0.48 µm unit, ``comparator_offset`` with 20 samples met the limit at ss_cold (worst 1.88 mV, c2, sample 14,
 untrimmed 7.1 to 32.1 mV) and missed it at ff_hot in one sample, 3.26 mV at c7 in sample 9, where the 0.6 µm unit
