@@ -602,8 +602,8 @@ untrimmed 7.1 to 32.1 mV) and missed it at ff_hot in one sample, 3.26 mV at c7 i
 had given 1.76 mV (all other samples 1.40 to 2.87 mV). The outward shift at ff_hot stayed (0.8 to 1.2 mV on average at
 c1, c2, c3, c5, c6 and c7), and it is the part left to remove. It grows with the threshold and shows in the dip
 difference between the modes (0.31 to 0.61 mV at ff_hot against the 0.25 mV stretch row), so the kickback
-compensation, which was balanced at tt, is the place to look next. The 20-sample run at tt was not made with the new
-unit. The attempts at this limit are listed below.
+compensation, which was balanced at tt, is the place to look next. At tt only samples 1 and 2 were run with the new
+unit (1.56 and 1.45 mV), not the 20-sample run. The attempts at this limit are listed below.
 
 .. list-table::
    :header-rows: 1
