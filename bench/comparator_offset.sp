@@ -9,11 +9,12 @@ comparator_offset
 * trip points leave that drift of the ladder out.
 * The search runs on the sources, so the post script refers every trip
 * point to the held plates against the taps at the last strobe.
-* The controller runs with one vote per bit. A run with the product's
-* nine votes ended on the same fourteen codes (doc/failures.rst, note 25).
+* The controller runs with one vote per bit. make votes runs the product's
+* nine, which ended on the same fourteen codes and trip points
+* (doc/failures.rst, note 32).
 
 .param period = 10n
-.param t_rel  = 84.5n
+.param t_rel  = 64.5n
 .param cm_c1=0 cm_c2=0 cm_c3=0 cm_c4=0 cm_c5=0 cm_c6=0 cm_c7=0
 .param cm_f1=0 cm_f2=0 cm_f3=0 cm_f4=0 cm_f5=0 cm_f6=0 cm_f7=0
 
@@ -38,15 +39,17 @@ rtrack  track_s  track 100
 vtrackb trackb_s 0 pulse({vdd} 0 5.3n 300p 300p 4.1n {period})
 rtrackb trackb_s track_b 100
 vrst    rst_s    0 pwl(0 0 {t_rel} 0 't_rel + 50p' {vdd})
+vprime  prime    0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 rrst    rst_s    rst_n 50
 * cal reaches the comparators only from the release on
 ven en 0 pwl(0 0 't_rel - 1n' 0 't_rel - 0.95n' {vdd})
 
 * -- Search windows ------------------------------------------------------
-* untrimmed: eight decisions at the clk rises from 15 ns, +-64 mV full scale
-* trimmed: eight decisions at the clk rises from 145 ns, +-32 mV full scale
-vrun   run   0 pwl(0 0 12n 0 12.05n {vdd} 87n {vdd} 87.05n 0 137n 0 137.05n {vdd} 217n {vdd} 217.05n 0)
-vrange range 0 pwl(0 64m 136n 64m 136.05n 32m)
+* untrimmed: six decisions at the clk rises from 15 ns, +-64 mV full scale,
+* which places the trip within 1 mV
+* trimmed: eight decisions at the clk rises from 125 ns, +-32 mV full scale
+vrun   run   0 pwl(0 0 12n 0 12.05n {vdd} 69.5n {vdd} 69.55n 0 118n 0 118.05n {vdd} 199.5n {vdd} 199.55n 0)
+vrange range 0 pwl(0 64m 116n 64m 116.05n 32m)
 
 * -- Positions -----------------------------------------------------------
 * The plates and their switches stand for the top plates at 2.2 pF / 7
@@ -516,15 +519,19 @@ xin_out_f3 out_f3 out_f3_buf vdd 0 fosra_buffer
 xin_out_f2 out_f2 out_f2_buf vdd 0 fosra_buffer
 xin_out_f1 out_f1 out_f1_buf vdd 0 fosra_buffer
 aread [clk_buf rst_n_buf out_c7_buf out_c6_buf out_c5_buf out_c4_buf out_c3_buf out_c2_buf out_c1_buf
-+ out_f7_buf out_f6_buf out_f5_buf out_f4_buf out_f3_buf out_f2_buf out_f1_buf en run]
++ out_f7_buf out_f6_buf out_f5_buf out_f4_buf out_f3_buf out_f2_buf out_f1_buf en run prime]
 + [clk_d rst_n_d out_c7_d out_c6_d out_c5_d out_c4_d out_c3_d out_c2_d out_c1_d out_f7_d out_f6_d
-+ out_f5_d out_f4_d out_f3_d out_f2_d out_f1_d en_d run_d] fosra_read
++ out_f5_d out_f4_d out_f3_d out_f2_d out_f1_d en_d run_d prime_d] fosra_read
 .model fosra_read adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 
 * -- Controller and trip search, one library --------------------------------
-.model offset_logic_model d_cosim simulation="$ROOT/build/bench/offset_logic_cosim.so" delay=1e-11
-alogic [clk_d rst_n_d run_d out_f7_d out_f6_d out_f5_d out_f4_d out_f3_d out_f2_d out_f1_d out_c7_d
-+ out_c6_d out_c5_d out_c4_d out_c3_d out_c2_d out_c1_d]
+* d_cosim can drop the first rise of an output (doc/failures.rst, note 31),
+* so prime takes every output high and low before the first clk rise, and
+* the post script replays the logic from the decisions and fails on any
+* code that differs.
+.model offset_logic_model d_cosim simulation="$ROOT/build/bench/offset_logic_cosim.so" delay=150p
+alogic [clk_d rst_n_d run_d prime_d out_f7_d out_f6_d out_f5_d out_f4_d out_f3_d out_f2_d out_f1_d
++ out_c7_d out_c6_d out_c5_d out_c4_d out_c3_d out_c2_d out_c1_d]
 + [cal_q done_q z5_q z4_q z3_q z2_q z1_q z0_q tr13_4_q tr13_3_q tr13_2_q tr13_1_q tr13_0_q tr12_4_q
 + tr12_3_q tr12_2_q tr12_1_q tr12_0_q tr11_4_q tr11_3_q tr11_2_q tr11_1_q tr11_0_q tr10_4_q tr10_3_q
 + tr10_2_q tr10_1_q tr10_0_q tr9_4_q tr9_3_q tr9_2_q tr9_1_q tr9_0_q tr8_4_q tr8_3_q tr8_2_q tr8_1_q
@@ -660,7 +667,9 @@ alterparam cm_f7 = $&shift
 reset
 
 * -- Searches ---------------------------------------------------------------
-save v(run) v(range) v(done) v(strobe) v(cal_a) v(off_c1) v(off_c2) v(off_c3) v(off_c4) v(off_c5)
+save v(run) v(range) v(done) v(strobe) v(cal_a)
++ v(out_c1) v(out_c2) v(out_c3) v(out_c4) v(out_c5) v(out_c6) v(out_c7) v(out_f1) v(out_f2) v(out_f3) v(out_f4) v(out_f5) v(out_f6) v(out_f7)
++ v(off_c1) v(off_c2) v(off_c3) v(off_c4) v(off_c5)
 + v(off_c6) v(off_c7) v(off_f1) v(off_f2) v(off_f3) v(off_f4) v(off_f5) v(off_f6) v(off_f7) v(xc1.inp)
 + v(xc1.inn) v(xc2.inp) v(xc2.inn) v(xc3.inp) v(xc3.inn) v(xc4.inp) v(xc4.inn) v(xc5.inp) v(xc5.inn)
 + v(xc6.inp) v(xc6.inn) v(xc7.inp) v(xc7.inn) v(xf1.inp) v(xf1.inn) v(xf2.inp) v(xf2.inn) v(xf3.inp)
@@ -688,11 +697,13 @@ save v(run) v(range) v(done) v(strobe) v(cal_a) v(off_c1) v(off_c2) v(off_c3) v(
 + v(xf5.xcmp.gate_refp) v(xf5.xcmp.gate_refn) v(xf6.xcmp.gate_p) v(xf6.xcmp.gate_n)
 + v(xf6.xcmp.gate_refp) v(xf6.xcmp.gate_refn) v(xf7.xcmp.gate_p) v(xf7.xcmp.gate_n)
 + v(xf7.xcmp.gate_refp) v(xf7.xcmp.gate_refn)
-tran 100p 218n
+tran 100p 200n
 rusage totiter traniter tranpoints trantime
 set wr_singlescale
 set wr_vecnames
-wrdata offset.txt v(run) v(range) v(done) v(strobe) v(cal_a) v(off_c1) v(off_c2) v(off_c3) v(off_c4)
+wrdata offset.txt v(run) v(range) v(done) v(strobe) v(cal_a)
++ v(out_c1) v(out_c2) v(out_c3) v(out_c4) v(out_c5) v(out_c6) v(out_c7) v(out_f1) v(out_f2) v(out_f3) v(out_f4) v(out_f5) v(out_f6) v(out_f7)
++ v(off_c1) v(off_c2) v(off_c3) v(off_c4)
 + v(off_c5) v(off_c6) v(off_c7) v(off_f1) v(off_f2) v(off_f3) v(off_f4) v(off_f5) v(off_f6) v(off_f7)
 + v(xc1.inp) v(xc1.inn) v(xc2.inp) v(xc2.inn) v(xc3.inp) v(xc3.inn) v(xc4.inp) v(xc4.inn) v(xc5.inp)
 + v(xc5.inn) v(xc6.inp) v(xc6.inn) v(xc7.inp) v(xc7.inn) v(xf1.inp) v(xf1.inn) v(xf2.inp) v(xf2.inn)

@@ -662,3 +662,152 @@ The clk edges were also tried without breakpoints. The same ramp deck with its p
 sine (40 ps from 10% to 90%, crossing half swing where the pulse does) stored 117 points a cycle in place of 139 and
 took 761 s of CPU time, but it ended with other trim codes, five of the 64 codes changed and it missed codes 6, 7 and
 15 in place of 4, 5, 6, 7 and 15. The pulse source was kept.
+
+31 Logic outputs lost in d_cosim
+================================
+
+The first 20-sample ``comparator_offset`` at tt on the reworked comparator gave codes that no search can reach. In
+sample 3 the trial bit 2 never reached the trim banks of c1, c4 and c7 (01000 stood where 01100 was due), and the
+trimmed offsets read 18.9 and 27.8 mV in samples 3 and 4. In samples 1, 2 and 6 cal fell but done never rose, so the
+post script stopped. An earlier 20-sample run of the same bench had stopped on done in sample 16.
+
+Each lost edge that was looked at was the first rise of its output bit. A deck with the library alone, clocked through
+the same bridges, gave every code right, and a copy of the deck of a failing run (ss_cold, sample 1, with the output
+delay at 150 ps) ran clean when it was simply run again, so the loss changes from run to run. d_cosim compares each
+new output with a record of what it has posted, and that record is allocated without a value. Where it happens to read
+high, the first rise of the bit is never posted, while the library counts it as sent. Two earlier trials missed the
+cause: an output delay of 150 ps in place of 10 ps ran clean on samples 1 and 2 at tt and then lost bits in samples 1
+and 3 at ss_cold, and a library clocked 2 ns after clk rise behind XSPICE flip-flops lost bits in sample 2 at tt.
+
+The wrapper now takes a prime input, and until the first clk rise every output follows it. The bench holds prime high
+for 2 ns and then low, so every bit is posted high and low once and the record matches the circuit from then on. The
+post script replays the controller and the trip search from the recorded comparator outputs and fails when any trim or
+search code that a comparator saw at a strobe differs from the replay, and it prints the vote count that it finds.
+``adc_ramp`` and ``adc_sine`` run ``fosra_ctrl_cosim`` without such a start, so they can lose the first rise of a trim
+bit, of done or of an output code bit in the same way.
+
+The same two samples, run with the library clocked 2 ns after clk rise and with its outputs 150 ps after it, ended on
+the same fourteen trim codes each, but 12 of the 56 trip points moved by 0.25 to 1.0 mV (one to four search steps).
+The trip point found depends on the path of the search, so a change of the time steps alone moves it by that much.
+
+32 Nine votes in the offset bench
+=================================
+
+``comparator_offset`` runs the trim search with one vote a bit, while the controller takes nine. ``make votes`` runs
+a copy of the bench with the controller built for nine votes and the trimmed window moved 400 ns later, past the 46
+cycles of calibration. At tt on mismatch samples 1 and 2 it found nine votes a bit in the replay of both runs, and
+ended on the same fourteen trim codes as the one-vote bench on the same samples, with every untrimmed and trimmed trip
+point equal to the last digit (1.031 and 1.327 mV after trim). The comparators make no noise in a transient, so the
+votes of a bit agree, and the one-vote bench stands for the product's search. Both runs searched the untrimmed trip
+point with eight decisions. Each nine-vote run took 327 s of CPU time against 157 s for the one-vote bench.
+
+33 Run time of the offset bench
+===============================
+
+``signoff run`` runs ``comparator_offset`` 60 times. The split of one run was taken at tt on mismatch sample 1, from
+ngspice's own statistics and from a copy of the deck that stopped after the operating point and the held-common-mode
+run. Parsing and subcircuit expansion took 5.6 s, the operating point 1.9 s (172 iterations, with gmin stepping) and
+the 10.15 ns held-common-mode run 5.8 s. The rest is the main transient, where about three quarters of the time goes
+to device evaluation, at about 3.9 Newton iterations a time point. A clock cycle holds about 145 time points, 100 of
+them set by the 100 ps largest step and most of the others within 0.5 ns after clk rise and after the strobe.
+
+The changes tried are listed below, each on mismatch samples 1 and 2 at tt against the run before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Change
+     - Time points, CPU time
+     - Trip points
+   * - Logic outputs 150 ps after clk rise, not 2 ns (note 31)
+     - about 8 fewer a cycle
+     - 12 of 56 moved by 0.25 to 1.0 mV, trim codes equal
+   * - Six untrimmed decisions in place of eight, calibration and trimmed window 20 ns earlier, 200 ns in all (kept)
+     - 3169 and 3209 in place of 3480 and 3529, 129 s a sample in place of 158 s (user and sys)
+     - trimmed trip points and trim codes equal to the last digit, untrimmed within 0.76 mV (the search now places
+       it within 1 mV)
+   * - Largest step 200 ps (not kept)
+     - 2465 in place of 3209
+     - trimmed trip points moved by up to 4.2 mV and four trim codes changed (sample 1)
+
+The cost follows the device count times the Newton iterations, so only a larger step, which moves the trip points, or
+fewer cycles would cut it further. The operating point, the parsing and the held-common-mode run together take about
+a tenth of a run.
+
+34 Trimmed offset at the outer coarse positions, ff_hot
+=======================================================
+
+``comparator_offset`` with 20 mismatch samples met the 3 mV limit at ss_cold (worst 2.03 mV, c3, sample 13) and
+missed it at ff_hot in three samples: 3.63 mV (c1, sample 1), 3.65 mV (c2, sample 12) and 3.31 mV (c2, sample 13),
+with the 0.6 µm trim unit. Two causes add up there. The step of one trim code, taken from each comparator's untrimmed
+and trimmed trip points and its code, was 3.6 to 3.9 mV at c1, c2 and c7 at ff_hot, against 2.6 mV at k = 4, because
+at the outer positions only the pair on the high taps conducts and the input-referred gain halves. The residue of a
+search is up to half of that. On top of it the trimmed trip points at ff_hot sat outward by 1.2 to 1.4 mV on average at
+c1, c2, c5, c6 and c7 (negative below the middle, positive above it), which calibration cannot see. At ss_cold the same
+averages stayed within 0.9 mV and the outer step was 2.7 mV.
+
+The limit of 3 mV on the trim step is checked by ``comparator_trim`` at k = 4 only, where the step is smallest. The
+trim unit went from 0.6 µm to 0.48 µm (with the half-step device). On samples 1 and 12 at ff_hot, rerun from their
+own decks with the new unit, the outer step fell to 2.9 to 3.3 mV and the worst trimmed offsets to 2.87 and 1.86 mV.
+The smaller unit shortens integration, so the decision at 2 mV at ss_cold fell from 1.11 ns to 1.08 ns and the noise
+estimate rose from 1.08 to 1.11 mV at tt (note 35). The k = 4 step at ss_cold, estimated the same way, falls from 1.9
+mV to about 1.55 mV, below the 1.8 mV that ``trim_step_min`` asks for, while the codes of the 20 ss_cold samples (5 to
+27) stay inside the bank with room for the smaller step.
+
+35 Comparator noise above 1.0 mV (open)
+=======================================
+
+``comparator_noise`` gave 1.08 mV at tt, 1.06 mV at ss_cold and 0.90 mV at ff_hot with the 0.6 µm trim unit, always
+at k = 7, where the estimate is about twice that at k = 4 because only one pair conducts. At tt and k = 7, ngspice's
+per-device summary put 92% of the unweighted noise power in the two conducting input devices, 3.7% in the trim
+inverters, 3.0% in the gate switches and 1.1% in the latch, so only more transconductance or a longer integration can
+bring the row down by the 14% of power it needs. The variants below were each run as a copy of the deck with the
+comparator netlist changed, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Variant
+     - Noise at k = 7, tt / ss_cold / ff_hot
+     - Cost
+   * - Di capacitors 2 fF to 4 fF
+     - 1.05 mV at tt
+     - slower decision, not measured
+   * - Input devices 10 µm to 12 µm
+     - 1.02 mV at tt
+     - 20% more input gate area on the top plates
+   * - Tail device 1.0 µm to 0.8 µm
+     - 0.93 / 0.96 / 0.84 mV
+     - integration at tt 0.51 ns in place of 0.41 ns
+   * - Trim unit 0.48 µm (kept, note 34)
+     - 1.11 / 1.10 / 0.95 mV
+     - decision at 2 mV, ss_cold, 1.08 ns
+   * - Trim unit 0.48 µm and tail 0.8 µm
+     - 1.01 / 0.95 / 0.86 mV
+     - decision at 2 mV, ss_cold, 1.19 ns
+
+The tail at 0.8 µm meets the row with the 0.6 µm trim unit, but slows the decision, and the hold phase at ss_cold has
+no time to give (note 16). The gate capacitance on each top plate at hold, from an .ac run at 100 MHz with the strobe
+low and the plates at 1.0 V, is 42.5 fF at tt, 42.2 fF at ss_cold and 42.3 fF at ff_hot with the 0.6 µm unit. The trim
+devices sit on Di, and the capacitance was not measured again with the 0.48 µm unit. The row stays open at 1.11 mV.
+
+With the 0.48 µm unit, ``comparator_offset`` with 20 samples met the limit at ss_cold (worst 1.88 mV, c2, sample 14,
+untrimmed 7.1 to 32.1 mV) and missed it at ff_hot in one sample, 3.26 mV at c7 in sample 9, where the 0.6 µm unit
+had given 1.76 mV (all other samples 1.40 to 2.87 mV). The outward shift at ff_hot stayed (0.8 to 1.2 mV on average at
+c1, c2, c3, c5, c6 and c7), and it is the part left to remove. It grows with the threshold and shows in the dip
+difference between the modes (0.31 to 0.61 mV at ff_hot against the 0.25 mV stretch row), so the kickback
+compensation, which was balanced at tt, is the place to look next. At tt only samples 1 and 2 were run with the new
+unit (1.56 and 1.45 mV), not the 20-sample run. The attempts at this limit are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Attempt
+     - Worst trimmed offset, 20 samples, ff_hot
+   * - Trim unit 0.6 µm
+     - 3.65 mV (c2, sample 12), three samples above 3 mV
+   * - Trim unit 0.48 µm (kept)
+     - 3.26 mV (c7, sample 9), one sample above 3 mV

@@ -17,6 +17,17 @@ NAMES = [name for name, _, _ in POSITIONS]
 SETTLE = 2e-9
 BEFORE_STROBE = 50e-12
 WINDOW = 0.4e-9
+DECIDED = 4.5e-9
+TRIM_BITS = 5
+SEARCH_BITS = 8
+
+
+def window_strobes(strobes, opening, close, period):
+    """Strobes whose decisions the search takes: those read at a clk rise while run is high."""
+    inside = strobes[(strobes > opening - period / 2) & (strobes < close - period / 2)]
+    if not 1 <= len(inside) <= SEARCH_BITS:
+        raise trip.TripError(f"{len(inside)} decisions in a search window, not 1 to {SEARCH_BITS}")
+    return inside
 
 
 def held_error(table, name, refp, refn, instant):
@@ -59,19 +70,89 @@ def analyse(table, vdd):
         value = waves.column(table, f"v(off_{name})")
         result[name] = {}
         for opening, close, label in zip(opens, closes, ("untrimmed", "trimmed")):
-            last = strobes[(strobes > opening) & (strobes < close - period / 2)]
+            decided = window_strobes(strobes, opening, close, period)
+            last = decided[decided > opening]
             if len(last) == 0:
                 raise trip.TripError(f"{name}, {label}: no strobe inside the window")
             instant = close - SETTLE
             try:
                 found = trip.search_trip(float(codes.value_at(time, value, instant)),
-                                         float(codes.value_at(time, full_scale, instant)))
+                                         float(codes.value_at(time, full_scale, instant)),
+                                         bits=SEARCH_BITS, decisions=len(decided))
             except trip.TripError as error:
                 raise trip.TripError(f"{name}, {label}: {error}") from error
             result[name][label] = found + held_error(table, name, refp, refn, last[-1] - BEFORE_STROBE)
         bits = [waves.column(table, f"v(tr{index}_{bit}_v)")[-1] > level for bit in range(4, -1, -1)]
         result[name]["code"] = int("".join("1" if bit else "0" for bit in bits), 2)
     return result
+
+
+def replay(table, vdd):
+    """Checks every trim and search code against the decisions that set it.
+
+    d_cosim can drop an output edge of the logic (doc/failures.rst, note
+    26), so the controller and the trip search are run again from the
+    recorded comparator outputs, read DECIDED after each strobe, and every
+    code that a comparator saw at a strobe must match. Returns the vote
+    count found.
+    """
+    level = vdd / 2
+    time = table["time"]
+    strobes = codes.crossings(time, waves.column(table, "v(strobe)"), level)
+    if len(strobes) < 3:
+        raise trip.TripError("fewer than three strobes")
+    period = float(np.median(np.diff(strobes)))
+    calibration = strobes[codes.value_at(time, waves.column(table, "v(cal_a)"), strobes + 2 * WINDOW) > level]
+    if len(calibration) == 0 or len(calibration) % TRIM_BITS:
+        raise trip.TripError(f"{len(calibration)} calibration strobes, not a multiple of {TRIM_BITS}")
+    votes = len(calibration) // TRIM_BITS
+    run = waves.column(table, "v(run)")
+    opens = codes.crossings(time, run, level)
+    closes = codes.crossings(time, run, level, rising=False)
+    if len(opens) != 2 or len(closes) != 2:
+        raise trip.TripError(f"expected two search windows, found {len(opens)} and {len(closes)} edges")
+    full_scale = waves.column(table, "v(range)")
+    middle = 1 << (SEARCH_BITS - 1)
+
+    def high(column, instants):
+        return codes.value_at(time, waves.column(table, column), instants) > level
+
+    for index, name in enumerate(NAMES):
+        decided = high(f"v(out_{name})", calibration + DECIDED)
+        seen = np.zeros(len(calibration), dtype=int)
+        for bit in range(TRIM_BITS):
+            seen += high(f"v(tr{index}_{bit}_v)", calibration).astype(int) << bit
+        code = 1 << (TRIM_BITS - 1)
+        for step, bit in enumerate(range(TRIM_BITS - 1, -1, -1)):
+            group = slice(step * votes, (step + 1) * votes)
+            if np.any(seen[group] != code):
+                raise trip.TripError(f"{name}: trim code {seen[group].tolist()} at the strobes of bit {bit}, "
+                                     f"{code} by the decisions")
+            keep = np.count_nonzero(decided[group]) > votes // 2
+            code = (code & ~(1 << bit)) | (keep << bit) | ((1 << bit) >> 1)
+        final = sum(int(high(f"v(tr{index}_{bit}_v)", time[-1])) << bit for bit in range(TRIM_BITS))
+        if final != code:
+            raise trip.TripError(f"{name}: final trim code {final}, {code} by the decisions")
+
+        value = waves.column(table, f"v(off_{name})")
+
+        def search_code(instant):
+            scale = float(codes.value_at(time, full_scale, instant))
+            return round(float(codes.value_at(time, value, instant)) / scale * middle + middle)
+
+        for opening, close in zip(opens, closes):
+            code = middle
+            for instant in window_strobes(strobes, opening, close, period):
+                if search_code(instant) != code:
+                    raise trip.TripError(f"{name}: search code {search_code(instant)} at {instant * 1e9:.1f} ns, "
+                                         f"{code} by the decisions")
+                trial = code & -code
+                if high(f"v(out_{name})", instant + DECIDED):
+                    code &= ~trial
+                code |= trial >> 1
+            if search_code(close - SETTLE) != code:
+                raise trip.TripError(f"{name}: final search code {search_code(close - SETTLE)}, {code} by the decisions")
+    return votes
 
 
 def dip(table, column, edge):
@@ -130,6 +211,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     table = waves.read_table(os.path.join(folder, "offset.txt"))
+    print(f"votes = {replay(table, vdd)}")
     result = analyse(table, vdd)
     for label in ("untrimmed", "trimmed"):
         for name in NAMES:
