@@ -8,14 +8,13 @@ comparator_trim
 
 * -- Ramp ---------------------------------------------------------------
 * Each position ramps its differential input by 0.3 mV a strobe through
-* a 60 mV window placed around the trip point of its code. The windows of
-* codes 0 and 31 reach 10 mV from zero, for steps down to about 0.6 mV.
+* a 60 mV window placed around the trip point of its code.
 .param period   = 10n
 .param duration = 2.02u
 .param slope    = 0.3m/10n
-.param low0     = -0.070
+.param low0     = -0.085
 .param low16    = -0.030
-.param low31    = 0.010
+.param low31    = 0.025
 .param lowcal   = -0.300
 .param slopecal = 0.6/2u
 
