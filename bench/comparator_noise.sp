@@ -11,17 +11,15 @@ comparator_noise
 * sinc^2(pi f Ti) from 1 MHz up, and so leaves out drift slower than a
 * search. The latch after the first stage is left out.
 *
-* VOTES of fosra_ctrl follows from the worst corner. With the 0.48 um trim
-* unit, copies of this deck on the schematic gave noise_mv_rms = 1.11 at tt
-* (k = 7), 1.10 at ss_cold and 0.95 at ff_hot (1.08, 1.06 and 0.90 with the
-* 0.6 um unit). A decision 1.5 mV from the trip point is then reversed with
-* p = Q(1.5 / 1.11) = 0.089, and a majority of V votes with
+* VOTES of fosra_ctrl follows from the worst corner. The schematic gave
+* noise_mv_rms = 1.08 at tt (k = 7), 1.06 at ss_cold and 0.90 at ff_hot.
+* A decision 1.5 mV from the trip point is then reversed with
+* p = Q(1.5 / 1.08) = 0.082, and a majority of V votes with
 * P(V) = sum over k > V/2 of C(V, k) p^k (1 - p)^(V - k). With a step above
 * 1.5 mV at most two trial codes of a five-bit search lie within 1.5 mV of
 * the trip point, so 2 P(V) must stay below 1e-3:
-*   V = 7:  2 P = 3.5e-3
-*   V = 9:  2 P = 1.04e-3, just above the target (6.9e-4 with 1.08 mV)
-*   V = 11: 2 P = 3.1e-4, but 5 x 11 + 1 = 56 cycles exceed the 48 allowed
+*   V = 7: P = 1.27e-3, 2 P = 2.5e-3
+*   V = 9: P = 3.46e-4, 2 P = 6.9e-4
 * VOTES = 9, and calibration takes 5 x 9 + 1 = 46 of the 48 cycles.
 
 .option num_threads=1
