@@ -781,7 +781,7 @@ comparator netlist changed, on the schematic.
    * - Tail device 1.0 µm to 0.8 µm
      - 0.93 / 0.96 / 0.84 mV
      - integration at tt 0.51 ns in place of 0.41 ns
-   * - Trim unit 0.48 µm (kept, note 34)
+   * - Trim unit 0.48 µm (not kept, note 34)
      - 1.11 / 1.10 / 0.95 mV
      - decision at 2 mV, ss_cold, 1.08 ns
    * - Trim unit 0.48 µm and tail 0.8 µm
@@ -791,7 +791,8 @@ comparator netlist changed, on the schematic.
 The tail at 0.8 µm meets the row with the 0.6 µm trim unit, but slows the decision, and the hold phase at ss_cold has
 no time to give (note 16). The gate capacitance on each top plate at hold, from an .ac run at 100 MHz with the strobe
 low and the plates at 1.0 V, is 42.5 fF at tt, 42.2 fF at ss_cold and 42.3 fF at ff_hot with the 0.6 µm unit. The trim
-devices sit on Di, and the capacitance was not measured again with the 0.48 µm unit. The row stays open at 1.11 mV.
+devices sit on Di, and the capacitance was not measured again with the 0.48 µm unit. The row stays open at 1.08 mV
+with the 0.6 µm unit.
 
 With the 0.48 µm unit, ``comparator_offset`` with 20 samples met the limit at ss_cold (worst 1.88 mV, c2, sample 14,
 untrimmed 7.1 to 32.1 mV) and missed it at ff_hot in one sample, 3.26 mV at c7 in sample 9, where the 0.6 µm unit
@@ -809,5 +810,9 @@ unit (1.56 and 1.45 mV), not the 20-sample run. The attempts at this limit are l
      - Worst trimmed offset, 20 samples, ff_hot
    * - Trim unit 0.6 µm
      - 3.65 mV (c2, sample 12), three samples above 3 mV
-   * - Trim unit 0.48 µm (kept)
+   * - Trim unit 0.48 µm (not kept)
      - 3.26 mV (c7, sample 9), one sample above 3 mV
+
+``comparator_trim`` with the 0.48 µm unit then gave a step of 1.98 mV at tt, 1.73 mV at ss_cold and 2.30 mV at
+ff_hot, so ``trim_step_min`` (1.8 mV) failed at ss_cold, and the comparator went back to the 0.6 µm unit. A unit
+between the two could meet both rows only with less than 5% of margin on either.
