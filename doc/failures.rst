@@ -814,5 +814,6 @@ unit (1.56 and 1.45 mV), not the 20-sample run. The attempts at this limit are l
      - 3.26 mV (c7, sample 9), one sample above 3 mV
 
 ``comparator_trim`` with the 0.48 µm unit then gave a step of 1.98 mV at tt, 1.73 mV at ss_cold and 2.30 mV at
-ff_hot, so ``trim_step_min`` (1.8 mV) failed at ss_cold, and the comparator went back to the 0.6 µm unit. A unit
-between the two could meet both rows only with less than 5% of margin on either.
+ff_hot, so ``trim_step_min`` (1.8 mV) failed at ss_cold, and the comparator went back to the 0.6 µm unit. The unit
+alone cannot serve both ends, because 1.8 mV at ss_cold needs at least 0.50 µm, where the outer step at ff_hot is
+already above 3 mV in some comparators.
