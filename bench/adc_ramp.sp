@@ -16,8 +16,10 @@
 * run stops once the last code is out. The limit covers nine votes.
 .param t_limit   = '25n + 46*period + 64*period + 40n'
 
-* elapsed counts the time since done rose, 1 V per us. done rises 0.1 to
-* 0.3 ns after a clk rise, so the first hold comes 5 ns later and a code
+* elapsed counts the time since done rose, 1 V per us, from the release of
+* rst_n on, because the controller's outputs are primed high within reset.
+* done rises 0.1 to 0.3 ns after a clk rise, so the first hold comes 5 ns
+* later and a code
 * leaves the register 15 ns after its hold. The window edges fall midway
 * between clk rises, and the run ends 1 ns after the clk rise that follows
 * the last code.
@@ -46,7 +48,7 @@ rrst rst_s rst_n 50
 * -- Time since done, 1 V per us ----------------------------------------
 * The current follows done from 10% to 90% of its swing, which keeps the
 * operating point at 0 V and counts its 50% crossing.
-belapsed 0 elapsed i = 1e-6*min(max((v(done) - {done_low})/{done_span}, 0), 1)
+belapsed 0 elapsed i = 1e-6*min(max((v(done) - {done_low})/{done_span}, 0), 1)*min(max((v(rst_n) - {done_low})/{done_span}, 0), 1)
 celapsed elapsed 0 1p
 * DC path for the operating point, 1 s time constant
 relapsed elapsed 0 1T

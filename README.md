@@ -95,14 +95,16 @@ limit for one thread at tt, and the whole of `.ci/run` took 39 minutes of wall t
 
 ## 4 Tap placement
 
-The sampler's charge injection scales the held input by about 1.08, and the coarse comparators' gate charge scales it by
-0.96 at the coarse decision. Both were measured on the whole converter at tt with a staircase of held inputs, and the
-coarse taps are placed at 1.040 of their nominal values (cpK and cnK at vmid ± K × 65.0 mV). The CDAC step must match
-the same scale in the held domain, so each CDAC's fixed capacitor was cut to eight units and a 4.33 µm trim unit, which
-made the step 1.036 of nominal in the staircase run that followed. At the fine strobe the top plates sit about 29 mV below vmid, and the
-fine comparators widen their thresholds by about 1.48 in response. The fine taps are therefore placed at 0.671 of
-nominal (fpJ and fnJ at vmid ± J × 5.24 mV). The scales are set at tt only, and doc/failures.rst, notes 4 and 7, tells
-how they were found and why the fine scale should give way to a common-mode correction.
+The sampler's charge injection scales the held input by about 1.08, and the coarse comparators' gate charge scales it
+by 0.96 at the coarse decision. Both were measured on the whole converter at tt with a staircase of held inputs, and
+the coarse taps are placed at 1.040 of their nominal values (cpK and cnK at vmid ± K × 64.9 mV). The fine taps sit at
+exactly one eighth of the coarse step (fpJ and fnJ at vmid ± J × 8.10 mV), because the sixteen resistors between cn1
+and cp1 are equal, each an eighth of a coarse resistor. A staircase on the front end at tt found the fine thresholds
+at 0.995 of their tap differences, so the fine comparators need no scale of their own now that the coarse
+comparators precharge before the fine strobe. Each CDAC's fixed capacitor is three units and a 3.15 µm trim unit,
+which puts the held-domain step 1.0% below the coarse tap spacing at tt (``front_end``). The step moves to +5.8% at
+ss_cold and -6.5% at ff_hot, because the comparators' gates and the sampler do not follow the MIM corner, and
+doc/failures.rst, note 26, gives the attempts and the changes that the plan would need.
 
 ## 5 Repository
 
