@@ -126,8 +126,10 @@ the table says.
    * - S5
      - An input common mode 10 mV off moves the 375 mV threshold by about 19 mV, and no row runs away from 1.0 V.
      - medium
-     - ``make vcm`` runs both ramps at tt with vcm at 0.99 V and 1.01 V, and the port table gives the tolerance.
-     - ``make vcm`` (README.md, sections 1 and 2)
+     - Still open. ``make vcm`` runs both ramps at tt with vcm at 0.99 V and 1.01 V, and both lost two or three codes
+       at the coarse transitions, so the tolerance in the port table is below ±10 mV until the thresholds stop
+       following the plates' common mode (signoff/pending).
+     - ``make vcm`` (README.md, section 2)
 
 3 Review of the revision
 ========================

@@ -72,6 +72,21 @@ The tests build everything from source, run the measurement tests and the logic 
 
     make test
 
+The ports of fosra_adc are given below. The input common-mode tolerance was measured with both ramps of
+``adc_ramp`` at tt and vcm at 0.99 V and 1.01 V (``make vcm``, schematic). At 1.01 V ramp 1 missed codes 8, 16 and 24
+and ramp 2 codes 39, 47 and 55, and at 0.99 V ramp 1 missed codes 7 and 15 (ramp 2 at 0.99 V stopped at the 30 minute
+limit of one run, on a machine shared with other runs). A common mode 10 mV off is therefore outside the tolerance, which is not yet found.
+
+| Port | Direction | Function |
+|---|---|---|
+| vinp, vinn | in | input, 1.0 Vpp differential about vcm = 1.0 V, from 50 Ω per side; common mode within less than ±10 mV of 1.0 V |
+| vrefp, vrefn | in | reference, 1.5 V and 0.5 V, from 10 Ω each |
+| clk | in | 100 MHz sample clock, 50% duty |
+| rst_n | in | reset, active low, starts calibration on release |
+| dout[5:0] | out | output code, offset binary, registered on clk rise |
+| done | out | calibration finished |
+| vdd, vss | supply | 1.7 V to 1.9 V |
+
 ## 3 Run times
 
 The whole converter has about 1,700 transistors. With the KLU solver and the analog truncation tolerance kept (see
