@@ -120,9 +120,11 @@ the table says.
      - The whole-converter benches calibrate identical comparators, so trim bits crossed between two positions, or a
        controller that leaves every code at mid-scale, still convert without a missing code.
      - medium
-     - ``make mismatch`` runs ``adc_ramp`` at tt on fixed-seed mismatch samples, calibrated and with every trim code
-       held at 16, and prints the fourteen final trim codes.
-     - ``make mismatch`` (README.md, section 1)
+     - Still open. ``make mismatch`` runs ``adc_ramp`` at tt on fixed-seed mismatch samples 1 and 2, calibrated and
+       with every trim code held at 16, and prints the fourteen final trim codes. Held at 16, both samples lost 2 to 5
+       codes a ramp. The calibrated runs of the present design stopped at the 30 minute limit of one run on a shared
+       machine, and the codes are not yet compared with each comparator's own offset (signoff/pending).
+     - ``make mismatch``
    * - S5
      - An input common mode 10 mV off moves the 375 mV threshold by about 19 mV, and no row runs away from 1.0 V.
      - medium
