@@ -22,39 +22,47 @@ Interpolation).
 ## 1 Results
 
 Every figure below comes from the schematic netlists (xschem leaves and the hand-written top level), simulated in
-ngspice through `signoff sim` at the corner named. No layout exists yet. The limits of the first nine rows are the specification's, the
-others are the project's own budgets, and signoff/pending lists every row that is not met or not yet built.
+ngspice through `signoff run` in one `.ci/run` on a clean clone (commit d417248), unless the last column names another
+run. No layout exists yet. The first eight rows are the specification's, the others the project's own, and
+signoff/pending lists every row that is not met or not yet built, with its reason.
 
-| Row | Limit | Figure | Bench, corner |
-|---|---|---|---|
-| Missing codes, ramp 1 and ramp 2 | 0 | 0 and 0 | adc_ramp, tt |
-| Missing codes, ramp 1 and ramp 2, other corners | 0 | 28 and 28 / 3 and 4, not met | adc_ramp, ss_cold / ff_hot |
-| Calibration length | 48 cycles | 6 cycles | adc_ramp, tt / ss_cold / ff_hot |
-| Power, supply and references | 2.0 mW | 1.34 mW | adc_sine, tt |
-| SNDR on transistors, 45.3 MHz | (model row: 34 dB) | 36.3 dB | adc_sine, tt |
-| Decision time at 2 mV, worst trim code | 2 ns | 1.28 / 1.62 / 1.13 ns | comparator_delay, tt / ss_cold / ff_hot |
-| Trimmed offset, fourteen positions, no mismatch | 3 mV | 2.53 mV | comparator_offset, tt |
-| Trimmed offset, 20 mismatch samples a corner | 3 mV | not met: 15 / 13 / 2 samples leave a comparator beyond 8 mV | comparator_offset, tt / ss_cold / ff_hot |
-| Untrimmed offset, 32 trip points (4 samples of 8 cells at k = 4) | reported | 7.4 mV rms | a mismatch deck kept outside the repository, tt |
-| Trim step | 1.8 to 5 mV | 2.91 / 2.62 / 3.31 mV | comparator_trim, tt / ss_cold / ff_hot |
-| Sampler on-resistance, 0.75 to 1.25 V | 150 Ω | 73 / 107 / 28 Ω | sampler_ron, tt / ss_cold / ff_hot |
-| Sampler third harmonic, 45.3 MHz | -40 dBc | -49.9 / -49.3 / -61.9 dBc | sampler_ron, tt / ss_cold / ff_hot |
-| Ladder tap error, static | 0.5 mV | 0.43 / 0.41 / 0.46 mV | ladder_taps, tt / ss_cold / ff_hot |
-| Ladder current | 125 µA | 100 / 90 / 112 µA | ladder_taps, tt / ss_cold / ff_hot |
-| CDAC step, against a straight line | 1 mV | 0.048 mV worst | cdac_step, all three |
-| CDAC settling to 1 mV | 1.3 ns | 0.95 ns worst | cdac_step, ss_cold |
-| Clock non-overlap | 150 ps | 231 ps | clockgen_timing, tt |
-| Coarse time-out | 2.0 ns | 1.60 / 2.35 / 1.20 ns, not met at ss_cold | clockgen_timing, tt / ss_cold / ff_hot |
-| Clock generator power | 250 µW | 266 µW, not met | clockgen_timing, tt |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Missing codes, ramp 1 and ramp 2 | 0 | 0, 0 | 3, 2 (not met) | 1, 2 (not met) | adc_ramp |
+| Calibration length | 48 cycles | 46 | 46 | 46 | adc_ramp |
+| Power, supply and references | 2.0 mW | 1.82 mW | | | adc_sine |
+| SNDR on transistors, 45.3 MHz | (model row: 34 dB) | 37.1 dB | | | adc_sine (scale branch run, 767 s) |
+| Decision time at 2 mV, worst trim code | 2 ns | 0.91 ns | 1.11 ns | 0.80 ns | comparator_delay |
+| Trimmed offset, 20 mismatch samples | 3 mV | 2.27 mV | 2.03 mV | 3.89 mV (3 of 20 over, not met) | comparator_offset |
+| Untrimmed offset, 20 samples, range of the worst comparator | reported | 7.1 to 23.8 mV | 9.0 to 32.1 mV | 8.9 to 23.1 mV | comparator_offset |
+| Sampler third harmonic, 45.3 MHz | -40 dBc | -49.9 dBc | -49.3 dBc | -61.9 dBc | sampler_ron |
+| Sampler on-resistance, 0.75 to 1.25 V | 150 Ω | 73 Ω | 107 Ω | 28 Ω | sampler_ron |
+| Trim step at k = 4 | 1.8 to 3.0 mV | 2.26 mV | 1.99 mV | 2.63 mV | comparator_trim |
+| Comparator noise, .noise estimate | 1.0 mV rms | 1.08 mV (not met) | 1.06 mV (not met) | 0.90 mV | comparator_noise |
+| Ladder tap error, static | 0.5 mV | 0.44 mV | 0.42 mV | 0.48 mV | ladder_taps |
+| Ladder current | 125 µA | 100 µA | 90 µA | 112 µA | ladder_taps |
+| CDAC step against a straight line | 1 mV | 0.058 mV | 0.045 mV | 0.063 mV | cdac_step |
+| CDAC settling to 0.5 mV | 1.3 ns | 0.68 ns | 0.97 ns | 0.54 ns | cdac_step |
+| CDAC step against the coarse tap spacing | ±0.3% | -1.0% | +5.7% (not met) | -6.5% (not met) | front_end |
+| Plate common mode at the coarse strobe | tt ± 1 mV | 6.76 mV | 6.68 mV | 7.42 mV | front_end |
+| Plate common mode 0.3 ns after it | tt ± 1 mV | 4.30 mV | 4.18 mV | 5.30 mV (not met) | front_end |
+| Plate common mode at the fine strobe | tt ± 1 mV | 10.24 mV | 10.88 mV | 4.71 mV (not met) | front_end |
+| Plate common mode 0.3 ns after the fine strobe | tt ± 1 mV | 0.07 mV | 6.80 mV (not met) | -0.34 mV | front_end |
+| Clock non-overlap | 150 ps | 202 ps | 274 ps | 159 ps | clockgen_timing |
+| Coarse time-out | 2.0 ns | 1.26 ns | 1.57 ns | 1.14 ns | clockgen_timing |
+| Code errors at the time-out, 2 mV overdrive | 0 | 0 | 0 | 0 | clockgen_timing |
+| Last 2 mV coarse output before subtract | 0.15 ns | 0.33 ns | 0.35 ns | 0.33 ns | clockgen_timing |
+| Fine decision to capture | 0.5 ns | 1.55 ns | 0.64 ns | 1.96 ns | clockgen_timing |
+| Clock generator power | 250 µW | 173 µW | | | clockgen_timing |
+| Coarse code errors | 0 | 0 | 0 | 0 | coarse_logic |
+| Late coarse comparator, input within 10 µV of a threshold | 1 LSB | | 0 LSB | | late_comparator (`make late`) |
 
-The transfer curve of both ramps is in doc/transfer_tt.png, written by `python3 -m measure.transfer` from the two
-`adc_ramp` runs at tt.
-
-The SNDR row of the specification is judged on the model, which comes with the third release, and so is the agreement
-between model and transistors. The sampler, ladder and CDAC figures at ss_cold and ff_hot and the comparator figures
-were taken with the block benches alone. The whole converter meets the tt rows. At ss_cold the fine decision ends after
-the capture edge, and at ff_hot the tap scales set at tt leave codes at the coarse transitions (doc/failures.rst and
-signoff/pending).
+The whole converter meets the tt rows. At ss_cold and ff_hot it loses codes at the outer coarse transitions, because
+the held-domain CDAC step moves by about ±6% over the corners against the taps (doc/failures.rst, note 26). The trimmed
+offset misses at ff_hot at the outer coarse positions (note 34). Runs outside CI are recorded in section 2 (input
+common mode), in doc/failures.rst (`make votes`, note 32) and in doc/timing.rst (`make late`, and the crossed corners of
+the clock generator and coarse logic, where nothing failed). `make mismatch` is recorded in doc/design_review.rst (S4).
+At the crossed corners the other blocks have not been run.
 
 ## 2 Use
 
@@ -89,24 +97,26 @@ limit of one run, on a machine shared with other runs). A common mode 10 mV off 
 
 ## 3 Run times
 
-The whole converter has about 1,700 transistors. With the KLU solver and the analog truncation tolerance kept (see
-doc/failures.rst, note 1), one clock cycle costs about 10 s of CPU time at tt, measured over whole `adc_ramp` runs of
-79 cycles. The CPU time of one run of each bench at tt is given below. The whole-converter benches fit the 20 minute
-limit for one thread at tt, and the whole of `.ci/run` took 39 minutes of wall time on 8 cores, 38 of them in
-`signoff run`.
+The whole of `.ci/run` on a clean clone (commit d417248) took 288 min 56 s of user and 2 min 50 s of system time, 62
+min 54 s of wall time on 8 cores that other runs shared for most of it. That is 292 CPU-minutes against the budget of
+180, so a CI machine with 2 cores would need about 146 minutes, more than its 120. The budget is not met. The CPU time
+of one run of each bench is given below, each from a single run with `signoff sim` on a machine running other
+simulations.
 
-| Bench | Cycles or span | CPU time at tt |
+| Bench | Runs in CI | CPU time of one run |
 |---|---|---|
-| adc_ramp, one ramp | 79 cycles | 13 min 20 s (ramp 1), 14 min 30 s (ramp 2) |
-| adc_sine | 79 cycles | 13 min 54 s |
-| comparator_offset, one run | 26 cycles | 3 min 40 s |
-| comparator_delay | eight cells | 1 min 29 s |
-| comparator_trim | four ramped cells and two in calibration | 4 min 0 s |
-| cdac_step | eight front ends | 53 s |
-| coarse_logic | fifteen cases | 41 s |
-| sampler_ron, ladder_taps, clockgen_timing | block benches | 2 to 8 s each |
+| comparator_offset | 60 (20 samples at three corners) | 110 s (tt) to 160 s, one vote per bit |
+| adc_ramp | 6 (two ramps at three corners) | 830 to 960 s, 46 calibration cycles and 64 conversions |
+| adc_sine | 1 (tt) | 767 s |
+| clockgen_timing | 3 | 97 to 108 s |
+| comparator_trim, comparator_delay | 3 each | not measured alone in this release |
+| front_end | 3 | 39 to 48 s |
+| cdac_step | 3 | 36 to 44 s |
+| coarse_logic, ladder_taps, sampler_ron, comparator_noise | 3 each | 2 to 40 s |
 
-`signoff run` runs `comparator_offset` sixty times (twenty samples at three corners), which is most of the CI time.
+A clock cycle of the whole converter costs about 7.7 s at tt (139 time points, most at the 100 ps largest step that
+the decisions need, doc/failures.rst, note 30). The offset bench and the whole-converter benches are about 250 of the
+292 minutes, and each is limited by that step.
 
 ## 4 Tap placement
 
