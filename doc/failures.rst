@@ -817,3 +817,12 @@ unit (1.56 and 1.45 mV), not the 20-sample run. The attempts at this limit are l
 ff_hot, so ``trim_step_min`` (1.8 mV) failed at ss_cold, and the comparator went back to the 0.6 µm unit. The unit
 alone cannot serve both ends, because 1.8 mV at ss_cold needs at least 0.50 µm, where the outer step at ff_hot is
 already above 3 mV in some comparators.
+
+36 Whole-converter outputs primed within reset
+==============================================
+
+The controller's d_cosim wrapper now drives every output high until the first clk rise and low until the first clk
+fall, as the offset bench's wrapper does (note 31), so that no first rise of a trim bit, cal or done is lost. The first
+``adc_ramp`` at tt after that change failed in its post script with 63 codes in the window, because the bench's count
+of the time since done rose had integrated the primed done pulse and opened the window 5 ns early. The count now runs
+only once rst_n is high, in ``adc_ramp`` and ``adc_sine``.
