@@ -179,6 +179,6 @@ five cases below.
    * - T5
      - Seven votes miss the noise target with a 5 mV step, and the runs outgrow the CPU budget.
      - medium
-     - Fixed for the noise (S1). The CPU time of every bench and of the whole of ``.ci/run`` is measured and given in
-       README.md, section 3.
+     - Fixed for the noise (S1). The CPU time of the whole of ``.ci/run`` is measured and given in README.md, section
+       3, and at 292 CPU-minutes it misses the 180 of the budget (signoff/pending).
      - ``comparator_noise``, ``comparator_trim``, README.md, section 3
