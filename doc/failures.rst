@@ -826,3 +826,14 @@ fall, as the offset bench's wrapper does (note 31), so that no first rise of a t
 ``adc_ramp`` at tt after that change failed in its post script with 63 codes in the window, because the bench's count
 of the time since done rose had integrated the primed done pulse and opened the window 5 ns early. The count now runs
 only once rst_n is high, in ``adc_ramp`` and ``adc_sine``.
+
+37 Block benches at the crossed corners (open)
+==============================================
+
+``make crossed`` ran ``sampler_ron``, ``ladder_taps``, ``cdac_step``, ``comparator_delay`` and ``front_end`` at the
+four crossed corners of bench/extra.toml on the schematics (1000 s of CPU time). The sampler, CDAC and comparator rows
+were met at all four. The ladder tap error was 0.56 mV at ss_cold_rc_low against 0.5 mV. The plate common mode at the
+coarse strobe was 0.8, 16.5, -11.1 and 22.7 mV at ss_cold_high_vdd, ff_hot_low_vdd, ss_cold_rc_low and
+ff_hot_rc_high, against 6.7 to 7.4 mV at the three locked corners, because the MIM unit from the top plate to track_b
+that cancels the sampler's charge (note 10) follows the cap corner while the switch charge follows the MOS corner and
+the supply. The CDAC step against the taps ranged from -6.3% to +5.2%, within the spread of the locked corners.
