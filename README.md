@@ -62,7 +62,8 @@ the held-domain CDAC step moves by about ±6% over the corners against the taps 
 offset misses at ff_hot at the outer coarse positions (note 34). Runs outside CI are recorded in section 2 (input
 common mode), in doc/failures.rst (`make votes`, note 32) and in doc/timing.rst (`make late`, and the crossed corners of
 the clock generator and coarse logic, where nothing failed). `make mismatch` is recorded in doc/design_review.rst (S4).
-At the crossed corners the other blocks have not been run.
+The other block benches at the crossed corners (`make crossed`) are in doc/failures.rst, note 37, where the plate
+common mode and one ladder tap miss.
 
 ## 2 Use
 
