@@ -42,10 +42,10 @@ VOTED    := $(BUILD)/bench/offset_logic_votes_cosim.so
 
 ONE_VOTE := $(BUILD)/bench/fosra_ctrl_one_vote_cosim.so
 
-$(COSIM): rtl/fosra_ctrl_cosim.v rtl/fosra_ctrl.sv rtl/cosim_ports.py
+$(COSIM): rtl/fosra_ctrl_cosim.v rtl/fosra_ctrl.sv rtl/cosim_prime.sv rtl/cosim_ports.py
 $(OFFSET): bench/offset_logic_cosim.v bench/trip_search.sv rtl/fosra_ctrl.sv rtl/cosim_ports.py
-$(HELD): bench/fosra_ctrl_held_cosim.v rtl/fosra_ctrl.sv rtl/cosim_ports.py
-$(ONE_VOTE): bench/fosra_ctrl_one_vote_cosim.v rtl/fosra_ctrl.sv rtl/cosim_ports.py
+$(HELD): bench/fosra_ctrl_held_cosim.v rtl/fosra_ctrl.sv rtl/cosim_prime.sv rtl/cosim_ports.py
+$(ONE_VOTE): bench/fosra_ctrl_one_vote_cosim.v rtl/fosra_ctrl.sv rtl/cosim_prime.sv rtl/cosim_ports.py
 $(VOTED): $(BUILD)/bench/offset_logic_votes_cosim.v bench/trip_search.sv rtl/fosra_ctrl.sv rtl/cosim_ports.py
 
 $(COSIM) $(OFFSET) $(HELD) $(ONE_VOTE) $(VOTED):

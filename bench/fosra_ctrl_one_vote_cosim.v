@@ -4,6 +4,7 @@
 `timescale 1ns / 1ps
 
 `include "fosra_ctrl.sv"
+`include "cosim_prime.sv"
 
 // Bench-only twin of fosra_ctrl_cosim for short whole-converter decks. The
 // simulated comparators are free of noise, so one vote settles each trim bit
@@ -23,21 +24,6 @@ module fosra_ctrl_one_vote_cosim (
     wire [5:0]       dout;
     wire [79:0]      flat;
 
-    // d_cosim keeps no initialised record of the outputs it has posted, so a
-    // bit whose record happens to read high never posts its first rise. Every
-    // output is driven high until the first clk rise and low until the first
-    // clk fall, both within reset, so the record matches the circuit before
-    // the controller takes over.
-    logic primed_high = 1'b1;
-    logic started     = 1'b0;
-
-    always_ff @(posedge din[18])
-        primed_high <= 1'b0;
-
-    always_ff @(negedge din[18])
-        if (!primed_high)
-            started <= 1'b1;
-
     fosra_ctrl #(
         .VOTES  (1)
     ) u_ctrl (
@@ -53,6 +39,11 @@ module fosra_ctrl_one_vote_cosim (
     );
 
     assign flat = {cal, done, dout, 2'b00, trim};
-    assign {q4, q3, q2, q1, q0} = started ? flat : {80{primed_high}};
+
+    cosim_prime #(.WIDTH(80)) prime (
+        .clk    (din[18]),
+        .value  (flat),
+        .posted ({q4, q3, q2, q1, q0})
+    );
 
 endmodule

@@ -4,6 +4,7 @@
 `timescale 1ns / 1ps
 
 `include "fosra_ctrl.sv"
+`include "cosim_prime.sv"
 
 // vlnggen groups ports by width, so exactly one input vector and five
 // 16-bit output vectors keep the XSPICE node order fixed.
@@ -22,21 +23,6 @@ module fosra_ctrl_cosim (
     wire [5:0]       dout;
     wire [79:0]      flat;
 
-    // d_cosim keeps no initialised record of the outputs it has posted, so a
-    // bit whose record happens to read high never posts its first rise. Every
-    // output is driven high until the first clk rise and low until the first
-    // clk fall, both within reset, so the record matches the circuit before
-    // the controller takes over.
-    logic primed_high = 1'b1;
-    logic started     = 1'b0;
-
-    always_ff @(posedge din[18])
-        primed_high <= 1'b0;
-
-    always_ff @(negedge din[18])
-        if (!primed_high)
-            started <= 1'b1;
-
     fosra_ctrl u_ctrl (
         .clk    (din[18]),
         .rst_n  (din[17]),
@@ -50,6 +36,11 @@ module fosra_ctrl_cosim (
     );
 
     assign flat = {cal, done, dout, 2'b00, trim};
-    assign {q4, q3, q2, q1, q0} = started ? flat : {80{primed_high}};
+
+    cosim_prime #(.WIDTH(80)) prime (
+        .clk    (din[18]),
+        .value  (flat),
+        .posted ({q4, q3, q2, q1, q0})
+    );
 
 endmodule
