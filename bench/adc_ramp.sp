@@ -19,9 +19,9 @@
 * elapsed counts the time since done rose, 1 V per us, from the release of
 * rst_n on, because the controller's outputs are primed high within reset.
 * done rises 0.1 to 0.3 ns after a clk rise, so the first hold comes 5 ns
-* later and a code leaves the register 15 ns after its hold. The window edges fall midway
-* between clk rises, and the run ends 1 ns after the clk rise that follows
-* the last code.
+* later and a code leaves the register 15 ns after its hold. The window
+* edges fall midway between clk rises, and the run ends 1 ns after the clk
+* rise that follows the last code.
 .param first_us  = '5n*1e6'
 .param open_us   = '15n*1e6'
 .param close_us  = '(63*period + 25n)*1e6'
