@@ -14,7 +14,7 @@ comparator_offset
 * (doc/failures.rst, note 32).
 
 .param period = 10n
-.param t_rel  = 64.5n
+.param t_rel  = 54.5n
 .param cm_c1=0 cm_c2=0 cm_c3=0 cm_c4=0 cm_c5=0 cm_c6=0 cm_c7=0
 .param cm_f1=0 cm_f2=0 cm_f3=0 cm_f4=0 cm_f5=0 cm_f6=0 cm_f7=0
 
@@ -45,11 +45,12 @@ rrst    rst_s    rst_n 50
 ven en 0 pwl(0 0 't_rel - 1n' 0 't_rel - 0.95n' {vdd})
 
 * -- Search windows ------------------------------------------------------
-* untrimmed: six decisions at the clk rises from 15 ns, +-64 mV full scale,
-* which places the trip within 1 mV
-* trimmed: eight decisions at the clk rises from 125 ns, +-32 mV full scale
-vrun   run   0 pwl(0 0 12n 0 12.05n {vdd} 69.5n {vdd} 69.55n 0 118n 0 118.05n {vdd} 199.5n {vdd} 199.55n 0)
-vrange range 0 pwl(0 64m 116n 64m 116.05n 32m)
+* untrimmed: five decisions at the clk rises from 15 ns, +-64 mV full scale,
+* which places the trip within 2 mV
+* trimmed: seven decisions at the clk rises from 115 ns, +-16 mV full scale,
+* which places it within 0.125 mV
+vrun   run   0 pwl(0 0 12n 0 12.05n {vdd} 59.5n {vdd} 59.55n 0 108n 0 108.05n {vdd} 179.5n {vdd} 179.55n 0)
+vrange range 0 pwl(0 64m 106n 64m 106.05n 16m)
 
 * -- Positions -----------------------------------------------------------
 * The plates and their switches stand for the top plates at 2.2 pF / 7
@@ -583,7 +584,10 @@ adrive [cal_g done_q tr13_4_q tr13_3_q tr13_2_q tr13_1_q tr13_0_q tr12_4_q tr12_
 xout_cal  cal_v  cal_a vdd 0 fosra_buffer
 xout_done done_v done  vdd 0 fosra_buffer
 
-.option num_threads=1 klu
+* Device bypass cuts the CPU time by a quarter. It moved no trim code and
+* some trimmed trip points by one or two search steps, as a change of the
+* search range alone does (doc/failures.rst, note 38).
+.option num_threads=1 klu bypass=1
 .control
 * XSPICE lowers trtol to 1 for the whole circuit; the bridges have
 * breakpoints of their own, so the analog default is kept
@@ -697,7 +701,7 @@ save v(run) v(range) v(done) v(strobe) v(cal_a)
 + v(xf5.xcmp.gate_refp) v(xf5.xcmp.gate_refn) v(xf6.xcmp.gate_p) v(xf6.xcmp.gate_n)
 + v(xf6.xcmp.gate_refp) v(xf6.xcmp.gate_refn) v(xf7.xcmp.gate_p) v(xf7.xcmp.gate_n)
 + v(xf7.xcmp.gate_refp) v(xf7.xcmp.gate_refn)
-tran 100p 200n
+tran 100p 180n
 rusage totiter traniter tranpoints trantime
 set wr_singlescale
 set wr_vecnames

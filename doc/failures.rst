@@ -837,3 +837,31 @@ coarse strobe was 0.8, 16.5, -11.1 and 22.7 mV at ss_cold_high_vdd, ff_hot_low_v
 ff_hot_rc_high, against 6.7 to 7.4 mV at the three locked corners, because the MIM unit from the top plate to track_b
 that cancels the sampler's charge (note 10) follows the cap corner while the switch charge follows the MOS corner and
 the supply. The CDAC step against the taps ranged from -6.3% to +5.2%, within the spread of the locked corners.
+
+38 Offset bench cycles and device bypass
+========================================
+
+``comparator_offset`` ran 20 cycles: six untrimmed decisions at ±64 mV, the calibration with one vote a bit, and
+eight trimmed decisions at ±32 mV. It now runs 18, with five untrimmed decisions (the trip within 2 mV) and seven
+trimmed ones at ±16 mV (the trip within 0.125 mV, and a miss of up to 16 mV still printed), and with
+``.option bypass=1``. The changes were run on mismatch samples 1 and 2 at tt and at ff_hot against the bench of the
+.ci/run at 20d5353. The figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Change
+     - Transient CPU time, sample 1
+     - Trim codes and trimmed trip points
+   * - 18 cycles in place of 20
+     - 110 s (tt), 104 s (ff_hot)
+     - every trim code equal; trimmed trip points equal or moved by one or two search steps (0.25 or 0.5 mV), the
+       worst of each sample by at most 0.001 mV
+   * - 18 cycles and device bypass
+     - 83 s (tt), 78 s (ff_hot)
+     - every trim code equal; trimmed trip points within 0.48 mV of the 18-cycle run, the worst of each sample within
+       0.022 mV (3.394 in place of 3.374 mV, ff_hot sample 1)
+
+The trip point that the search finds depends on the path of the search by as much as the bypass moves it (note 31).
+Note 19 left bypass out of the whole-converter benches for a move of 0.22 mV in the plate common mode.
