@@ -142,14 +142,15 @@ votes: all $(VOTED) $(VOTES_DECK)
 	  grep -E '^offset_(un)?trimmed_mv' $$log | sed 's/^/  /'; \
 	done | tee -a $(BUILD)/votes.txt; exit $$status
 
-# Both ramps at tt with the input common mode 10 mV either side of 1.0 V.
-# Four whole-converter runs, as for mismatch.
-VCM_BENCH ?= adc_ramp
-VCM_RAMPS ?= --at ramp=1,2
+# Both ramps at tt at each input common mode of VCM_VALUES (10 mV either
+# side of 1.0 V unless given), two whole-converter runs a value.
+VCM_BENCH  ?= adc_ramp_vcm
+VCM_RAMPS  ?= --at ramp=1,2
+VCM_VALUES ?= 0.99,1.01
 
 vcm: all
 	@set -o pipefail; status=0; \
-	{ $(TIMED) signoff sim signoff/fosra.toml $(VCM_BENCH) --corner tt $(VCM_RAMPS) --at vcm=0.99,1.01 \
+	{ $(TIMED) signoff sim $(EXTRA) $(VCM_BENCH) --corner tt $(VCM_RAMPS) --at vcm=$(VCM_VALUES) \
 	    -j $(JOBS) --out $(BUILD)/vcm; } 2>&1 | tee $(BUILD)/vcm.txt || status=1; \
 	for log in $(BUILD)/vcm/spec/*/*/post.log; do \
 	  run=$${log%/post.log}; echo "$${run#$(BUILD)/vcm/spec/}: $$(grep -E '^missing' $$log | tr '\n' ' ')"; \

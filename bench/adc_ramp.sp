@@ -94,7 +94,9 @@ cload1 dout1 0 20f
 cload0 dout0 0 20f
 cloadd done  0 20f
 
-.option num_threads=1 klu
+* Device bypass left every code and trim code of both ramps at tt as they
+* were, for a sixth less CPU time (doc/failures.rst, note 38).
+.option num_threads=1 klu bypass=1
 .tran 100p {t_limit}
 .control
 * XSPICE lowers trtol to 1 for the whole circuit; the bridges have

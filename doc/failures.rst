@@ -864,4 +864,9 @@ trimmed ones at ±16 mV (the trip within 0.125 mV, and a miss of up to 16 mV sti
        0.022 mV (3.394 in place of 3.374 mV, ff_hot sample 1)
 
 The trip point that the search finds depends on the path of the search by as much as the bypass moves it (note 31).
-Note 19 left bypass out of the whole-converter benches for a move of 0.22 mV in the plate common mode.
+
+Note 19 had left bypass out of the whole-converter benches for a move of 0.22 mV in the plate common mode. With
+bypass, ``adc_ramp`` at tt gave the same 64 codes on both ramps and the same fourteen trim codes as the run without
+it, in 642 s of CPU time a ramp, and ``adc_sine`` at tt gave 37.14 dB and 1.820 mW (37.1 dB and 1.82 mW without it)
+in 683 s against 767 s. Both benches now run with bypass. Each pair of runs was made on the machine while other
+simulations ran, so the CPU times compare only roughly.
