@@ -120,20 +120,22 @@ the table says.
      - The whole-converter benches calibrate identical comparators, so trim bits crossed between two positions, or a
        controller that leaves every code at mid-scale, still convert without a missing code.
      - medium
-     - Fixed. ``make mismatch`` runs ``adc_ramp`` at tt on fixed-seed mismatch samples 1 and 2, calibrated and
-       with every trim code held at 16, and prints the fourteen final trim codes. Held at 16, sample 1 lost codes 8,
-       13, 16, 24 and 29 (ramp 1) and 32, 37, 53 and 56 (ramp 2), and sample 2 lost 8 and 24, and 32, 35 and 40.
-       Calibrated (circuit of commit 20d5353), both samples converted both ramps without a missing code in 46 cycles, on trim
-       codes from 7 to 17 that differ from comparator to comparator and from the codes of the run without mismatch
-       (README.md, section 1). A crossed trim connection would leave the two comparators untrimmed, as in the held
-       run. The trim codes were not compared with offsets measured on the same sample.
+     - Fixed. ``make mismatch`` runs ``adc_ramp`` at tt on fixed-seed mismatch samples 1 and 2, calibrated and with
+       every trim code held at 16, and prints the fourteen final trim codes. Held at 16, sample 1 lost codes 8, 13,
+       16, 24 and 29 (ramp 1) and 32, 37, 53 and 56 (ramp 2), and sample 2 lost 8 and 24, and 32, 35 and 40.
+       Calibrated (circuit of commit 20d5353), both samples converted both ramps without a missing code in 46 cycles,
+       on trim codes from 7 to 17 that differ from comparator to comparator and from the codes of the run without
+       mismatch (README.md, section 1). A crossed trim connection would leave the two comparators untrimmed, as in the
+       held run. The trim codes were not compared with offsets measured on the same sample.
      - ``make mismatch``
    * - S5
      - An input common mode 10 mV off moves the 375 mV threshold by about 19 mV, and no row runs away from 1.0 V.
      - medium
-     - Still open. ``make vcm`` runs both ramps at tt with vcm at 0.99 V and 1.01 V, and both lost two or three codes
-       at the coarse transitions, so the tolerance in the port table is below ±10 mV until the thresholds stop
-       following the plates' common mode (signoff/pending).
+     - Still open. ``make vcm`` runs both ramps at tt at the input common modes that it is given. No code was missing
+       at 0.995 V, while 0.9925 V lost codes 7, 15 and 56, and 1.0025 V lost codes 16, 47 and 55 (schematic, commit
+       fec732a). The tolerance is therefore -5 mV to less than +2.5 mV, far below the ±10 mV of the case, because the
+       outer coarse thresholds follow the plates' common mode and the coarse transitions at tt are left with little
+       margin (signoff/pending).
      - ``make vcm`` (README.md, section 2)
 
 3 Review of the revision

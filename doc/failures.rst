@@ -539,6 +539,12 @@ picked from a full ladder by the coarse code would remove the capacitor ratio al
 threshold would then move over the whole input range, where a trim taken at one position does not hold (R1). The row
 therefore stays open until the plan changes.
 
+The vote count could make room for the step search. A wrong vote at an early bit of the comparators' search only
+matters when the offset there lies within a few noise widths of the trial point, so a search with one spare step of
+two codes (weights 8, 4, 2, 2 and 1 about code 16) could take its first three decisions on one vote and its last three
+on nine, which is 31 cycles with the release. A four-bit step search of four votes a bit would then end within 48
+cycles. Both change the calibration of plan section 4 and the controller, and were not built.
+
 27 Plate common mode at the fine decision (open)
 ================================================
 

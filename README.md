@@ -81,14 +81,14 @@ The tests build everything from source, run the measurement tests and the logic 
 
     make test
 
-The ports of fosra_adc are given below. The input common-mode tolerance was measured with both ramps of
-``adc_ramp`` at tt and vcm at 0.99 V and 1.01 V (``make vcm``, schematic). At 1.01 V ramp 1 missed codes 8, 16 and 24
-and ramp 2 codes 39, 47 and 55, and at 0.99 V ramp 1 missed codes 7 and 15 (ramp 2 at 0.99 V stopped at the 30 minute
-limit of one run, on a machine shared with other runs). A common mode 10 mV off is therefore outside the tolerance, which is not yet found.
+The ports of fosra_adc are given below. The input common-mode tolerance was measured with both ramps of ``adc_ramp``
+at tt (``make vcm``, schematic, commit fec732a). Every code came at vcm = 0.995 V. At 0.9925 V codes 7, 15 and 56 were
+missing, and at 1.0025 V codes 16, 47 and 55, all at coarse transitions. The tolerance is therefore -5 mV to less than
++2.5 mV about 1.0 V.
 
 | Port | Direction | Function |
 |---|---|---|
-| vinp, vinn | in | input, 1.0 Vpp differential about vcm = 1.0 V, from 50 Ω per side; common mode within less than ±10 mV of 1.0 V |
+| vinp, vinn | in | input, 1.0 Vpp differential about vcm = 1.0 V, from 50 Ω per side; common mode from 5 mV below to less than 2.5 mV above 1.0 V |
 | vrefp, vrefn | in | reference, 1.5 V and 0.5 V, from 10 Ω each |
 | clk | in | 100 MHz sample clock, 50% duty |
 | rst_n | in | reset, active low, starts calibration on release |
