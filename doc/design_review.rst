@@ -121,12 +121,12 @@ the table says.
        controller that leaves every code at mid-scale, still convert without a missing code.
      - medium
      - Fixed. ``make mismatch`` runs ``adc_ramp`` at tt on fixed-seed mismatch samples 1 and 2, calibrated and with
-       every trim code held at 16, and prints the fourteen final trim codes. Held at 16, sample 1 lost codes 8, 13,
-       16, 24 and 29 (ramp 1) and 32, 37, 53 and 56 (ramp 2), and sample 2 lost 8 and 24, and 32, 35 and 40.
-       Calibrated (circuit of commit 20d5353), both samples converted both ramps without a missing code in 46 cycles,
+       every trim code held at 16, and prints the fourteen final trim codes (schematic, circuit of commit 20d5353).
+       Held at 16, sample 1 lost codes 8, 13, 16 and 24 (ramp 1) and 32, 37, 53 and 56 (ramp 2), and sample 2 lost 8
+       and 24, and 32, 35 and 40. Calibrated, both samples converted both ramps without a missing code in 46 cycles,
        on trim codes from 7 to 17 that differ from comparator to comparator and from the codes of the run without
-       mismatch (README.md, section 1). A crossed trim connection would leave the two comparators untrimmed, as in the
-       held run. The trim codes were not compared with offsets measured on the same sample.
+       mismatch (README.md, section 1). Trim bits crossed between two positions would leave both comparators as
+       untrimmed as in the held run. The trim codes were not compared with offsets measured on the same sample.
      - ``make mismatch``
    * - S5
      - An input common mode 10 mV off moves the 375 mV threshold by about 19 mV, and no row runs away from 1.0 V.
