@@ -181,22 +181,16 @@ C {lab_pin.sym} 1580 1120 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {2x for two in series} 1520 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 1120 0 0 {name=M28 W=4.0 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 1090 0 1 {name=l109 sig_type=std_logic lab=coarse_s}
-C {lab_pin.sym} 1880 1120 0 0 {name=l110 sig_type=std_logic lab=coarse_open}
+C {lab_pin.sym} 1880 1120 0 0 {name=l110 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1920 1150 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 1120 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {2x for two in series} 1860 1170 0 0 0.2 0.2 {}
+T {held on, keeps the non-overlap} 1860 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 1120 0 0 {name=M29 W=3.0 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2260 1090 0 1 {name=l113 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2220 1120 0 0 {name=l114 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 2260 1150 0 1 {name=l115 sig_type=std_logic lab=coarse_n}
 C {lab_pin.sym} 2260 1120 0 1 {name=l116 sig_type=std_logic lab=vdd}
 T {prompt strobe reset} 2200 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 1120 0 0 {name=M30 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2600 1090 0 1 {name=l117 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2560 1120 0 0 {name=l118 sig_type=std_logic lab=coarse_open}
-C {lab_pin.sym} 2600 1150 0 1 {name=l119 sig_type=std_logic lab=coarse_n}
-C {lab_pin.sym} 2600 1120 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {early reset after subtract} 2540 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1340 0 0 {name=M31 W=10.0 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1310 0 1 {name=l121 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 1340 0 0 {name=l122 sig_type=std_logic lab=coarse_n}
@@ -391,42 +385,6 @@ C {lab_pin.sym} 1200 2680 0 0 {name=l246 sig_type=std_logic lab=subtract_n}
 C {lab_pin.sym} 1240 2710 0 1 {name=l247 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 2680 0 1 {name=l248 sig_type=std_logic lab=vss}
 T {two CDACs and coarse logic} 1180 2730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 2680 0 0 {name=M63 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 2650 0 1 {name=l249 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1540 2680 0 0 {name=l250 sig_type=std_logic lab=subtract}
-C {lab_pin.sym} 1580 2710 0 1 {name=l251 sig_type=std_logic lab=release1}
-C {lab_pin.sym} 1580 2680 0 1 {name=l252 sig_type=std_logic lab=vdd}
-T {after the register closes} 1520 2730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 2680 0 0 {name=M64 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 2650 0 1 {name=l253 sig_type=std_logic lab=release1}
-C {lab_pin.sym} 1880 2680 0 0 {name=l254 sig_type=std_logic lab=subtract}
-C {lab_pin.sym} 1920 2710 0 1 {name=l255 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1920 2680 0 1 {name=l256 sig_type=std_logic lab=vss}
-T {after the register closes} 1860 2730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 2680 0 0 {name=M65 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2260 2650 0 1 {name=l257 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2220 2680 0 0 {name=l258 sig_type=std_logic lab=release1}
-C {lab_pin.sym} 2260 2710 0 1 {name=l259 sig_type=std_logic lab=release2}
-C {lab_pin.sym} 2260 2680 0 1 {name=l260 sig_type=std_logic lab=vdd}
-T {after the register closes} 2200 2730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2580 2680 0 0 {name=M66 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2600 2650 0 1 {name=l261 sig_type=std_logic lab=release2}
-C {lab_pin.sym} 2560 2680 0 0 {name=l262 sig_type=std_logic lab=release1}
-C {lab_pin.sym} 2600 2710 0 1 {name=l263 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2600 2680 0 1 {name=l264 sig_type=std_logic lab=vss}
-T {after the register closes} 2540 2730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 2900 0 0 {name=M67 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 2870 0 1 {name=l265 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 180 2900 0 0 {name=l266 sig_type=std_logic lab=release2}
-C {lab_pin.sym} 220 2930 0 1 {name=l267 sig_type=std_logic lab=coarse_open}
-C {lab_pin.sym} 220 2900 0 1 {name=l268 sig_type=std_logic lab=vdd}
-T {after the register closes} 160 2950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 540 2900 0 0 {name=M68 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 560 2870 0 1 {name=l269 sig_type=std_logic lab=coarse_open}
-C {lab_pin.sym} 520 2900 0 0 {name=l270 sig_type=std_logic lab=release2}
-C {lab_pin.sym} 560 2930 0 1 {name=l271 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 560 2900 0 1 {name=l272 sig_type=std_logic lab=vss}
-T {after the register closes} 500 2950 0 0 0.2 0.2 {}
 T {Settling delay} -60 3030 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 3240 0 0 {name=M69 W=1.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 3210 0 1 {name=l273 sig_type=std_logic lab=vdd}
@@ -519,7 +477,7 @@ C {lab_pin.sym} 2240 3830 0 1 {name=l326 sig_type=std_logic lab=vss}
 T {wire load estimate} 2200 3850 0 0 0.2 0.2 {}
 T {fosra_clockgen.sch  Non-overlapping phase and strobe generator} -200 -420 0 0 0.5 0.5 {}
 T {Hold starts once track has fallen. Subtract is set by ready or by the time-out and then} -200 -360 0 0 0.3 0.3 {}
-T {holds itself to the end of hold. The coarse strobe falls three stages after subtract, once} -200 -330 0 0 0.3 0.3 {}
-T {the code register has closed its latches, and the fine strobe stays high until clk rises.} -200 -300 0 0 0.3 0.3 {}
+T {holds itself to the end of hold. Both strobes stay high until clk rises, because the coarse} -200 -330 0 0 0.3 0.3 {}
+T {comparators' reset moves the plates' common mode by about 10 mV for up to 1.2 ns.} -200 -300 0 0 0.3 0.3 {}
 T {The time-out copies the comparator's first stage, and the settling delay a discharge that} -200 -270 0 0 0.3 0.3 {}
 T {tracks the CDAC drivers. Each is sized by one MOS capacitor (timer, settle).} -200 -240 0 0 0.3 0.3 {}
