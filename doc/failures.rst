@@ -865,3 +865,55 @@ trimmed ones at ±16 mV (the trip within 0.125 mV, and a miss of up to 16 mV sti
 
 The trip point that the search finds depends on the path of the search by as much as the bypass moves it (note 31).
 Note 19 left bypass out of the whole-converter benches for a move of 0.22 mV in the plate common mode.
+
+40 Coarse reset inside the fine decision
+========================================
+
+``front_end`` on the schematics at d417248 put the plate common mode at the fine strobe at 10.24, 10.88 and 4.71 mV
+(tt, ss_cold, ff_hot) and 0.3 ns later at 0.07, 6.80 and -0.34 mV. Copies of the bench kept outside the repository
+split the motion after subtract into three parts. The CDAC's switching spike peaks at 41, 56 and 44 mV between 0.3
+and 0.7 ns after subtract and has fallen to within 3 mV before the fine strobe. It is always positive, because the
+rising halves switch one gate earlier (NAND alone) than the falling halves (NAND and inverter). The coarse strobe falls
+0.38, 0.54 and 0.31 ns after subtract, and the reset of the coarse comparators then raises the common mode by 8 to
+13 mV and takes it back within 0.7, 1.2 and 0.6 ns. The fine strobe, 0.92, 1.15 and 0.81 ns after subtract, lands
+on the falling side of that bump at every corner. With the fine comparators' strobe tied low the bump stayed
+(11.22, 9.36 and 8.64 mV at the fine strobe's instant), so it is not their gate charge.
+
+The coarse strobe now stays high until clk rises, as it already did in calibration, and the release chain (three
+inverters from subtract) is gone. The comparators' reset bump then falls into tracking. The clock generator lost
+seven devices and 15 µW at tt, and ``clockgen_timing`` gave a non-overlap of 201, 271 and 158 ps and a fine decision
+1.55, 0.64 and 1.96 ns before capture at tt, ss_cold and ff_hot.
+
+The remaining spread at the fine strobe comes from the comparators. With the CDAC's subtract held low (a copy outside
+the repository) the common mode just before the fine strobe was 0.05, 2.36 and -0.49 mV, because the coarse
+comparators' gate charge in their decided state differs over the corners: the common mode falls by 3.6 mV (tt),
+1.2 mV (ss_cold) and 5.1 mV (ff_hot) from 0.3 ns after the coarse strobe to the end of the decision. The fine
+comparators' own strobe then gives a dip of about 1 mV and a rise of about 2 mV that peaks 0.2 ns (ff_hot) to 0.4 ns
+(ss_cold) after their strobe, which the reading 0.3 ns later catches at different points. Both belong to the
+comparator's kickback compensation, which is balanced at the strobe but not in the decided state.
+
+The attempts are listed below, each from ``front_end`` on the schematics, with the mean of four conversions in mV.
+The first and third were copies of the bench outside the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Attempt
+     - At the fine strobe, tt / ss_cold / ff_hot
+     - 0.3 ns later, tt / ss_cold / ff_hot
+   * - Coarse reset one inverter after subtract in place of three
+     - 6.73 / 11.18 / 2.18
+     - 0.41 / 4.37 / -0.06
+   * - Coarse strobe held to clk rise (kept)
+     - -0.07 / 1.70 / -0.51
+     - 1.31 / 2.39 / 0.39
+   * - Held coarse strobe and a settling capacitor of 8.5 µm in place of 7 µm (fine strobe about 0.1 ns later)
+     - -0.14 / 2.04 / not run
+     - 1.47 / 2.50 / not run
+
+With the coarse strobe held, the coarse rows read 6.15, 6.18 and 6.59 mV at the strobe and 3.76, 3.72 and 4.74 mV
+0.3 ns later. An earlier reset cannot clear the fine strobe at ss_cold, where the bump needs 1.2 ns and the fine
+strobe comes 1.15 ns after subtract with 0.64 ns of hold margin left. A later fine strobe raised the ss_cold figure,
+because the common mode there still rises after the CDAC's spike. Both fine-strobe rows stay open at ss_cold, by 0.77
+and 0.08 mV beyond the 1 mV around tt.

@@ -25,13 +25,17 @@ The clock generator (fosra_clockgen) makes every phase from the bench clock with
      - clk falls (sampling edge)
    * - coarse_clk
      - track has fallen (non-overlap)
-     - three stages after subtract rises, or clk rises in calibration
+     - clk rises, after capture
    * - subtract
      - ready, or the time-out after coarse_clk rises
      - clk rises
    * - fine_clk
      - the settling delay after subtract, or with coarse_clk in calibration
      - clk rises, after capture
+
+The coarse comparators stay in their decided state through the fine decision and reset together with the fine
+comparators. Their reset moves the plates' common mode by about 10 mV for 0.6 to 1.2 ns (doc/failures.rst, note 40),
+which then falls within tracking.
 
 In calibration (cal high) track and subtract stay low and both strobes fire every cycle. The coarse logic
 (fosra_coarse_logic) closes its thermometer latches on subtract, so that a comparator still in reset counts as low,
