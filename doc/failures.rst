@@ -886,8 +886,8 @@ seven devices and 15 µW at tt, and ``clockgen_timing`` gave a non-overlap of 20
 
 The remaining spread at the fine strobe comes from the comparators. With the CDAC's subtract held low (a copy outside
 the repository) the common mode just before the fine strobe was 0.05, 2.36 and -0.49 mV, because the coarse
-comparators' gate charge in their decided state differs over the corners: the common mode falls by 3.6 mV (tt),
-1.2 mV (ss_cold) and 5.1 mV (ff_hot) from 0.3 ns after the coarse strobe to the end of the decision. The fine
+comparators' gate charge in their decided state differs over the corners: the common mode falls by 3.7 mV (tt),
+1.3 mV (ss_cold) and 5.2 mV (ff_hot) from 0.3 ns after the coarse strobe to the end of the decision. The fine
 comparators' own strobe then gives a dip of about 1 mV and a rise of about 2 mV that peaks 0.2 ns (ff_hot) to 0.4 ns
 (ss_cold) after their strobe, which the reading 0.3 ns later catches at different points. Both belong to the
 comparator's kickback compensation, which is balanced at the strobe but not in the decided state.
