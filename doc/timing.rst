@@ -68,7 +68,8 @@ below.
      - about 70 ps of delay for each µm
 
 The figures below come from ``clockgen_timing`` on the schematics with the kickback-compensated comparator (86
-devices). The bench loads the generator with two samplers, fourteen comparators, two CDACs and the coarse logic.
+devices) and the coarse strobe held to clk rise. The bench loads the generator with two samplers, fourteen
+comparators, two CDACs and the coarse logic.
 
 .. list-table::
    :header-rows: 1
@@ -79,45 +80,45 @@ devices). The bench loads the generator with two samplers, fourteen comparators,
      - ss_cold
      - ff_hot
    * - Non-overlap, track to coarse_clk (ps)
-     - 202
-     - 274
-     - 159
+     - 201
+     - 271
+     - 158
    * - Skew, track to track_b (ps)
      - 10
      - 6
-     - 23
+     - 24
    * - clk fall to coarse_clk (ps)
-     - 433
-     - 571
-     - 356
+     - 432
+     - 569
+     - 354
    * - Time-out (ns)
-     - 1.26
+     - 1.25
      - 1.56
      - 1.14
    * - Time-out after the last 2 mV coarse output (ns)
-     - 0.33
+     - 0.32
      - 0.35
      - 0.33
    * - Ready after the last coarse output, 30 mV (ps)
-     - 362
-     - 521
-     - 299
+     - 360
+     - 522
+     - 298
    * - Subtract to fine_clk (ns)
      - 0.90
      - 1.13
      - 0.79
    * - Residue settled to 0.5 mV after subtract (ns)
-     - 0.80
-     - 1.00
+     - 0.82
+     - 1.01
      - 0.69
    * - Fine decision at 2 mV to capture (ns)
      - 1.55
      - 0.64
-     - 1.95
+     - 1.96
    * - Clock generator power without the sampler gates (µW)
-     - 173
-     - 143
-     - 222
+     - 158
+     - 131
+     - 208
 
 3 Retuning
 ==========
