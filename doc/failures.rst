@@ -911,9 +911,16 @@ The first and third were copies of the bench outside the repository.
    * - Held coarse strobe and a settling capacitor of 8.5 µm in place of 7 µm (fine strobe about 0.1 ns later)
      - -0.14 / 2.04 / not run
      - 1.47 / 2.50 / not run
+   * - Held coarse strobe and a settling capacitor of 5.5 µm (fine strobe about 0.11 ns earlier at tt and 0.13 ns
+       at ss_cold)
+     - -0.21 / 0.48 / -0.40
+     - 1.06 / 2.27 / 0.37
 
 With the coarse strobe held, the coarse rows read 6.15, 6.18 and 6.59 mV at the strobe and 3.76, 3.72 and 4.74 mV
 0.3 ns later. An earlier reset cannot clear the fine strobe at ss_cold, where the bump needs 1.2 ns and the fine
 strobe comes 1.15 ns after subtract with 0.64 ns of hold margin left. A later fine strobe raised the ss_cold figure,
-because the common mode there still rises after the CDAC's spike. Both fine-strobe rows stay open at ss_cold, by 0.77
-and 0.08 mV beyond the 1 mV around tt.
+because the common mode there still rises after the CDAC's spike. An earlier one met the fine-strobe row, but
+``clockgen_timing`` then read a residue error of 0.60, 0.56 and 0.51 mV at the strobe against 0.5 mV, so it was not
+kept. The residue has a tail of 0.3 to 0.7 mV from 0.8 to 0.9 ns after subtract at tt that decays over some 0.3 ns.
+Falling CDAC halves twice as strong (a copy outside the repository, tt) moved the main step about 0.05 ns earlier and
+left that tail as it was. Both fine-strobe rows stay open at ss_cold, by 0.77 and 0.08 mV beyond the 1 mV around tt.
