@@ -924,3 +924,27 @@ because the common mode there still rises after the CDAC's spike. An earlier one
 kept. The residue has a tail of 0.3 to 0.7 mV from 0.8 to 0.9 ns after subtract at tt that decays over some 0.3 ns.
 Falling CDAC halves twice as strong (a copy outside the repository, tt) moved the main step about 0.05 ns earlier and
 left that tail as it was. Both fine-strobe rows stay open at ss_cold, by 0.77 and 0.08 mV beyond the 1 mV around tt.
+
+41 Sampler charge compensation at the crossed corners (open)
+============================================================
+
+``front_end`` at the four crossed corners of bench/extra.toml, on the schematics with the coarse strobe held to clk
+rise, gave the figures below (mV, mean of four conversions).
+
+============================== ================ ============== ============== ==============
+Figure                         ss_cold_high_vdd ff_hot_low_vdd ss_cold_rc_low ff_hot_rc_high
+============================== ================ ============== ============== ==============
+Common mode at coarse strobe   0.35             15.85          -11.38         21.54
+Common mode 0.3 ns later       -1.19            11.97          -12.76         19.11
+Common mode at fine strobe     -3.92            6.69           -14.80         13.97
+Common mode 0.3 ns later       -2.30            8.08           -14.03         15.20
+CDAC step against the taps     +3.40%           -6.30%         -6.61%         +5.13%
+============================== ================ ============== ============== ==============
+
+The MIM unit from each top plate to track_b was replaced by an lvt NMOS dummy with source and drain on the plate and
+its gate on track_b, so that the compensating charge follows the MOS corner and the supply as the switch charge does
+(copies of the bench outside the repository). A 60 µm dummy left -20.98 mV at the coarse strobe at tt. A 116 µm
+dummy gave 11.00 mV at tt and -6.67 and 23.59 mV at ss_cold_rc_low and ff_hot_rc_high, so the crossed spread hardly
+narrowed, while the common mode fell by 20 mV within 0.3 ns of the coarse strobe at tt and the CDAC step moved to
+-7.78%, -13.27% and -1.10% against the taps. The dummy's channel adds about 140 fF of MOS capacitance to each plate,
+which goes off at the upper end of the plate's swing and does not follow the MIM corner. It was not kept.
