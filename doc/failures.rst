@@ -947,4 +947,4 @@ its gate on track_b, so that the compensating charge follows the MOS corner and 
 dummy gave 11.00 mV at tt and -6.67 and 23.59 mV at ss_cold_rc_low and ff_hot_rc_high, so the crossed spread hardly
 narrowed, while the common mode fell by 20 mV within 0.3 ns of the coarse strobe at tt and the CDAC step moved to
 -7.78%, -13.27% and -1.10% against the taps. The dummy's channel adds about 140 fF of MOS capacitance to each plate,
-which goes off at the upper end of the plate's swing and does not follow the MIM corner. It was not kept.
+whose value depends on the plate voltage and does not follow the MIM corner. It was not kept.
