@@ -923,7 +923,41 @@ because the common mode there still rises after the CDAC's spike. An earlier one
 ``clockgen_timing`` then read a residue error of 0.60, 0.56 and 0.51 mV at the strobe against 0.5 mV, so it was not
 kept. The residue has a tail of 0.3 to 0.7 mV from 0.8 to 0.9 ns after subtract at tt that decays over some 0.3 ns.
 Falling CDAC halves twice as strong (a copy outside the repository, tt) moved the main step about 0.05 ns earlier and
-left that tail as it was. Both fine-strobe rows stay open at ss_cold, by 0.77 and 0.08 mV beyond the 1 mV around tt.
+left that tail as it was. The tail comes from the sampler's wells, which the 2 µm hold ties pull back slowly after the
+plates step. Ties of 8 µm removed it (0.04 mV at 0.85 ns) but moved the common mode at the coarse strobe to 1.39,
+3.03 and 1.92 mV, because the wells then settle within the hold edge. Ties of 8 µm that close only after a slow
+inverter pair (1.2 to 1.7 ns after clk falls) kept the coarse figures and gave the results below, from copies of
+``front_end`` and ``clockgen_timing`` outside the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Settling capacitor
+     - Fine strobe, tt / ss_cold / ff_hot (mV)
+     - 0.3 ns later (mV)
+     - Residue error at the strobe (mV)
+   * - 7 µm
+     - -0.17 / 1.64 / -0.41
+     - 1.19 / 2.36 / 0.49
+     - not run
+   * - 5.5 µm
+     - -0.24 / 0.81 / -0.40
+     - 1.03 / 2.26 / 0.38
+     - 0.12 / 0.08 / 0.07
+   * - 5 µm
+     - -0.45 / -0.06 / -0.35
+     - 1.03 / 2.25 / 0.23
+     - 0.19 / 0.16 / 0.09
+
+With 5 µm the fine-strobe row is met and the hold margin at ss_cold grows to 0.82 ns, but the row 0.3 ns later stays
+1.2 mV high at ss_cold and the coarse figure 0.3 ns after the strobe reads 4.68 mV at ff_hot against 3.63 mV at tt.
+``front_end`` also shows what ``clockgen_timing`` cannot, because there the comparators do not load the plates. At
+ss_cold the residue of codes 0 and 7 still settles at the fine strobe with a time constant of about 0.17 ns, 3.5 mV
+from its value 0.1 ns earlier in the kept circuit and more with an earlier strobe, and the CDAC step against the taps
+read +6.9% in place of +5.3%. The plates share their charge with the comparators' gate nodes through the 2 µm lvt
+input switches, which are slowest at ss_cold. The late ties and the earlier strobe were therefore not kept. Both
+fine-strobe rows stay open at ss_cold, by 0.77 and 0.08 mV beyond the 1 mV around tt.
 
 41 Sampler charge compensation at the crossed corners (open)
 ============================================================
