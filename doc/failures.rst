@@ -953,9 +953,9 @@ inverter pair (1.2 to 1.7 ns after clk falls) kept the coarse figures and gave t
 With 5 µm the fine-strobe row is met and the hold margin at ss_cold grows to 0.82 ns, but the row 0.3 ns later stays
 1.2 mV high at ss_cold and the coarse figure 0.3 ns after the strobe reads 4.68 mV at ff_hot against 3.63 mV at tt.
 ``front_end`` also shows what ``clockgen_timing`` cannot, because there the comparators do not load the plates. At
-ss_cold the residue of codes 0 and 7 still settles at the fine strobe with a time constant of about 0.17 ns, 3.5 mV
-from its value 0.1 ns earlier in the kept circuit and more with an earlier strobe, and the CDAC step against the taps
-read +6.9% in place of +5.3%. The plates share their charge with the comparators' gate nodes through the 2 µm lvt
+ss_cold the residue of codes 0 and 7 still settles at the fine strobe with a time constant of about 0.17 ns. In the
+kept circuit it lies 3.5 mV from its value 2 ns later and moves by 3 mV in the last 0.1 ns before the strobe, and
+with the 5 µm capacitor the CDAC step against the taps read +6.9% in place of +5.3%. The plates share their charge with the comparators' gate nodes through the 2 µm lvt
 input switches, which are slowest at ss_cold. The late ties and the earlier strobe were therefore not kept. Both
 fine-strobe rows stay open at ss_cold, by 0.77 and 0.08 mV beyond the 1 mV around tt.
 
