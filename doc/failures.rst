@@ -956,7 +956,8 @@ With 5 µm the fine-strobe row is met and the hold margin at ss_cold grows to 0.
 ss_cold the residue of codes 0 and 7 still settles at the fine strobe with a time constant of about 0.17 ns. In the
 kept circuit it lies 3.5 mV from its value 2 ns later and moves by 3 mV in the last 0.1 ns before the strobe, and
 with the 5 µm capacitor the CDAC step against the taps read +6.9% in place of +5.3%. The plates share their charge with the comparators' gate nodes through the 2 µm lvt
-input switches, which are slowest at ss_cold. The late ties and the earlier strobe were therefore not kept. Both
+input switches, which are slowest at ss_cold. With those switches ten times wider (a copy outside the repository,
+ss_cold) the residue moved by 0.2 mV in the last 0.1 ns before the strobe. The late ties and the earlier strobe were therefore not kept. Both
 fine-strobe rows stay open at ss_cold, by 0.77 and 0.08 mV beyond the 1 mV around tt.
 
 41 Sampler charge compensation at the crossed corners (open)
