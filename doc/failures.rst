@@ -893,7 +893,7 @@ comparators' own strobe then gives a dip of about 1 mV and a rise of about 2 mV 
 comparator's kickback compensation, which is balanced at the strobe but not in the decided state.
 
 The attempts are listed below, each from ``front_end`` on the schematics, with the mean of four conversions in mV.
-The first and third were copies of the bench outside the repository.
+All but the kept circuit were copies of the bench outside the repository.
 
 .. list-table::
    :header-rows: 1
@@ -916,18 +916,18 @@ The first and third were copies of the bench outside the repository.
      - -0.21 / 0.48 / -0.40
      - 1.06 / 2.27 / 0.37
 
-With the coarse strobe held, the coarse rows read 6.15, 6.18 and 6.59 mV at the strobe and 3.76, 3.72 and 4.74 mV
-0.3 ns later. An earlier reset cannot clear the fine strobe at ss_cold, where the bump needs 1.2 ns and the fine
-strobe comes 1.15 ns after subtract with 0.64 ns of hold margin left. A later fine strobe raised the ss_cold figure,
-because the common mode there still rises after the CDAC's spike. An earlier one met the fine-strobe row, but
-``clockgen_timing`` then read a residue error of 0.60, 0.56 and 0.51 mV at the strobe against 0.5 mV, so it was not
-kept. The residue has a tail of 0.3 to 0.7 mV from 0.8 to 0.9 ns after subtract at tt that decays over some 0.3 ns.
-Falling CDAC halves twice as strong (a copy outside the repository, tt) moved the main step about 0.05 ns earlier and
-left that tail as it was. The tail comes from the sampler's wells, which the 2 µm hold ties pull back slowly after the
-plates step. Ties of 8 µm removed it (0.04 mV at 0.85 ns) but moved the common mode at the coarse strobe to 1.39,
-3.03 and 1.92 mV, because the wells then settle within the hold edge. Ties of 8 µm that close only after a slow
-inverter pair (1.2 to 1.7 ns after clk falls) kept the coarse figures and gave the results below, from copies of
-``front_end`` and ``clockgen_timing`` outside the repository.
+With the coarse strobe held, the coarse rows read 6.15, 6.18 and 6.59 mV at the strobe and 3.76, 3.72 and 4.74 mV 0.3 ns
+later. An earlier reset cannot clear the fine strobe at ss_cold, where the bump needs 1.2 ns and the fine strobe comes
+1.15 ns after subtract with 0.64 ns of hold margin left. A later fine strobe raised the ss_cold figure, because the
+common mode there still rises after the CDAC's spike. An earlier one met the fine-strobe row, but ``clockgen_timing``
+then read a residue error of 0.60, 0.56 and 0.51 mV at the strobe against 0.5 mV, so it was not kept. The residue has a
+tail of 0.3 to 0.7 mV from 0.8 to 0.9 ns after subtract at tt that decays over some 0.3 ns. Falling CDAC halves twice as
+strong (a copy outside the repository, tt) moved the main step about 0.05 ns earlier and left that tail as it was. In
+``clockgen_timing`` the tail comes from the sampler's wells, which the 2 µm hold ties pull back slowly after the plates
+step. Ties of 8 µm removed it (0.04 mV at 0.85 ns) but moved the common mode at the coarse strobe to 1.39, 3.03 and 1.92
+mV, because the wells then settle within the hold edge. Ties of 8 µm that close only after a slow inverter pair (1.2 to
+1.7 ns after clk falls) kept the coarse figures and gave the results below, from copies of ``front_end`` and
+``clockgen_timing`` outside the repository.
 
 .. list-table::
    :header-rows: 1
@@ -953,12 +953,13 @@ inverter pair (1.2 to 1.7 ns after clk falls) kept the coarse figures and gave t
 With 5 µm the fine-strobe row is met and the hold margin at ss_cold grows to 0.82 ns, but the row 0.3 ns later stays
 1.2 mV high at ss_cold and the coarse figure 0.3 ns after the strobe reads 4.68 mV at ff_hot against 3.63 mV at tt.
 ``front_end`` also shows what ``clockgen_timing`` cannot, because there the comparators do not load the plates. At
-ss_cold the residue of codes 0 and 7 still settles at the fine strobe with a time constant of about 0.17 ns. In the
-kept circuit it lies 3.5 mV from its value 2 ns later and moves by 3 mV in the last 0.1 ns before the strobe, and
-with the 5 µm capacitor the CDAC step against the taps read +6.9% in place of +5.3%. The plates share their charge with the comparators' gate nodes through the 2 µm lvt
-input switches, which are slowest at ss_cold. With those switches ten times wider (a copy outside the repository,
-ss_cold) the residue moved by 0.2 mV in the last 0.1 ns before the strobe. The late ties and the earlier strobe were therefore not kept. Both
-fine-strobe rows stay open at ss_cold, by 0.77 and 0.08 mV beyond the 1 mV around tt.
+ss_cold the residue of codes 0 and 7 still settles at the fine strobe with a time constant of about 0.17 ns. In the kept
+circuit it lies 3.5 mV from its value 2 ns later and moves by 3 mV in the last 0.1 ns before the strobe, and with the 5
+µm capacitor the CDAC step against the taps read +6.9% in place of +5.3%. The plates share their charge with the
+comparators' gate nodes through the 2 µm lvt input switches, which are slowest at ss_cold. With those switches ten times
+wider (a copy outside the repository, ss_cold) the residue moved by 0.2 mV in the last 0.1 ns before the strobe. The
+late ties and the earlier strobe were therefore not kept. Both fine-strobe rows stay open at ss_cold, by 0.77 and 0.08
+mV beyond the 1 mV around tt.
 
 41 Sampler charge compensation at the crossed corners (open)
 ============================================================
