@@ -961,6 +961,11 @@ wider (a copy outside the repository, ss_cold) the residue moved by 0.2 mV in th
 late ties and the earlier strobe were therefore not kept. Both fine-strobe rows stay open at ss_cold, by 0.77 and 0.08
 mV beyond the 1 mV around tt.
 
+``adc_ramp`` with the kept circuit showed every code in both ramps at tt, after 46 calibration cycles, and
+``adc_sine`` at tt gave 37.2 dB at 1.822 mW. At ss_cold ramp 1 missed codes 8, 9 and 16 and ramp 2 codes 39, 47 and
+55, and at ff_hot ramp 1 missed code 7 and ramp 2 codes 48 and 56, all at coarse transitions on the side that the
+CDAC step error predicts (note 26).
+
 41 Sampler charge compensation at the crossed corners (open)
 ============================================================
 
