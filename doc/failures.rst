@@ -876,3 +876,127 @@ bypass, ``adc_ramp`` at tt gave the same 64 codes on both ramps and the same fou
 it, in 642 s of CPU time a ramp, and ``adc_sine`` at tt gave 37.14 dB and 1.820 mW (37.1 dB and 1.82 mW without it)
 in 683 s against 767 s. Both benches now run with bypass. Each pair of runs was made on the machine while other
 simulations ran, so the CPU times compare only roughly.
+
+40 Coarse reset inside the fine decision
+========================================
+
+``front_end`` on the schematics at d417248 put the plate common mode at the fine strobe at 10.24, 10.88 and 4.71 mV
+(tt, ss_cold, ff_hot) and 0.3 ns later at 0.07, 6.80 and -0.34 mV. Copies of the bench kept outside the repository
+split the motion after subtract into three parts. The CDAC's switching spike peaks at 41, 56 and 44 mV between 0.3
+and 0.7 ns after subtract and has fallen to within 3 mV before the fine strobe. It is always positive, because the
+rising halves switch one gate earlier (NAND alone) than the falling halves (NAND and inverter). The coarse strobe falls
+0.38, 0.54 and 0.31 ns after subtract, and the reset of the coarse comparators then raises the common mode by 8 to
+13 mV and takes it back within 0.7, 1.2 and 0.6 ns. The fine strobe, 0.92, 1.15 and 0.81 ns after subtract, lands
+on the falling side of that bump at every corner. With the fine comparators' strobe tied low the bump stayed
+(11.22, 9.36 and 8.64 mV at the fine strobe's instant), so it is not their gate charge.
+
+The coarse strobe now stays high until clk rises, as it already did in calibration, and the release chain (three
+inverters from subtract) is gone. The comparators' reset bump then falls into tracking. The clock generator lost
+seven devices and 15 µW at tt, and ``clockgen_timing`` gave a non-overlap of 201, 271 and 158 ps and a fine decision
+1.55, 0.64 and 1.96 ns before capture at tt, ss_cold and ff_hot.
+
+The remaining spread at the fine strobe comes from the comparators. With the CDAC's subtract held low (a copy outside
+the repository) the common mode just before the fine strobe was 0.05, 2.36 and -0.49 mV, because the coarse
+comparators' gate charge in their decided state differs over the corners: the common mode falls by 3.7 mV (tt),
+1.3 mV (ss_cold) and 5.2 mV (ff_hot) from 0.3 ns after the coarse strobe to the end of the decision. The fine
+comparators' own strobe then gives a dip of about 1 mV and a rise of about 2 mV that peaks 0.2 ns (ff_hot) to 0.4 ns
+(ss_cold) after their strobe, which the reading 0.3 ns later catches at different points. Both belong to the
+comparator's kickback compensation, which is balanced at the strobe but not in the decided state.
+
+The attempts are listed below, each from ``front_end`` on the schematics, with the mean of four conversions in mV.
+All but the kept circuit were copies of the bench outside the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Attempt
+     - At the fine strobe, tt / ss_cold / ff_hot
+     - 0.3 ns later, tt / ss_cold / ff_hot
+   * - Coarse reset one inverter after subtract in place of three
+     - 6.73 / 11.18 / 2.18
+     - 0.41 / 4.37 / -0.06
+   * - Coarse strobe held to clk rise (kept)
+     - -0.07 / 1.70 / -0.51
+     - 1.31 / 2.39 / 0.39
+   * - Held coarse strobe and a settling capacitor of 8.5 µm in place of 7 µm (fine strobe about 0.1 ns later)
+     - -0.14 / 2.04 / not run
+     - 1.47 / 2.50 / not run
+   * - Held coarse strobe and a settling capacitor of 5.5 µm (fine strobe about 0.11 ns earlier at tt and 0.13 ns
+       at ss_cold)
+     - -0.21 / 0.48 / -0.40
+     - 1.06 / 2.27 / 0.37
+
+With the coarse strobe held, the coarse rows read 6.15, 6.18 and 6.59 mV at the strobe and 3.76, 3.72 and 4.74 mV 0.3 ns
+later. An earlier reset cannot clear the fine strobe at ss_cold, where the bump needs 1.2 ns and the fine strobe comes
+1.15 ns after subtract with 0.64 ns of hold margin left. A later fine strobe raised the ss_cold figure, because the
+common mode there still rises after the CDAC's spike. An earlier one met the fine-strobe row, but ``clockgen_timing``
+then read a residue error of 0.60, 0.56 and 0.51 mV at the strobe against 0.5 mV, so it was not kept. The residue has a
+tail of 0.3 to 0.7 mV from 0.8 to 0.9 ns after subtract at tt that decays over some 0.3 ns. Falling CDAC halves twice as
+strong (a copy outside the repository, tt) moved the main step about 0.05 ns earlier and left that tail as it was. In
+``clockgen_timing`` the tail comes from the sampler's wells, which the 2 µm hold ties pull back slowly after the plates
+step. Ties of 8 µm removed it (0.04 mV at 0.85 ns) but moved the common mode at the coarse strobe to 1.39, 3.03 and 1.92
+mV, because the wells then settle within the hold edge. Ties of 8 µm that close only after a slow inverter pair (1.2 to
+1.7 ns after clk falls) kept the coarse figures and gave the results below, from copies of ``front_end`` and
+``clockgen_timing`` outside the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Settling capacitor
+     - Fine strobe, tt / ss_cold / ff_hot (mV)
+     - 0.3 ns later (mV)
+     - Residue error at the strobe (mV)
+   * - 7 µm
+     - -0.17 / 1.64 / -0.41
+     - 1.19 / 2.36 / 0.49
+     - not run
+   * - 5.5 µm
+     - -0.24 / 0.81 / -0.40
+     - 1.03 / 2.26 / 0.38
+     - 0.12 / 0.08 / 0.07
+   * - 5 µm
+     - -0.45 / -0.06 / -0.35
+     - 1.03 / 2.25 / 0.23
+     - 0.19 / 0.16 / 0.09
+
+With 5 µm the fine-strobe row is met and the hold margin at ss_cold grows to 0.82 ns, but the row 0.3 ns later stays
+1.2 mV high at ss_cold and the coarse figure 0.3 ns after the strobe reads 4.68 mV at ff_hot against 3.63 mV at tt.
+``front_end`` also shows what ``clockgen_timing`` cannot, because there the comparators do not load the plates. At
+ss_cold the residue of codes 0 and 7 still settles at the fine strobe with a time constant of about 0.17 ns. In the kept
+circuit it lies 3.5 mV from its value 2 ns later and moves by 3 mV in the last 0.1 ns before the strobe, and with the 5
+µm capacitor the CDAC step against the taps read +6.9% in place of +5.3%. The plates share their charge with the
+comparators' gate nodes through the 2 µm lvt input switches, which are slowest at ss_cold. With those switches ten times
+wider (a copy outside the repository, ss_cold) the residue moved by 0.2 mV in the last 0.1 ns before the strobe. The
+late ties and the earlier strobe were therefore not kept. Both fine-strobe rows stay open at ss_cold, by 0.77 and 0.08
+mV beyond the 1 mV around tt.
+
+``adc_ramp`` with the kept circuit showed every code in both ramps at tt, after 46 calibration cycles, and
+``adc_sine`` at tt gave 37.2 dB at 1.822 mW. At ss_cold ramp 1 missed codes 8, 9 and 16 and ramp 2 codes 39, 47 and
+55, and at ff_hot ramp 1 missed code 7 and ramp 2 codes 48 and 56, all at coarse transitions on the side that the
+CDAC step error predicts (note 26).
+
+41 Sampler charge compensation at the crossed corners (open)
+============================================================
+
+``front_end`` at the four crossed corners of bench/extra.toml, on the schematics with the coarse strobe held to clk
+rise, gave the figures below (mV, mean of four conversions).
+
+============================== ================ ============== ============== ==============
+Figure                         ss_cold_high_vdd ff_hot_low_vdd ss_cold_rc_low ff_hot_rc_high
+============================== ================ ============== ============== ==============
+Common mode at coarse strobe   0.35             15.85          -11.38         21.54
+Common mode 0.3 ns later       -1.19            11.97          -12.76         19.11
+Common mode at fine strobe     -3.92            6.69           -14.80         13.97
+Common mode 0.3 ns later       -2.30            8.08           -14.03         15.20
+CDAC step against the taps     +3.40%           -6.30%         -6.61%         +5.13%
+============================== ================ ============== ============== ==============
+
+The MIM unit from each top plate to track_b was replaced by an lvt NMOS dummy with source and drain on the plate and
+its gate on track_b, so that the compensating charge follows the MOS corner and the supply as the switch charge does
+(copies of the bench outside the repository). A 60 µm dummy left -20.98 mV at the coarse strobe at tt. A 116 µm
+dummy gave 11.00 mV at tt and -6.67 and 23.59 mV at ss_cold_rc_low and ff_hot_rc_high, so the crossed spread hardly
+narrowed, while the common mode fell by 20 mV within 0.3 ns of the coarse strobe at tt and the CDAC step moved to
+-7.78%, -13.27% and -1.10% against the taps. The dummy's channel adds about 140 fF of MOS capacitance to each plate,
+whose value depends on the plate voltage and does not follow the MIM corner. It was not kept.
