@@ -187,3 +187,56 @@ five cases below.
      - Fixed for the noise (S1). The CPU time of the whole of ``.ci/run`` is measured and given in README.md, section
        3, and at 292 CPU-minutes it misses the 180 of the budget (signoff/pending).
      - ``comparator_noise``, ``comparator_trim``, README.md, section 3
+
+4 Review of the held coarse strobe
+==================================
+
+The timing was changed after the revision, so that the coarse comparators stay in their decided state through the
+fine decision and are reset with the fine comparators when clk rises, after capture (doc/timing.rst and
+doc/failures.rst, note 40). One reader with the specification and the plan, changed in sections 2 and 3 to this
+timing, worked the cases below on paper. Cases H1 and H2 rest on figures of the first release that the plan still
+quotes, so each line gives what the present circuit shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - H1
+     - With the coarse set held, the plates sat 22 to 36 mV below 1.0 V at the fine strobe in the first release, a
+       spread of 14 mV over the corners that scales the fine thresholds by 0.9 LSB.
+     - high
+     - Already handled in part. Every gate of the comparator carries compensation devices (note 24), and
+       ``front_end`` reads the plate common mode at the fine strobe as -0.07, 1.70 and -0.51 mV at tt, ss_cold and
+       ff_hot. The row holds it within 1 mV of tt and misses by 0.77 mV at ss_cold (signoff/pending).
+     - ``front_end`` (``front_cm_fine``, ``front_cm_fine_late``)
+   * - H2
+     - A tap that gives up its strobe charge and gets it back at reset has 5.15 ns, not 8.3 ns, to recover before the
+       next coarse strobe. With 6 pF taps and 1.7 kΩ that leaves 1.35 mV, doubled at the outer thresholds.
+     - medium
+     - Not applicable as stated, because the taps now carry 0.5 pF, about 1 ns with the ladder's 2 kΩ, so a tap
+       recovers within five time constants. Not measured as its own figure.
+     - ``adc_ramp``
+   * - H3
+     - In the fallback timing the fine set is captured on clk fall, so a reset at clk rise falls inside a late fine
+       decision and the fine set's held charge is released at the coarse strobe.
+     - medium
+     - Not built. The fallback is not used, because the fine decision ends 0.64 ns before capture at ss_cold. Should
+       it be built, both sets must be latched when decided and reset when tracking starts.
+     - ``clockgen_timing`` (``hold_margin``)
+   * - H4
+     - Decided coarse comparators load the plates during subtract with 45 to 70 fF of channel capacitance that
+       depends on the level, which may bend the CDAC step by 1 to 3.5 mV at ss_cold (estimate).
+     - medium
+     - Open. ``front_end`` measures the step at the largest subtract with the coarse set decided (+5.33% at
+       ss_cold), but no bench yet compares the step at D = 6 with that at D = 7.
+     - ``front_end`` (``front_cdac_step``); a step by code is not built
+
+The reader found these cases to hold: a coarse comparator still metastable at subtract costs at most 1 LSB and moves
+the plates by about 0.1 mV; the coarse register holds b2 b1 b0 from subtract to capture; the reset of fourteen
+comparators at clk rise settles while the plates track; calibration and conversion now reset at the same instant;
+the ss_cold timing closes with 0.15 ns to spare in the plan's budget; and power does not change.
