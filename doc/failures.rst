@@ -1000,3 +1000,30 @@ dummy gave 11.00 mV at tt and -6.67 and 23.59 mV at ss_cold_rc_low and ff_hot_rc
 narrowed, while the common mode fell by 20 mV within 0.3 ns of the coarse strobe at tt and the CDAC step moved to
 -7.78%, -13.27% and -1.10% against the taps. The dummy's channel adds about 140 fF of MOS capacitance to each plate,
 whose value depends on the plate voltage and does not follow the MIM corner. It was not kept.
+
+42 Code widths at the coarse transitions, tt
+============================================
+
+``adc_ramp`` at tt samples each code twice, a quarter LSB inside its edges, so it shows a missing code but not how
+close a code came to missing. Copies of the deck with the ramp moved by a quarter LSB (decks kept outside the
+repository) were run at tt on the circuit of commit 622030d, and together with the bench's own ramps they sample
+every code four times. The counts at the coarse transitions are given below, where four counts are one LSB.
+
+=========== ============ ============ =================================
+Transition  Lower code   Upper code   Threshold against the fine grid
+=========== ============ ============ =================================
+k = 1       7: 5         8: 2         0.375 LSB toward mid-scale
+k = 2       15: 6        16: 2        0.5 LSB toward mid-scale
+k = 3       23: 6        24: 2        0.5 LSB toward mid-scale
+k = 5       39: 3        40: 5        0.25 LSB toward mid-scale
+k = 6       47: 2        48: 6        0.5 LSB toward mid-scale
+k = 7       55: 2        56: 6        0.5 LSB toward mid-scale
+=========== ============ ============ =================================
+
+Every coarse threshold other than k = 4 sits 0.25 to 0.5 LSB (4 to 8 mV) toward mid-scale of where the fine stage
+hands over, to a quarter LSB, and about the same at each k rather than in proportion to k - 4. The codes on the narrow
+side are those that an input common mode 5 mV high removes (README.md, section 2) and those that ss_cold removes (note
+40), while ff_hot removes codes on the other side. Moving the six coarse taps outward by about 3.6 mV each, with the
+end resistors shortened so that the fine taps stay put, would centre tt and widen the common-mode tolerance. It would
+also move ss_cold toward the centre and ff_hot further from it, and from the codes that each corner removes the two
+are judged to lie more than one LSB apart at the outer transitions, so no placement serves both. It was not done.
