@@ -132,10 +132,10 @@ the table says.
      - An input common mode 10 mV off moves the 375 mV threshold by about 19 mV, and no row runs away from 1.0 V.
      - medium
      - Still open. ``make vcm`` runs both ramps at tt at the input common modes that it is given. No code was missing
-       at 0.995 V, while 0.9925 V lost codes 7, 15 and 56, and 1.0025 V lost codes 16, 47 and 55 (schematic, commit
-       fec732a). The tolerance is therefore -5 mV to less than +2.5 mV, far below the ±10 mV of the case, because the
-       outer coarse thresholds follow the plates' common mode and the coarse transitions at tt are left with little
-       margin (signoff/pending).
+       at 0.995 V, while 1.0025 V lost codes 16 and 47 (schematic, commit 622030d) and 0.9925 V lost codes 7, 15 and
+       56 (commit fec732a). The tolerance is therefore -5 mV to less than +2.5 mV, far below the ±10 mV of the case,
+       because the coarse thresholds sit 0.25 to 0.5 LSB toward mid-scale of the fine stage's hand-over at tt
+       (doc/failures.rst, note 42, signoff/pending).
      - ``make vcm`` (README.md, section 2)
 
 3 Review of the revision

@@ -82,9 +82,9 @@ The tests build everything from source, run the measurement tests and the logic 
     make test
 
 The ports of fosra_adc are given below. The input common-mode tolerance was measured with both ramps of ``adc_ramp``
-at tt (``make vcm``, schematic, commit fec732a). Every code came at vcm = 0.995 V. At 0.9925 V codes 7, 15 and 56 were
-missing, and at 1.0025 V codes 16, 47 and 55, all at coarse transitions. The tolerance is therefore -5 mV to less than
-+2.5 mV about 1.0 V.
+at tt (``make vcm``, schematic). At commit 622030d every code came at vcm = 0.995 V, while 1.0025 V lost codes 16 and
+47 and 1.005 V lost codes 8, 47 and 55. At commit fec732a, 0.9925 V lost codes 7, 15 and 56. The tolerance is
+therefore -5 mV to less than +2.5 mV about 1.0 V (doc/failures.rst, note 42).
 
 | Port | Direction | Function |
 |---|---|---|
