@@ -4,9 +4,13 @@ comparator_offset
 * ----------------------------------------------------------------------
 * Each comparator sees its inputs as the converter holds them: sampled
 * through a switch that opens before the strobe onto 2.2 pF / 7 per side.
-* The sources follow the common mode of the comparator's own taps, whose
-* charge from the end of calibration drains over some 200 ns, so the
-* trip points leave that drift of the ladder out.
+* The sources follow the common mode of the comparator's own taps within
+* 0.2 ns, so the plates hold the taps' common mode at every hold edge and
+* the trip points leave the drift of the ladder out. The taps rise by some
+* 7 mV when cal falls and drain over some 40 ns, and a slower follower
+* also averages the strobe kicks, which left the held common mode up to
+* 4 mV off and moved the outer thresholds by twice that
+* (doc/failures.rst, note 39).
 * The search runs on the sources, so the post script refers every trip
 * point to the held plates against the taps at the last strobe.
 * The controller runs with one vote per bit. make votes runs the product's
@@ -87,7 +91,7 @@ bth_c1 th_c1_s 0 v = v(cn3) - v(cp3)
 rth_c1 th_c1_s th_c1 100k
 cth_c1 th_c1 0 10p
 btc_c1 tc_c1_s 0 v = (v(cn3) + v(cp3))/2
-rtc_c1 tc_c1_s tc_c1 50k
+rtc_c1 tc_c1_s tc_c1 2k
 ctc_c1 tc_c1 0 0.1p
 rsf0_7 s0_7_v s0_7_f 1k
 csf0_7 s0_7_f 0 10f
@@ -117,7 +121,7 @@ bth_c2 th_c2_s 0 v = v(cn2) - v(cp2)
 rth_c2 th_c2_s th_c2 100k
 cth_c2 th_c2 0 10p
 btc_c2 tc_c2_s 0 v = (v(cn2) + v(cp2))/2
-rtc_c2 tc_c2_s tc_c2 50k
+rtc_c2 tc_c2_s tc_c2 2k
 ctc_c2 tc_c2 0 0.1p
 rsf1_7 s1_7_v s1_7_f 1k
 csf1_7 s1_7_f 0 10f
@@ -147,7 +151,7 @@ bth_c3 th_c3_s 0 v = v(cn1) - v(cp1)
 rth_c3 th_c3_s th_c3 100k
 cth_c3 th_c3 0 10p
 btc_c3 tc_c3_s 0 v = (v(cn1) + v(cp1))/2
-rtc_c3 tc_c3_s tc_c3 50k
+rtc_c3 tc_c3_s tc_c3 2k
 ctc_c3 tc_c3 0 0.1p
 rsf2_7 s2_7_v s2_7_f 1k
 csf2_7 s2_7_f 0 10f
@@ -177,7 +181,7 @@ bth_c4 th_c4_s 0 v = v(vmid) - v(vmid)
 rth_c4 th_c4_s th_c4 100k
 cth_c4 th_c4 0 10p
 btc_c4 tc_c4_s 0 v = (v(vmid) + v(vmid))/2
-rtc_c4 tc_c4_s tc_c4 50k
+rtc_c4 tc_c4_s tc_c4 2k
 ctc_c4 tc_c4 0 0.1p
 rsf3_7 s3_7_v s3_7_f 1k
 csf3_7 s3_7_f 0 10f
@@ -207,7 +211,7 @@ bth_c5 th_c5_s 0 v = v(cp1) - v(cn1)
 rth_c5 th_c5_s th_c5 100k
 cth_c5 th_c5 0 10p
 btc_c5 tc_c5_s 0 v = (v(cp1) + v(cn1))/2
-rtc_c5 tc_c5_s tc_c5 50k
+rtc_c5 tc_c5_s tc_c5 2k
 ctc_c5 tc_c5 0 0.1p
 rsf4_7 s4_7_v s4_7_f 1k
 csf4_7 s4_7_f 0 10f
@@ -237,7 +241,7 @@ bth_c6 th_c6_s 0 v = v(cp2) - v(cn2)
 rth_c6 th_c6_s th_c6 100k
 cth_c6 th_c6 0 10p
 btc_c6 tc_c6_s 0 v = (v(cp2) + v(cn2))/2
-rtc_c6 tc_c6_s tc_c6 50k
+rtc_c6 tc_c6_s tc_c6 2k
 ctc_c6 tc_c6 0 0.1p
 rsf5_7 s5_7_v s5_7_f 1k
 csf5_7 s5_7_f 0 10f
@@ -267,7 +271,7 @@ bth_c7 th_c7_s 0 v = v(cp3) - v(cn3)
 rth_c7 th_c7_s th_c7 100k
 cth_c7 th_c7 0 10p
 btc_c7 tc_c7_s 0 v = (v(cp3) + v(cn3))/2
-rtc_c7 tc_c7_s tc_c7 50k
+rtc_c7 tc_c7_s tc_c7 2k
 ctc_c7 tc_c7 0 0.1p
 rsf6_7 s6_7_v s6_7_f 1k
 csf6_7 s6_7_f 0 10f
@@ -297,7 +301,7 @@ bth_f1 th_f1_s 0 v = v(fn3) - v(fp3)
 rth_f1 th_f1_s th_f1 100k
 cth_f1 th_f1 0 10p
 btc_f1 tc_f1_s 0 v = (v(fn3) + v(fp3))/2
-rtc_f1 tc_f1_s tc_f1 50k
+rtc_f1 tc_f1_s tc_f1 2k
 ctc_f1 tc_f1 0 0.1p
 rsf7_7 s7_7_v s7_7_f 1k
 csf7_7 s7_7_f 0 10f
@@ -327,7 +331,7 @@ bth_f2 th_f2_s 0 v = v(fn2) - v(fp2)
 rth_f2 th_f2_s th_f2 100k
 cth_f2 th_f2 0 10p
 btc_f2 tc_f2_s 0 v = (v(fn2) + v(fp2))/2
-rtc_f2 tc_f2_s tc_f2 50k
+rtc_f2 tc_f2_s tc_f2 2k
 ctc_f2 tc_f2 0 0.1p
 rsf8_7 s8_7_v s8_7_f 1k
 csf8_7 s8_7_f 0 10f
@@ -357,7 +361,7 @@ bth_f3 th_f3_s 0 v = v(fn1) - v(fp1)
 rth_f3 th_f3_s th_f3 100k
 cth_f3 th_f3 0 10p
 btc_f3 tc_f3_s 0 v = (v(fn1) + v(fp1))/2
-rtc_f3 tc_f3_s tc_f3 50k
+rtc_f3 tc_f3_s tc_f3 2k
 ctc_f3 tc_f3 0 0.1p
 rsf9_7 s9_7_v s9_7_f 1k
 csf9_7 s9_7_f 0 10f
@@ -387,7 +391,7 @@ bth_f4 th_f4_s 0 v = v(vmid) - v(vmid)
 rth_f4 th_f4_s th_f4 100k
 cth_f4 th_f4 0 10p
 btc_f4 tc_f4_s 0 v = (v(vmid) + v(vmid))/2
-rtc_f4 tc_f4_s tc_f4 50k
+rtc_f4 tc_f4_s tc_f4 2k
 ctc_f4 tc_f4 0 0.1p
 rsf10_7 s10_7_v s10_7_f 1k
 csf10_7 s10_7_f 0 10f
@@ -417,7 +421,7 @@ bth_f5 th_f5_s 0 v = v(fp1) - v(fn1)
 rth_f5 th_f5_s th_f5 100k
 cth_f5 th_f5 0 10p
 btc_f5 tc_f5_s 0 v = (v(fp1) + v(fn1))/2
-rtc_f5 tc_f5_s tc_f5 50k
+rtc_f5 tc_f5_s tc_f5 2k
 ctc_f5 tc_f5 0 0.1p
 rsf11_7 s11_7_v s11_7_f 1k
 csf11_7 s11_7_f 0 10f
@@ -447,7 +451,7 @@ bth_f6 th_f6_s 0 v = v(fp2) - v(fn2)
 rth_f6 th_f6_s th_f6 100k
 cth_f6 th_f6 0 10p
 btc_f6 tc_f6_s 0 v = (v(fp2) + v(fn2))/2
-rtc_f6 tc_f6_s tc_f6 50k
+rtc_f6 tc_f6_s tc_f6 2k
 ctc_f6 tc_f6 0 0.1p
 rsf12_7 s12_7_v s12_7_f 1k
 csf12_7 s12_7_f 0 10f
@@ -477,7 +481,7 @@ bth_f7 th_f7_s 0 v = v(fp3) - v(fn3)
 rth_f7 th_f7_s th_f7 100k
 cth_f7 th_f7 0 10p
 btc_f7 tc_f7_s 0 v = (v(fp3) + v(fn3))/2
-rtc_f7 tc_f7_s tc_f7 50k
+rtc_f7 tc_f7_s tc_f7 2k
 ctc_f7 tc_f7 0 0.1p
 rsf13_7 s13_7_v s13_7_f 1k
 csf13_7 s13_7_f 0 10f
