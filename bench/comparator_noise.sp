@@ -11,17 +11,16 @@ comparator_noise
 * sinc^2(pi f Ti) from 1 MHz up, and so leaves out drift slower than a
 * search. The latch after the first stage is left out.
 *
-* VOTES of fosra_ctrl follows from the worst corner. The schematic with
-* the 0.8 um tail gave noise_mv_rms = 0.93 at tt (k = 7), 0.95 at ss_cold
-* and 0.84 at ff_hot. A decision 1.5 mV from the trip point is then
-* reversed with p = Q(1.5 / 0.95) = 0.058, and a majority of V votes with
+* VOTES of fosra_ctrl follows from the worst corner. The schematic gave
+* noise_mv_rms = 1.08 at tt (k = 7), 1.06 at ss_cold and 0.90 at ff_hot.
+* A decision 1.5 mV from the trip point is then reversed with
+* p = Q(1.5 / 1.08) = 0.082, and a majority of V votes with
 * P(V) = sum over k > V/2 of C(V, k) p^k (1 - p)^(V - k). With a step above
 * 1.5 mV at most two trial codes of a five-bit search lie within 1.5 mV of
 * the trip point, so 2 P(V) must stay below 1e-3:
-*   V = 7: P = 3.4e-4, 2 P = 6.8e-4
-*   V = 9: P = 6.8e-5, 2 P = 1.4e-4
-* VOTES = 9 was set at 1.08 mV (2 P = 7.2e-4), and calibration takes
-* 5 x 9 + 1 = 46 of the 48 cycles.
+*   V = 7: P = 1.27e-3, 2 P = 2.5e-3
+*   V = 9: P = 3.46e-4, 2 P = 6.9e-4
+* VOTES = 9, and calibration takes 5 x 9 + 1 = 46 of the 48 cycles.
 
 .option num_threads=1
 .param vhold = 1.3
