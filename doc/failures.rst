@@ -865,3 +865,85 @@ trimmed ones at ±16 mV (the trip within 0.125 mV, and a miss of up to 16 mV sti
 
 The trip point that the search finds depends on the path of the search by as much as the bypass moves it (note 31).
 Note 19 left bypass out of the whole-converter benches for a move of 0.22 mV in the plate common mode.
+
+39 Held common mode in the offset bench
+=======================================
+
+A 20-sample ``comparator_offset`` at ff_hot, run with the clock inverters of the comparator doubled (M15 and M16 at
+2.0 and 1.0 µm, M17 and M18 at 4.0 and 2.0 µm), missed the limit in three samples (3.89 mV at c1 in sample 1, 3.85 mV
+and 3.35 mV). Its trimmed offsets were one-sided. Over the 20 samples c1, c2, c3, f1 and f2 never rose above 0.0 mV
+and c5, c6 and c7 never fell below +0.07 mV, with several values within 0.01 mV of zero. A search residue alone
+spreads over both signs, so the first decision of each trimmed search, taken at zero, was biased outward.
+
+The plate sources took the taps' common mode through a 5 ns RC. The taps' common mode rises by about 7 mV when cal
+falls and drains over some 40 ns (vmid went from 1001.8 mV before to 1012.2 mV at the first trimmed strobe and back to
+1001.0 mV at the last, sample 2), and the RC also averaged the strobe kicks on the taps. At the first trimmed strobe
+the held common mode sat 2.8 mV (c1), 4.2 mV (c3) and 4.5 mV (f2) below the taps, and at the later strobes between
++0.9 and -0.4 mV from them. A common-mode error moves the outer thresholds outward by about twice its size, which is
+the outward shift of note 34. The follower is now 2 kohm and 0.1 pF (0.2 ns), so the plates hold the taps' common mode
+of the hold edge. The held common mode then stays within 0.36 mV of the taps at the first trimmed strobe and within
+0.07 mV at the others (samples 4 and 13), and a run takes the same number of time points (2959 against 2961, sample 1).
+A switch that samples the taps while the plates track gave the same trip points with 7% more time points.
+
+A three-comparator deck outside the repository (c1, c4 and c7 on the ladder, trip points in both modes through a
+series source in the tap path of the signal gates, no mismatch) had shown an outward shift of 1.2 mV at ff_hot that the
+doubled inverters removed. That deck took its plate common mode from the same 5 ns follower, so its figures are not
+used, and the inverters went back to their sizes. The 20-sample runs at ff_hot are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 30 24
+
+   * - Comparator, follower
+     - Worst trimmed offset
+     - dip_difference
+   * - Inverters doubled, 5 ns
+     - 3.89 mV (c1, sample 1), three samples above 3 mV
+     - 0.63 to 0.92 mV
+   * - Inverters doubled, 0.2 ns
+     - 3.08 mV (c7, sample 4), one sample above
+     - 0.61 to 0.91 mV
+   * - Cell of note 35, 0.2 ns (kept)
+     - 3.09 mV (c2, sample 13), one sample above
+     - 0.39 to 0.76 mV
+   * - Tail 0.8 µm and latch tail 1.2 µm, 0.2 ns (note 40)
+     - 3.18 mV (c1, sample 11, and c6, sample 12), three samples above
+     - 0.55 to 1.07 mV
+
+With the kept cell the mean trimmed offset of every position lies between -0.22 and +0.56 mV, so no outward shift is
+left. The worst sample exceeds half of its step (3.3 mV at c2) by about 1.4 mV, and that part changes from sample to
+sample, as the dip difference between the modes does. The attempts at the limit at ff_hot are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Attempt
+     - Worst trimmed offset, 20 samples, ff_hot
+   * - Trim unit 0.6 µm (note 34)
+     - 3.65 mV (c2, sample 12), three samples above 3 mV
+   * - Trim unit 0.48 µm, not kept (note 34)
+     - 3.26 mV (c7, sample 9), one sample above
+   * - Plate common mode held at the taps' at every strobe
+     - 3.09 mV (c2, sample 13), one sample above
+
+40 Comparator noise with a smaller tail
+=======================================
+
+The tail of note 35 (0.8 µm) slowed the decision because the latch tail of 0.7 µm sets the regeneration. With the
+latch tail at 1.2 µm as well, ``comparator_noise`` and ``comparator_delay`` gave the figures below on the schematic.
+
+=============================== ===================== ===================== ================
+Tail, latch tail                Noise, tt/ss/ff (mV)  Decision at 2 mV,     Trim step,
+                                                      ss_cold (ns)          tt/ss/ff (mV)
+=============================== ===================== ===================== ================
+1.0 µm, 0.7 µm                  1.08 / 1.06 / 0.90    1.11                  2.26 / 1.99 / 2.63
+0.9 µm, 0.7 µm                  1.00 / 1.02 / 0.88    1.17                  not run
+0.85 µm, 1.2 µm                 0.99 / 0.93 / 0.85    0.99                  not run
+0.8 µm, 1.2 µm                  0.93 / 0.95 / 0.84    1.03                  2.14 / 1.85 / 2.52
+=============================== ===================== ===================== ================
+
+The last row met the noise row with the decision faster than before, and one comparator took 78.8 µW at tt against
+71.9 µW (``comparator_trim``). Its 20-sample ``comparator_offset`` at ff_hot missed the limit in three samples (3.18 mV,
+note 39) where the kept cell missed it in one, and the dip difference between the modes grew to 0.55 to 1.07 mV, so
+the comparator stays at the tail of 1.0 µm and the latch tail of 0.7 µm, and the row stays open at 1.08 mV.
