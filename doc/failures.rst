@@ -879,11 +879,12 @@ The plate sources took the taps' common mode through a 5 ns RC. The taps' common
 falls and drains over some 40 ns (vmid went from 1001.8 mV before to 1012.2 mV at the first trimmed strobe and back to
 1001.0 mV at the last, sample 2), and the RC also averaged the strobe kicks on the taps. At the first trimmed strobe
 the held common mode sat 2.8 mV (c1), 4.2 mV (c3) and 4.5 mV (f2) below the taps, and at the later strobes between
-+0.9 and -0.4 mV from them. A common-mode error moves the outer thresholds outward by about twice its size, which is
++1.1 and -0.7 mV from them. A common-mode error moves the outer thresholds outward by about twice its size, which is
 the outward shift of note 34. The follower is now 2 kohm and 0.1 pF (0.2 ns), so the plates hold the taps' common mode
 of the hold edge. The held common mode then stays within 0.36 mV of the taps at the first trimmed strobe and within
-0.07 mV at the others (samples 4 and 13), and a run takes the same number of time points (2959 against 2961, sample 1).
-A switch that samples the taps while the plates track gave the same trip points with 7% more time points.
+0.13 mV at the others (samples 4 and 13), and a run takes the same number of time points (2959 against 2961, sample 1).
+A switch that samples the taps while the plates track gave worst offsets within 0.03 mV of the RC (samples 1 and 2)
+with 7% more time points, so the RC was kept.
 
 A three-comparator deck outside the repository (c1, c4 and c7 on the ladder, trip points in both modes through a
 series source in the tap path of the signal gates, no mismatch) had shown an outward shift of 1.2 mV at ff_hot that the
@@ -930,8 +931,9 @@ sample, as the dip difference between the modes does. The attempts at the limit 
 40 Comparator noise with a smaller tail
 =======================================
 
-The tail of note 35 (0.8 µm) slowed the decision because the latch tail of 0.7 µm sets the regeneration. With the
-latch tail at 1.2 µm as well, ``comparator_noise`` and ``comparator_delay`` gave the figures below on the schematic.
+The 0.8 µm tail of note 35 slowed the decision. A wider latch tail (M8) speeds the regeneration that follows, and
+with it ``comparator_noise``, ``comparator_delay`` and ``comparator_trim`` gave the figures below on the schematic. The
+first row is the .ci/run at d417248.
 
 =============================== ===================== ===================== ================
 Tail, latch tail                Noise, tt/ss/ff (mV)  Decision at 2 mV,     Trim step,
