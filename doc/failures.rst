@@ -913,7 +913,9 @@ used, and the inverters went back to their sizes. The 20-sample runs at ff_hot a
 
 With the kept cell the mean trimmed offset of every position lies between -0.22 and +0.56 mV, so no outward shift is
 left. The worst sample exceeds half of its step (3.3 mV at c2) by about 1.4 mV, and that part changes from sample to
-sample, as the dip difference between the modes does. The attempts at the limit at ff_hot are listed below.
+sample, as the dip difference between the modes does. With the kept cell the bench met the limit at tt (worst 2.15 mV,
+sample 7) and ss_cold (2.13 mV, sample 5) in 20 of 20 samples, where ``dip_difference`` read 0.34 to 0.79 mV and 0.90
+to 1.22 mV. The attempts at the limit at ff_hot are listed below.
 
 .. list-table::
    :header-rows: 1
