@@ -126,10 +126,10 @@ $(VOTES_DECK): bench/comparator_offset.sp
 	@mkdir -p $(@D)
 	sed -e '1s|.*|comparator_offset_votes|' \
 	  -e 's|build/bench/offset_logic_cosim.so|build/bench/offset_logic_votes_cosim.so|' \
-	  -e 's|108n 0 108.05n {vdd} 179.5n {vdd} 179.55n 0)|508n 0 508.05n {vdd} 579.5n {vdd} 579.55n 0)|' \
-	  -e 's|106n 64m 106.05n 16m)|506n 64m 506.05n 16m)|' \
-	  -e 's|^tran 100p 180n$$|tran 100p 580n|' $< > $@
-	@test $$(grep -c -e offset_logic_votes_cosim -e 579.55n -e 506.05n -e '^tran 100p 580n' $@) -eq 4 || \
+	  -e 's|108n 0 108.05n {vdd} 169.5n {vdd} 169.55n 0)|508n 0 508.05n {vdd} 569.5n {vdd} 569.55n 0)|' \
+	  -e 's|106n 64m 106.05n 12m)|506n 64m 506.05n 12m)|' \
+	  -e 's|^tran 100p 170n$$|tran 100p 570n|' $< > $@
+	@test $$(grep -c -e offset_logic_votes_cosim -e 569.55n -e 506.05n -e '^tran 100p 570n' $@) -eq 4 || \
 	  { echo "timeline or library line not found in $<"; rm -f $@; exit 1; }
 
 votes: all $(VOTED) $(VOTES_DECK)

@@ -51,10 +51,10 @@ ven en 0 pwl(0 0 't_rel - 1n' 0 't_rel - 0.95n' {vdd})
 * -- Search windows ------------------------------------------------------
 * untrimmed: five decisions at the clk rises from 15 ns, +-64 mV full scale,
 * which places the trip within 2 mV
-* trimmed: seven decisions at the clk rises from 115 ns, +-16 mV full scale,
-* which places it within 0.125 mV
-vrun   run   0 pwl(0 0 12n 0 12.05n {vdd} 59.5n {vdd} 59.55n 0 108n 0 108.05n {vdd} 179.5n {vdd} 179.55n 0)
-vrange range 0 pwl(0 64m 106n 64m 106.05n 16m)
+* trimmed: six decisions at the clk rises from 115 ns, +-12 mV full scale,
+* which places it within 0.19 mV
+vrun   run   0 pwl(0 0 12n 0 12.05n {vdd} 59.5n {vdd} 59.55n 0 108n 0 108.05n {vdd} 169.5n {vdd} 169.55n 0)
+vrange range 0 pwl(0 64m 106n 64m 106.05n 12m)
 
 * -- Positions -----------------------------------------------------------
 * The plates and their switches stand for the top plates at 2.2 pF / 7
@@ -705,7 +705,7 @@ save v(run) v(range) v(done) v(strobe) v(cal_a)
 + v(xf5.xcmp.gate_refp) v(xf5.xcmp.gate_refn) v(xf6.xcmp.gate_p) v(xf6.xcmp.gate_n)
 + v(xf6.xcmp.gate_refp) v(xf6.xcmp.gate_refn) v(xf7.xcmp.gate_p) v(xf7.xcmp.gate_n)
 + v(xf7.xcmp.gate_refp) v(xf7.xcmp.gate_refn)
-tran 100p 180n
+tran 100p 170n
 rusage totiter traniter tranpoints trantime
 set wr_singlescale
 set wr_vecnames

@@ -8,15 +8,16 @@ comparator_trim
 
 * -- Ramp ---------------------------------------------------------------
 * Each position ramps its differential input by 0.3 mV a strobe through
-* a 60 mV window placed around the trip point of its code.
+* a 30 mV window placed around the trip point of its code at every corner
+* (-30 to -39, 2 to 3 and 32 to 43 mV for codes 0, 16 and 31).
 .param period   = 10n
-.param duration = 2.02u
+.param duration = 1.02u
 .param slope    = 0.3m/10n
-.param low0     = -0.085
-.param low16    = -0.030
-.param low31    = 0.025
+.param low0     = -0.050
+.param low16    = -0.012
+.param low31    = 0.020
 .param lowcal   = -0.300
-.param slopecal = 0.6/2u
+.param slopecal = 0.6/1u
 
 * -- Test position ------------------------------------------------------
 * Taps at vcm +- tap through the ladder's 2 kohm and 0.5 pF, the signal

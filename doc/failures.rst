@@ -848,10 +848,9 @@ the supply. The CDAC step against the taps ranged from -6.3% to +5.2%, within th
 ========================================
 
 ``comparator_offset`` ran 20 cycles: six untrimmed decisions at ±64 mV, the calibration with one vote a bit, and
-eight trimmed decisions at ±32 mV. It now runs 18, with five untrimmed decisions (the trip within 2 mV) and seven
-trimmed ones at ±16 mV (the trip within 0.125 mV, and a miss of up to 16 mV still printed), and with
-``.option bypass=1``. The changes were run on mismatch samples 1 and 2 at tt and at ff_hot against the bench of the
-.ci/run at 20d5353. The figures are given below.
+eight trimmed decisions at ±32 mV. It first went to 18, with five untrimmed decisions (the trip within 2 mV) and seven
+trimmed ones at ±16 mV, and took ``.option bypass=1``. The changes were run on mismatch samples 1 and 2 at tt and at
+ff_hot against the bench of the .ci/run at 20d5353. The figures are given below.
 
 .. list-table::
    :header-rows: 1
@@ -871,11 +870,24 @@ trimmed ones at ±16 mV (the trip within 0.125 mV, and a miss of up to 16 mV sti
 
 The trip point that the search finds depends on the path of the search by as much as the bypass moves it (note 31).
 
+The .ci/run at 8ac7a54 then took 185 CPU-minutes, 91 of them in the 60 offset runs and 10 in the three runs of
+``comparator_trim``, which ramped each input through a 60 mV window in 202 cycles. The trimmed search now takes six
+decisions at ±12 mV (the trip within 0.19 mV, and a miss of up to 12 mV still printed), 17 cycles in all, and
+``comparator_trim`` ramps through 30 mV windows placed around the trip points of every corner in 102 cycles. On
+samples 1 and 2 at tt and ff_hot the offset bench ended on the same trim codes, with trimmed trip points within 0.56
+mV and the worst of each sample within 0.06 mV of the 18-cycle run, and ``comparator_trim`` gave steps of 2.258, 1.978
+and 2.636 mV at tt, ss_cold and ff_hot against 2.261, 1.990 and 2.629 mV, with no calibration error.
+
 Note 19 had left bypass out of the whole-converter benches for a move of 0.22 mV in the plate common mode. With
 bypass, ``adc_ramp`` at tt gave the same 64 codes on both ramps and the same fourteen trim codes as the run without
 it, in 642 s of CPU time a ramp, and ``adc_sine`` at tt gave 37.14 dB and 1.820 mW (37.1 dB and 1.82 mW without it)
 in 683 s against 767 s. Both benches now run with bypass. Each pair of runs was made on the machine while other
 simulations ran, so the CPU times compare only roughly.
+
+On the circuit with the held coarse strobe (note 40) the runs without bypass ended with c1 on trim code 11 and gave
+37.2 dB in ``adc_sine``, and the .ci/run at 8ac7a54, with bypass, ended with c1 on code 12 in every ramp and gave 36.2
+dB. The search of c1 ends there on a decision that a change of the time steps can turn, as note 31 found for the
+offset bench, so the transistor SNDR carries about 1 dB of that uncertainty.
 
 39 Held common mode in the offset bench
 =======================================

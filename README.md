@@ -125,12 +125,15 @@ The sampler's charge injection scales the held input by about 1.08, and the coar
 by 0.96 at the coarse decision. Both were measured on the whole converter at tt with a staircase of held inputs, and
 the coarse taps are placed at 1.040 of their nominal values (cpK and cnK at vmid ± K × 64.9 mV). The fine taps sit at
 exactly one eighth of the coarse step (fpJ and fnJ at vmid ± J × 8.10 mV), because the sixteen resistors between cn1
-and cp1 are equal, each an eighth of a coarse resistor. A staircase on the front end at tt found the fine thresholds
-at 0.995 of their tap differences, so the fine comparators need no scale of their own now that the coarse
-comparators precharge before the fine strobe. Each CDAC's fixed capacitor is three units and a 3.15 µm trim unit,
-which puts the held-domain step 1.0% below the coarse tap spacing at tt (``front_end``). The step moves to +5.8% at
-ss_cold and -6.5% at ff_hot, because the comparators' gates and the sampler do not follow the MIM corner, and
+and cp1 are equal, each an eighth of a coarse resistor. Each CDAC's fixed capacitor is three units and a 3.15 µm trim
+unit, which puts the held-domain step 1.1% below the coarse tap spacing at tt (``front_end``). The step moves to +5.3%
+at ss_cold and -6.6% at ff_hot, because the comparators' gates and the sampler do not follow the MIM corner, and
 doc/failures.rst, note 26, gives the attempts and the changes that the plan would need.
+
+The coarse comparators stay decided through the fine decision and reset with the fine comparators at clk rise
+(doc/timing.rst). Ramps at tt sampled four times a code show that every coarse threshold other than k = 4 sits 0.25 to
+0.5 LSB toward mid-scale of the fine stage's hand-over (doc/failures.rst, note 42). No code is missing at tt, but that
+offset sets the input common-mode tolerance, and a placement that centres tt would move ff_hot further off.
 
 ## 5 Repository
 
