@@ -878,6 +878,11 @@ samples 1 and 2 at tt and ff_hot the offset bench ended on the same trim codes, 
 mV and the worst of each sample within 0.06 mV of the 18-cycle run, and ``comparator_trim`` gave steps of 2.258, 1.978
 and 2.636 mV at tt, ss_cold and ff_hot against 2.261, 1.990 and 2.629 mV, with no calibration error.
 
+In the .ci/run at 73f46b3 the six-decision search read the worst trimmed offset at ff_hot as 2.81 mV, and c2 of sample
+13, which had read -3.09 mV with seven decisions, as -2.44 mV, a move of 0.65 mV on the same trim code. The limit of 3
+mV is therefore met by less than the spread that the path of the search alone brings, and the cause, a decision that
+depends on the decision before it, is not yet found (signoff/pending).
+
 Note 19 had left bypass out of the whole-converter benches for a move of 0.22 mV in the plate common mode. With
 bypass, ``adc_ramp`` at tt gave the same 64 codes on both ramps and the same fourteen trim codes as the run without
 it, in 642 s of CPU time a ramp, and ``adc_sine`` at tt gave 37.14 dB and 1.820 mW (37.1 dB and 1.82 mW without it)
