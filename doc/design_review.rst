@@ -185,7 +185,8 @@ five cases below.
      - Seven votes miss the noise target with a 5 mV step, and the runs outgrow the CPU budget.
      - medium
      - Fixed for the noise (S1). The CPU time of the whole of ``.ci/run`` is measured and given in README.md, section
-       3, and at 292 CPU-minutes it misses the 180 of the budget (signoff/pending).
+       3. It fell from 292 to 179 CPU-minutes, within the 180 of the budget by less than the spread between runs
+       (signoff/pending).
      - ``comparator_noise``, ``comparator_trim``, README.md, section 3
 
 4 Review of the held coarse strobe

@@ -193,26 +193,34 @@ A coarse comparator that resolves as subtract rises must cost at most 1 LSB, bec
 register both take the code registered at subtract. ``late_comparator`` (``make late``, outside CI) holds the whole
 converter at ss_cold after a one-vote calibration and searches the input, one hold a cycle, for the edge where the
 registered coarse code turns from 3 to 4. Eighteen holds lie within 4 mV of that edge and ten of them within 10 µV.
-Its figures on the schematics at ss_cold are given below.
+Its figures on the schematics at ss_cold are given below, first with the coarse comparators reset at subtract and
+then with the coarse strobe held to clk rise (commit 622030d).
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 50 25 25
 
    * - Figure
-     - ss_cold
+     - Reset at subtract
+     - Held to clk rise
    * - Edge of the registered code, differential input (mV)
      - -0.73
+     - -0.33
    * - Holds within 10 µV of the edge
+     - 10
      - 10
    * - Worst code error within 10 µV, against 31 and 32 (LSB)
      - 0
+     - 0
    * - Worst code error over the eighteen holds (LSB)
+     - 0
      - 0
    * - Holds with k = 4 high after subtract rose
      - 1 (266 µV below the edge, 194 ps late, read 31)
+     - 1 (172 µV below the edge, 512 ps late, read 31)
    * - CPU time (s)
      - 224 to 301
+     - not recorded
 
 Near the edge comparator k = 4 goes high about 100 to 200 ps before subtract, and the thermometer latch takes it or
 not, so codes 31 and 32 alternate within a few microvolts. The comparator's trip point also moves by about 0.5 mV

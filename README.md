@@ -22,48 +22,52 @@ Interpolation).
 ## 1 Results
 
 Every figure below comes from the schematic netlists (xschem leaves and the hand-written top level), simulated in
-ngspice through `signoff run` in one `.ci/run` on a clean clone (commit d417248), unless the last column names another
+ngspice through `signoff run` in one `.ci/run` on a clean clone (commit f1c5a13), unless the last column names another
 run. No layout exists yet. The first eight rows are the specification's, the others the project's own, and
-signoff/pending lists every row that is not met or not yet built, with its reason.
+signoff/pending lists every row that is not met or not yet built, with its reason. The CDAC settling and the residue
+at the fine strobe are taken with 70 fF on each plate in place of the comparators, which front_end shows to be
+optimistic at ss_cold (signoff/pending).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Missing codes, ramp 1 and ramp 2 | 0 | 0, 0 | 3, 2 (not met) | 1, 2 (not met) | adc_ramp |
+| Missing codes, ramp 1 and ramp 2 | 0 | 0, 0 | 3, 3 (not met) | 1, 2 (not met) | adc_ramp |
 | Calibration length | 48 cycles | 46 | 46 | 46 | adc_ramp |
-| Power, supply and references | 2.0 mW | 1.82 mW | | | adc_sine |
-| SNDR on transistors, 45.3 MHz | (model row: 34 dB) | 37.1 dB | | | adc_sine (scale branch run, 767 s) |
+| Power, supply and references | 2.0 mW | 1.82 mW |  |  | adc_sine |
+| SNDR on transistors, 45.3 MHz | (model row: 34 dB) | 36.2 dB | | | adc_sine |
 | Decision time at 2 mV, worst trim code | 2 ns | 0.91 ns | 1.11 ns | 0.80 ns | comparator_delay |
-| Trimmed offset, 20 mismatch samples | 3 mV | 2.27 mV | 2.03 mV | 3.89 mV (3 of 20 over, not met) | comparator_offset |
-| Untrimmed offset, 20 samples, range of the worst comparator | reported | 7.1 to 23.8 mV | 9.0 to 32.1 mV | 8.9 to 23.1 mV | comparator_offset |
+| Trimmed offset, 20 mismatch samples | 3 mV | 2.18 mV | 2.19 mV | 2.81 mV | comparator_offset |
+| Untrimmed offset, 20 samples, range of the worst comparator | reported | 6.9 to 22.8 mV | 9.9 to 31.1 mV | 9.9 to 26.1 mV | comparator_offset |
 | Sampler third harmonic, 45.3 MHz | -40 dBc | -49.9 dBc | -49.3 dBc | -61.9 dBc | sampler_ron |
 | Sampler on-resistance, 0.75 to 1.25 V | 150 Ω | 73 Ω | 107 Ω | 28 Ω | sampler_ron |
-| Trim step at k = 4 | 1.8 to 3.0 mV | 2.26 mV | 1.99 mV | 2.63 mV | comparator_trim |
+| Trim step at k = 4 | 1.8 to 3.0 mV | 2.26 mV | 1.98 mV | 2.64 mV | comparator_trim |
 | Comparator noise, .noise estimate | 1.0 mV rms | 1.08 mV (not met) | 1.06 mV (not met) | 0.90 mV | comparator_noise |
 | Ladder tap error, static | 0.5 mV | 0.44 mV | 0.42 mV | 0.48 mV | ladder_taps |
 | Ladder current | 125 µA | 100 µA | 90 µA | 112 µA | ladder_taps |
 | CDAC step against a straight line | 1 mV | 0.058 mV | 0.045 mV | 0.063 mV | cdac_step |
-| CDAC settling to 0.5 mV | 1.3 ns | 0.68 ns | 0.97 ns | 0.54 ns | cdac_step |
-| CDAC step against the coarse tap spacing | ±0.3% | -1.0% | +5.7% (not met) | -6.5% (not met) | front_end |
-| Plate common mode at the coarse strobe | tt ± 1 mV | 6.76 mV | 6.68 mV | 7.42 mV | front_end |
-| Plate common mode 0.3 ns after it | tt ± 1 mV | 4.30 mV | 4.18 mV | 5.30 mV (not met) | front_end |
-| Plate common mode at the fine strobe | tt ± 1 mV | 10.24 mV | 10.88 mV | 4.71 mV (not met) | front_end |
-| Plate common mode 0.3 ns after the fine strobe | tt ± 1 mV | 0.07 mV | 6.80 mV (not met) | -0.34 mV | front_end |
-| Clock non-overlap | 150 ps | 202 ps | 274 ps | 159 ps | clockgen_timing |
-| Coarse time-out | 2.0 ns | 1.26 ns | 1.57 ns | 1.14 ns | clockgen_timing |
+| CDAC settling to 0.5 mV, 70 fF load | 1.3 ns | 0.68 ns | 0.97 ns | 0.54 ns | cdac_step |
+| CDAC step against the coarse tap spacing | ±0.3% | -1.1% (not met) | +5.3% (not met) | -6.5% (not met) | front_end |
+| Plate common mode at the coarse strobe | 6.15 ± 1 mV | 6.15 mV | 6.18 mV | 6.59 mV | front_end |
+| Plate common mode 0.3 ns after it | 3.76 ± 1 mV | 3.76 mV | 3.72 mV | 4.74 mV | front_end |
+| Plate common mode at the fine strobe | -0.07 ± 1 mV | -0.07 mV | 1.70 mV (not met) | -0.51 mV | front_end |
+| Plate common mode 0.3 ns after the fine strobe | 1.31 ± 1 mV | 1.31 mV | 2.39 mV (not met) | 0.39 mV | front_end |
+| Clock non-overlap | 150 ps | 201 ps | 271 ps | 158 ps | clockgen_timing |
+| Coarse time-out | 2.0 ns | 1.25 ns | 1.56 ns | 1.14 ns | clockgen_timing |
 | Code errors at the time-out, 2 mV overdrive | 0 | 0 | 0 | 0 | clockgen_timing |
-| Last 2 mV coarse output before subtract | 0.15 ns | 0.33 ns | 0.35 ns | 0.33 ns | clockgen_timing |
+| Last 2 mV coarse output before subtract | 0.15 ns | 0.32 ns | 0.35 ns | 0.33 ns | clockgen_timing |
+| Residue at the fine strobe, 70 fF load | 0.5 mV | 0.32 mV | 0.29 mV | 0.26 mV | clockgen_timing |
 | Fine decision to capture | 0.5 ns | 1.55 ns | 0.64 ns | 1.96 ns | clockgen_timing |
-| Clock generator power | 250 µW | 173 µW | | | clockgen_timing |
+| Clock generator power | 250 µW | 158 µW |  |  | clockgen_timing |
 | Coarse code errors | 0 | 0 | 0 | 0 | coarse_logic |
-| Late coarse comparator, input within 10 µV of a threshold | 1 LSB | | 0 LSB | | late_comparator (`make late`) |
+| Late coarse comparator, input within 10 µV of a threshold | 1 LSB | | 0 LSB | | late_comparator (`make late`, commit 622030d) |
 
-The whole converter meets the tt rows. At ss_cold and ff_hot it loses codes at the outer coarse transitions, because
-the held-domain CDAC step moves by about ±6% over the corners against the taps (doc/failures.rst, note 26). The trimmed
-offset misses at ff_hot at the outer coarse positions (note 34). Runs outside CI are recorded in section 2 (input
-common mode), in doc/failures.rst (`make votes`, note 32) and in doc/timing.rst (`make late`, and the crossed corners of
-the clock generator and coarse logic, where nothing failed). `make mismatch` is recorded in doc/design_review.rst (S4).
-The other block benches at the crossed corners (`make crossed`) are in doc/failures.rst, note 37, where the plate
-common mode and one ladder tap miss.
+The whole converter meets the tt rows. At ss_cold and ff_hot it loses codes at the coarse transitions, because the
+held-domain CDAC step moves by about ±6% over the corners against the taps (doc/failures.rst, note 26), and at tt the
+coarse thresholds sit 0.25 to 0.5 LSB toward mid-scale of the fine stage's hand-over (note 42). The trimmed offset is
+met at every corner, by less than the 0.65 mV that the path of the offset bench's search moves a trip point (note 38).
+Runs outside CI are recorded in section 2 (input common mode), in doc/design_review.rst (`make mismatch`, S4: both
+mismatch samples convert without a missing code after calibration and lose 2 to 4 codes a ramp with calibration held
+off), in doc/failures.rst (`make votes`, note 32, and `make crossed`, notes 37 and 41) and in doc/timing.rst (`make
+late`).
 
 ## 2 Use
 
@@ -98,26 +102,29 @@ therefore -5 mV to less than +2.5 mV about 1.0 V (doc/failures.rst, note 42).
 
 ## 3 Run times
 
-The whole of `.ci/run` on a clean clone (commit d417248) took 288 min 56 s of user and 2 min 50 s of system time, 62
-min 54 s of wall time on 8 cores that other runs shared for most of it. That is 292 CPU-minutes against the budget of
-180, so a CI machine with 2 cores would need about 146 minutes, more than its 120. The budget is not met. The CPU time
-of one run of each bench is given below, each from a single run with `signoff sim` on a machine running other
-simulations.
+The CPU time of the whole of `.ci/run` on a clean clone, with ../shared beside it and an empty HOME, is given by
+`time` as user and system time. The machine had 8 cores, shared with no other run, and the per-bench figures below are
+the sums of the wall time of each run folder, which for single-threaded runs on free cores is close to their CPU time.
+The same benches ran up to 1.8 times slower in the second run, as comparator_delay shows, because the host itself
+was loaded.
 
-| Bench | Runs in CI | CPU time of one run |
-|---|---|---|
-| comparator_offset | 60 (20 samples at three corners) | 110 s (tt) to 160 s, one vote per bit |
-| adc_ramp | 6 (two ramps at three corners) | 830 to 960 s, 46 calibration cycles and 64 conversions |
-| adc_sine | 1 (tt) | 767 s |
-| clockgen_timing | 3 | 97 to 108 s |
-| comparator_trim, comparator_delay | 3 each | not measured alone in this release |
-| front_end | 3 | 39 to 48 s |
-| cdac_step | 3 | 36 to 44 s |
-| coarse_logic, ladder_taps, sampler_ron, comparator_noise | 3 each | 2 to 40 s |
+| Run | CI at 8ac7a54 | CI at 73f46b3 | CI at f1c5a13 |
+|---|---|---|---|
+| Whole `.ci/run`, user and system | 185 CPU-minutes, 26 min wall | 214 CPU-minutes, 28 min wall | 179 CPU-minutes, 24 min wall |
+| comparator_offset, 60 runs | 91 min, 18 cycles | 114 min, 17 cycles | 94 min, 17 cycles |
+| adc_ramp, 6 runs | 60 min | 66 min | 58 min |
+| adc_sine, 1 run | 10 min | 11 min | 10 min |
+| comparator_trim, 3 runs | 10.0 min, 202 cycles | 4.7 min, 102 cycles | 3.5 min, 102 cycles |
+| clockgen_timing, 3 runs | 4.9 min | 4.8 min | 4.7 min |
+| comparator_delay, 3 runs | 3.5 min | 6.3 min | 3.7 min |
+| front_end, cdac_step, coarse_logic, 3 runs each | 5.4 min | 6.2 min | 4.9 min |
+| comparator_noise, sampler_ron, ladder_taps, 3 runs each | 0.3 min | 0.4 min | 0.4 min |
 
-A clock cycle of the whole converter costs about 7.7 s at tt (139 time points, most at the 100 ps largest step that
-the decisions need, doc/failures.rst, note 30). The offset bench and the whole-converter benches are about 250 of the
-292 minutes, and each is limited by that step.
+The run at f1c5a13 took 179 CPU-minutes against the budget of 180, a margin smaller than the spread between runs of
+the same benches on this machine, so the budget stays listed in signoff/pending. The offset bench and the whole-
+converter benches take about 85% of the time, each limited by the 100 ps largest step that the decisions need
+(doc/failures.rst, notes 30 and 33), and the changes of note 38 took about a quarter from the offset bench and a sixth
+from the whole-converter runs. A CI machine with 2 cores would need about 90 to 110 minutes for the whole run.
 
 ## 4 Tap placement
 
