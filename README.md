@@ -120,11 +120,13 @@ was loaded.
 | front_end, cdac_step, coarse_logic, 3 runs each | 5.4 min | 6.2 min | 4.9 min |
 | comparator_noise, sampler_ron, ladder_taps, 3 runs each | 0.3 min | 0.4 min | 0.4 min |
 
-The run at f1c5a13 took 179 CPU-minutes against the budget of 180, a margin smaller than the spread between runs of
-the same benches on this machine, so the budget stays listed in signoff/pending. The offset bench and the whole-
-converter benches take about 85% of the time, each limited by the 100 ps largest step that the decisions need
-(doc/failures.rst, notes 30 and 33), and the changes of note 38 took about a quarter from the offset bench and a sixth
-from the whole-converter runs. A CI machine with 2 cores would need about 90 to 110 minutes for the whole run.
+The run at f1c5a13 took 179 CPU-minutes against the budget of 180, and a fourth run at 1cf2ce9, whose change from
+f1c5a13 is in documents only, took 165 CPU-minutes (163 min user, 1.8 min system, 22 min wall). The margin is smaller
+than the spread between runs of the same benches on this machine, so the budget stays listed in signoff/pending. The
+offset bench and the whole-converter benches take about 85% of the time, each limited by the 100 ps largest step that
+the decisions need (doc/failures.rst, notes 30 and 33), and the changes of note 38 took about a quarter from the
+offset bench and a sixth from the whole-converter runs. A CI machine with 2 cores would need about 85 to 110 minutes
+for the whole run.
 
 ## 4 Tap placement
 
