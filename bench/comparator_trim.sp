@@ -86,7 +86,10 @@ x6 supply6 trim_case tap=0      start={-lowcal}        rate={-slopecal}   calv=1
 .meas tran trip_code16_mv   param='1000*(low16 + slope*(flip16 - period/2))'
 .meas tran trip_code31_mv   param='1000*(low31 + slope*(flip31 - period/2))'
 .meas tran trip_k7_code16_mv param='1000*(low16 + slope*(flipk7 - period/2))'
-.meas tran trim_step_mv     param='(trip_code31_mv - trip_code0_mv)/31'
+* A trip below its window flips on the first strobes and would read as the
+* window's edge, so such a run reports a step far above any limit.
+.meas tran window_ok        param='(flip0 > 2*period) * (flip16 > 2*period) * (flip31 > 2*period) * (flipk7 > 2*period)'
+.meas tran trim_step_mv     param='window_ok > 0.5 ? (trip_code31_mv - trip_code0_mv)/31 : 1e6'
 .meas tran trim_range_mv    param='(trip_code31_mv - trip_code0_mv)/2'
 
 * -- Calibration mode ---------------------------------------------------
