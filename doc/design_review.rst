@@ -211,9 +211,10 @@ quotes, so each line gives what the present circuit shows.
      - With the coarse set held, the plates sat 22 to 36 mV below 1.0 V at the fine strobe in the first release, a
        spread of 14 mV over the corners that scales the fine thresholds by 0.9 LSB.
      - high
-     - Already handled in part. Every gate of the comparator carries compensation devices (note 24), and
-       ``front_end`` reads the plate common mode at the fine strobe as -0.07, 1.70 and -0.51 mV at tt, ss_cold and
-       ff_hot. The row holds it within 1 mV of tt and misses by 0.77 mV at ss_cold (signoff/pending).
+     - Already handled in part. Every gate of the comparator carries compensation devices (note 24), and ``front_end``
+       reads the plate common mode at the fine strobe as -0.07, 1.70 and -0.51 mV at tt, ss_cold and ff_hot
+       (schematic, .ci/run at f1c5a13). The row holds it within 1 mV of tt and misses by 0.77 mV at ss_cold
+       (signoff/pending).
      - ``front_end`` (``front_cm_fine``, ``front_cm_fine_late``)
    * - H2
      - A tap that gives up its strobe charge and gets it back at reset has 5.15 ns, not 8.3 ns, to recover before the
@@ -233,8 +234,8 @@ quotes, so each line gives what the present circuit shows.
      - Decided coarse comparators load the plates during subtract with 45 to 70 fF of channel capacitance that
        depends on the level, which may bend the CDAC step by 1 to 3.5 mV at ss_cold (estimate).
      - medium
-     - Open. ``front_end`` measures the step at the largest subtract with the coarse set decided (+5.33% at
-       ss_cold), but no bench yet compares the step at D = 6 with that at D = 7.
+     - Open. ``front_end`` measures the step at the largest subtract with the coarse set decided (+5.33% at ss_cold,
+       schematic, .ci/run at f1c5a13), but no bench yet compares the step at D = 6 with that at D = 7.
      - ``front_end`` (``front_cdac_step``); a step by code is not built
 
 The reader found these cases to hold: a coarse comparator still metastable at subtract costs at most 1 LSB and moves

@@ -135,9 +135,9 @@ by 0.96 at the coarse decision. Both were measured on the whole converter at tt 
 the coarse taps are placed at 1.040 of their nominal values (cpK and cnK at vmid ± K × 64.9 mV). The fine taps sit at
 exactly one eighth of the coarse step (fpJ and fnJ at vmid ± J × 8.10 mV), because the sixteen resistors between cn1
 and cp1 are equal, each an eighth of a coarse resistor. Each CDAC's fixed capacitor is three units and a 3.15 µm trim
-unit, which puts the held-domain step 1.1% below the coarse tap spacing at tt (``front_end``). The step moves to +5.3%
-at ss_cold and -6.6% at ff_hot, because the comparators' gates and the sampler do not follow the MIM corner, and
-doc/failures.rst, note 26, gives the attempts and the changes that the plan would need.
+unit, which puts the held-domain step 1.1% below the coarse tap spacing at tt (``front_end``, schematic, .ci/run at
+f1c5a13). The step moves to +5.3% at ss_cold and -6.5% at ff_hot, because the comparators' gates and the sampler do
+not follow the MIM corner, and doc/failures.rst, note 26, gives the attempts and the changes that the plan would need.
 
 The coarse comparators stay decided through the fine decision and reset with the fine comparators at clk rise
 (doc/timing.rst). Ramps at tt sampled four times a code show that every coarse threshold other than k = 4 sits 0.25 to
