@@ -242,3 +242,78 @@ The reader found these cases to hold: a coarse comparator still metastable at su
 the plates by about 0.1 mV; the coarse register holds b2 b1 b0 from subtract to capture; the reset of fourteen
 comparators at clk rise settles while the plates track; calibration and conversion now reset at the same instant;
 the ss_cold timing closes with 0.15 ns to spare in the plan's budget; and power does not change.
+
+5 Review of gates off the plates during subtract
+================================================
+
+The change of doc/failures.rst, note 44, keeps the comparators' gates off the top plates while the CDAC switches.
+The coarse positions float behind isolation switches opened at subtract, with twin switches in their reference
+lines, and the fine comparators wait on their own taps and join the plates with the CDAC, so that the fine taps sit
+at A, about 0.84, times their spacing. Part of the fixed capacitor is made of 2 µm MIM squares. One reader with the
+specification and the plan, changed in sections 2, 3 and 5 to this scheme, worked the cases below on paper. The
+change was run in copies only and was not built into the converter, so no row covers these cases yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - R1
+     - The isolation switches leave channel charge on the plates that follows the held input, estimated at 1.5 to
+       2.9% of it, which narrows code 56 by 5.5 to 10.7 mV and adds 4 to 8 mV of common mode before the fine
+       decision. The step row would not see it.
+     - high
+     - Not built. Signal-independent isolation charge (bootstrapped gates or sized dummies) and a bench row for the
+       residue against the input on both sides of every coarse transition. The copies moved the k = 1 and 2
+       transitions 0.5 to 1 LSB toward mid-scale at tt with and without isolation switches, so this case is at most
+       part of that shift.
+     - none yet
+   * - R2
+     - The MIM squares balance the junctions only against the MIM corner. A typical MIM with junctions 10% high
+       moves the step by 1%, 4.4 mV at the largest subtract.
+     - high
+     - Not built. Crossed capacitor and transistor corners in the front-end bench, or a start-up trim of the step
+       (doc/failures.rst, note 26).
+     - none yet
+   * - R3
+     - Fine gates that return to their taps before their reset ends release their strobe charge into the ladder each
+       cycle, 4 to 7 µA at the middle, which moves the outer thresholds by 11 to 17 mV in conversion only.
+     - medium
+     - Not built. The fine gates must return only after the fine reset, at every corner, and the converter bench
+       must compare the taps with the idle ladder. The ladder takes such kicks: in the copy that moved the coarse
+       gates onto their taps, vmid jumped by 7 to 14 mV at each subtract.
+     - none yet
+   * - R4
+     - The error budget at ±375 mV grows to 8.15 mV against 7.8 mV, because the fine offset and settling are referred
+       through 1/A and the ±1% on A has no line.
+     - medium
+     - Not built. Both lines go into the budget if the scheme is taken up.
+     - none yet
+   * - R5
+     - The added gate delays and the fine gates' settling leave 0.2 to 0.4 ns before capture at ss_cold, against the
+       0.5 ns required.
+     - medium
+     - Not built. A copy with a 0.28 ns longer settling delay left 0.30 ns before capture at ss_cold
+       (``clockgen_timing``) and the fine gates still 3 to 5 mV off their settled value (note 44).
+     - none yet
+   * - R6
+     - Mismatch between an isolation switch and its twin moves the trip point in conversion only, about 0.27 mV rms
+       and 0.54 mV at the outer positions, against the 0.25 mV rule.
+     - medium
+     - Not built.
+     - none yet
+   * - R7
+     - The 28 added switches and their edges raise the cost of a cycle by about 10%, over the CPU budget.
+     - low
+     - Not built. The cost of a cycle is measured before the scheme is taken up.
+     - none yet
+
+The reader found these cases to hold: the charge sharing of the fine precharge with nonlinear gate capacitance, whose
+odd terms cancel over the symmetric taps; the isolation devices staying off from 0.75 to 1.25 V; about 0.8 dB more
+third harmonic in the sampler for the larger sampled capacitance; about 0.2 mW more power; calibration and the vote
+count, which work at the gates and do not change; and a fine noise of 1.19 mV referred to the input, which costs less
+than 0.1 dB of SNDR.

@@ -1082,6 +1082,22 @@ narrowed, while the common mode fell by 20 mV within 0.3 ns of the coarse strobe
 -7.78%, -13.27% and -1.10% against the taps. The dummy's channel adds about 140 fF of MOS capacitance to each plate,
 whose value depends on the plate voltage and does not follow the MIM corner. It was not kept.
 
+The whole converter was then run at the same four corners (``adc_ramp``, both ramps, schematic, commit b790105,
+outside CI). Calibration ended after 46 cycles at each of them, and the missing codes are listed below.
+
+================ ================================ =================================
+Corner           Ramp 1                           Ramp 2
+================ ================================ =================================
+ss_cold_high_vdd 8 16                             55
+ff_hot_low_vdd   none                             39
+ss_cold_rc_low   5 6 7 13 14 15 22 23 31          32 40 41 48 49 50 56 57 58
+ff_hot_rc_high   8 9 10 16 17 18 24               39 46 47 53 54 55
+================ ================================ =================================
+
+The corners that cross the passives against the transistors lose up to three codes at each coarse transition, on
+the sides to which their CDAC step errors of -6.6% and +5.1% point (their plate common modes at the coarse strobe
+are -11 and +22 mV).
+
 42 Code widths at the coarse transitions, tt
 ============================================
 
@@ -1130,3 +1146,142 @@ The last row met the noise row with the decision faster than before, and one com
 71.9 µW (``comparator_trim``). Its 20-sample ``comparator_offset`` at ff_hot missed the limit in three samples (3.18 mV,
 note 39) where the kept cell missed it in one, and the dip difference between the modes grew to 0.55 to 1.07 mV, so
 the comparator stays at the tail of 1.0 µm and the latch tail of 0.7 µm, and the row stays open at 1.08 mV.
+
+44 Comparator gates off the plates during subtract (open)
+=========================================================
+
+Note 26 traced the CDAC step's corner spread to the non-MIM share of C_top, 595 fF of which is the fourteen
+comparators' signal gates. A fifth attempt keeps those gates off the plates while the bottom plates switch, so that
+the subtract sees only MIM, the sampler and the switches' junctions. The coarse comparators have decided by then and
+need the plates no longer. The fine comparators hold their signal gates on their own taps through their local switches
+(cal input high) until the CDAC switches, then join the plates. Their taps are symmetric about vmid, so the seven
+precharges add no differential charge, and they see the residue attenuated by A = C_top / (C_top + 7 C_g). The order
+was made with real gates in a copy of fosra_adc.spice: subtract first releases the coarse gates, and two to four
+inverters later it drives the CDACs and lowers the fine comparators' cal input. About 580 fF of MIM was added to each
+plate to keep the step on the taps at tt, and the six inner fine resistors were shortened and the ten outer ones
+lengthened, so that the fine taps sit at A times their former spacing (copies of the schematics and netlist kept
+outside the repository, schematic).
+
+The held-domain step S' in the table below comes from ``front_end`` with the fine comparators' connection delayed by 2
+ns, so that the plates settle before the fine gates join them. The value A is the fine gates' difference at the strobe
+in conversions 40 mV off the middle of segments 3 and 4, over the settled residue of the same conversions with the
+delay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Copy
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Main, every gate on the plates (.ci/run at f1c5a13)
+     - -1.13%
+     - +5.33%
+     - -6.55%
+   * - Coarse gates moved to their own taps at subtract, 9 units added to the fixed capacitor
+     - +0.65%
+     - +2.76%
+     - -1.01%
+   * - Same, with 61 MIM squares of 2 µm in place of the 9 units
+     - +0.73%
+     - +0.99%
+     - +0.66%
+   * - Coarse gates floating behind 4 µm isolation switches, squares
+     - -1.15%
+     - -0.66%
+     - -1.78%
+   * - Same, with 2 µm isolation switches
+     - +0.27%
+     - +0.20%
+     - +0.34%
+   * - Coarse gates on their own taps, their reset delayed until they are back on the plates, squares
+     - +0.46%
+     - +0.93%
+     - +0.51%
+
+With the gates off, the non-MIM share fell to about 0.1 of C_top, mainly the sampler's and the switches' junctions.
+The squares' perimeter share follows the cap corner more strongly than that of the 5.44 µm unit (+23% against +16% at
+ss_cold), and 61 of them in the fixed capacitor balanced what was left against the MIM corner. A measured 0.81 to 0.85
+over the three corners and the two kinds of copy.
+
+Three of the copies with squares kept the step within ±0.25% of its own centre over the three corners, but none of the
+three copies that were converted gave both ramps without a missing code at every corner (``adc_ramp``, both ramps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Copy
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 2 µm isolation switches
+     - 8 16 24, 47 55
+     - none, none
+     - 8 16, 39 47 55
+   * - Coarse gates on their own taps, reset after they return
+     - 8 16, none
+     - none, none
+     - none, none
+   * - 2 µm isolation switches, twin switches in the reference lines
+     - 8 16, 47 55
+     - none, none
+     - 8 16, 47 55
+
+Ramps of an eighth of an LSB over codes 4 to 20 (a deck kept outside the repository) placed the k = 1 and k = 2
+transitions 0.5 to 1 LSB toward mid-scale of the fine stage's hand-over at tt in the last two copies and at ff_hot
+with the isolation switches, against 0.375 and 0.5 LSB on main at tt (note 42). At ss_cold the fine codes were mostly
+0.875 LSB wide. Two causes were found and a third was not separated from them.
+
+- The fine gates had not settled onto the plates at the fine strobe, because the settling delay still starts at
+  subtract while the CDAC now switches later. At ss_cold the fine comparator at j = 4 read -10.8 mV at code 0 where
+  the settled charge sharing gives about +30 mV. Lengthening the settling delay by about 0.28 ns (settle capacitor 7
+  to 11 µm) cut that error to 3 to 5 mV, but the eighth-LSB ramps still missed code 8 at tt and ff_hot, and the
+  longer delay takes 0.28 ns of the 0.64 ns that the fine decision leaves before capture at ss_cold.
+- Moving the coarse gates onto their taps kicks the ladder. vmid jumped by 7 to 14 mV at each subtract at tt and
+  stood 3.4, 3.8 and 5.8 mV high at tt, ss_cold and ff_hot (``front_end``), against 1.1, 0.8 and 1.4 mV on main at
+  b790105. The isolation switches leave vmid as on main (1.5, -0.7 and 1.4 mV), but the fine comparators' local
+  switches then pull the plates' common mode at the fine strobe to -7.1, -0.4 and -8.3 mV, against -0.07, 1.70 and
+  -0.51 mV on main.
+- Charge left on the plates by the switches that open at subtract depends on the held input, so it acts as an error
+  of the step that grows toward the ends of the range (design review, section 5, R1). It was not measured on its
+  own.
+
+Two more copies took all three fixes together. The settling delay was made 0.28 ns longer. Three more squares (64) put
+the step 1.0%, 1.3% and 1.0% below the former coarse tap spacing at tt, ss_cold and ff_hot. The six coarse taps were
+placed 4.95 mV further out, the same at every corner, for the inward shift, with the end resistors shortened and the
+outer fine resistors lengthened to keep the fine taps in place. Both ramps of ``adc_ramp`` gave the missing codes
+below (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Copy
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 2 µm isolation switches and twins, with the three fixes
+     - none, none
+     - none, none
+     - none, none
+   * - Coarse gates on their own taps, reset after they return, with the three fixes
+     - none, none
+     - none, none
+     - 15 23, 40 56
+
+The first of these is the first circuit to convert both ramps without a missing code at the three corners. It is not
+built in yet, because it misses rows that the converter meets today and leaves others open.
+
+- The longer settling delay cuts the fine decision's margin before capture at ss_cold to 0.30 ns
+  (``clockgen_timing``, hold_margin, at least 0.5 ns), against 0.64 ns today.
+- The plate common mode at the coarse strobe reads 6.59, 8.53 and 6.32 mV at tt, ss_cold and ff_hot, against
+  front_cm_coarse's band of 5.15 to 7.15 mV, and at the fine strobe -6.48, +0.86 and -8.54 mV (``front_end``).
+- At the crossed corners it lost codes 8 16 and 55 at ff_hot_rc_high and 7 15 23 and 40 48 56 57 at ss_cold_rc_low,
+  against 13 and 18 codes with the present circuit (note 41), because the squares follow only the capacitor corner
+  (design review, section 5, R2).
+- ``comparator_offset`` would have to switch the fine positions as the converter does, ``front_end`` would have to
+  measure the step and A apart, and ``ladder_taps`` would have to take the new placement.
+
+A start-up trim of the step (note 26) would not depend on the balance of squares against junctions.

@@ -138,6 +138,11 @@ and cp1 are equal, each an eighth of a coarse resistor. Each CDAC's fixed capaci
 unit, which puts the held-domain step 1.1% below the coarse tap spacing at tt (``front_end``, schematic, .ci/run at
 f1c5a13). The step moves to +5.3% at ss_cold and -6.5% at ff_hot, because the comparators' gates and the sampler do
 not follow the MIM corner, and doc/failures.rst, note 26, gives the attempts and the changes that the plan would need.
+Keeping the comparators' gates off the plates while the CDAC switches held the step within ±0.25% of its centre over
+the corners in copies of the circuit, and one copy converted both ramps without a missing code at tt, ss_cold and
+ff_hot. It is not built in yet, because it cuts the hold margin at ss_cold to 0.30 ns and moves the plate common mode
+at the coarse strobe out of its row, and the review of the scheme found cases that it leaves open (note 44 and
+doc/design_review.rst, section 5).
 
 The coarse comparators stay decided through the fine decision and reset with the fine comparators at clk rise
 (doc/timing.rst). Ramps at tt sampled four times a code show that every coarse threshold other than k = 4 sits 0.25 to
