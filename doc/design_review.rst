@@ -298,7 +298,8 @@ change was run in copies only and was not built into the converter, so no row co
        0.5 ns required.
      - medium
      - Not built. A copy with a 0.28 ns longer settling delay left 0.30 ns before capture at ss_cold
-       (``clockgen_timing``) and the fine gates still 3 to 5 mV off their settled value (note 44).
+       (``clockgen_timing``). A copy that drives the CDAC from the isolation signal needed only 0.07 ns more and left
+       0.56 ns, and it converted both ramps at the three corners (note 44).
      - none yet
    * - R6
      - Mismatch between an isolation switch and its twin moves the trip point in conversion only, about 0.27 mV rms

@@ -1270,17 +1270,22 @@ below (schematic).
      - none, none
      - none, none
      - 15 23, 40 56
+   * - The first, with the CDAC driven from the isolation signal and the settling delay 0.07 ns longer than today
+     - none, none
+     - none, none
+     - none, none
 
-The first of these is the first circuit to convert both ramps without a missing code at the three corners. It is not
-built in yet, because it misses rows that the converter meets today and leaves others open.
+The first and the last are the first circuits to convert both ramps without a missing code at the three corners. The
+last takes two inverters out of the path from subtract to the CDAC, so the settling delay grows by only 0.07 ns
+(settle capacitor 7 to 8 µm), and the fine decision's margin before capture at ss_cold is 0.56 ns
+(``clockgen_timing``, hold_margin, at least 0.5 ns), against 0.64 ns today and 0.30 ns in the first. It is not built
+in yet, because it misses a row that the converter meets today and leaves others open.
 
-- The longer settling delay cuts the fine decision's margin before capture at ss_cold to 0.30 ns
-  (``clockgen_timing``, hold_margin, at least 0.5 ns), against 0.64 ns today.
-- The plate common mode at the coarse strobe reads 6.59, 8.53 and 6.32 mV at tt, ss_cold and ff_hot, against
-  front_cm_coarse's band of 5.15 to 7.15 mV, and at the fine strobe -6.48, +0.86 and -8.54 mV (``front_end``).
+- The plate common mode at the coarse strobe reads 5.72, 7.79 and 6.64 mV at tt, ss_cold and ff_hot, against
+  front_cm_coarse's band of 5.15 to 7.15 mV, and at the fine strobe -8.91, -0.89 and -8.18 mV (``front_end``).
 - At the crossed corners it lost codes 8 16 and 55 at ff_hot_rc_high and 7 15 23 and 40 48 56 57 at ss_cold_rc_low,
-  against 13 and 18 codes with the present circuit (note 41), because the squares follow only the capacitor corner
-  (design review, section 5, R2).
+  as the first copy did, against 13 and 18 codes with the present circuit (note 41), because the squares follow only
+  the capacitor corner (design review, section 5, R2).
 - ``comparator_offset`` would have to switch the fine positions as the converter does, ``front_end`` would have to
   measure the step and A apart, and ``ladder_taps`` would have to take the new placement.
 

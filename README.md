@@ -139,10 +139,10 @@ unit, which puts the held-domain step 1.1% below the coarse tap spacing at tt (`
 f1c5a13). The step moves to +5.3% at ss_cold and -6.5% at ff_hot, because the comparators' gates and the sampler do
 not follow the MIM corner, and doc/failures.rst, note 26, gives the attempts and the changes that the plan would need.
 Keeping the comparators' gates off the plates while the CDAC switches held the step within ±0.25% of its centre over
-the corners in copies of the circuit, and one copy converted both ramps without a missing code at tt, ss_cold and
-ff_hot. It is not built in yet, because it cuts the hold margin at ss_cold to 0.30 ns and moves the plate common mode
-at the coarse strobe out of its row, and the review of the scheme found cases that it leaves open (note 44 and
-doc/design_review.rst, section 5).
+the corners in copies of the circuit, and two copies converted both ramps without a missing code at tt, ss_cold and
+ff_hot, the second with the hold margin still met. The scheme is not built in yet, because it moves the plate common
+mode at the coarse strobe at ss_cold out of its row and still loses codes at the crossed corners, and its review found
+cases that it leaves open (note 44 and doc/design_review.rst, section 5).
 
 The coarse comparators stay decided through the fine decision and reset with the fine comparators at clk rise
 (doc/timing.rst). Ramps at tt sampled four times a code show that every coarse threshold other than k = 4 sits 0.25 to
