@@ -246,12 +246,10 @@ the ss_cold timing closes with 0.15 ns to spare in the plan's budget; and power 
 5 Review of gates off the plates during subtract
 ================================================
 
-The change of doc/failures.rst, note 44, keeps the comparators' gates off the top plates while the CDAC switches.
-The coarse positions float behind isolation switches opened at subtract, with twin switches in their reference
-lines, and the fine comparators wait on their own taps and join the plates with the CDAC, so that the fine taps sit
-at A, about 0.84, times their spacing. Part of the fixed capacitor is made of 2 µm MIM squares. One reader with the
-specification and the plan, changed in sections 2, 3 and 5 to this scheme, worked the cases below on paper. The
-change was run in copies only and was not built into the converter, so no row covers these cases yet.
+The scheme of doc/failures.rst, note 44, keeps the comparators' gates off the top plates while the CDAC switches.
+One reader with the specification and the plan, changed in sections 2, 3 and 5 to this scheme, worked the cases
+below on paper. The scheme was run in copies only (schematic) and was not built into the converter, so no row covers
+these cases yet.
 
 .. list-table::
    :header-rows: 1
@@ -298,7 +296,7 @@ change was run in copies only and was not built into the converter, so no row co
        0.5 ns required.
      - medium
      - Not built. A copy with a 0.28 ns longer settling delay left 0.30 ns before capture at ss_cold
-       (``clockgen_timing``). A copy that drives the CDAC from the isolation signal needed only 0.07 ns more and left
+       (``clockgen_timing``, schematic). A copy that drives the CDAC from the isolation signal needed only 0.07 ns more and left
        0.56 ns, and it converted both ramps at the three corners (note 44).
      - none yet
    * - R6

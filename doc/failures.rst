@@ -1200,6 +1200,11 @@ delay.
      - +0.93%
      - +0.51%
 
+The first copy with isolation switches read -2.46%, -1.23% and -6.76%, because two small inverters drove the gates
+of 28 switches and the CDAC switched before the switches had opened, so the coarse gates took part of the subtract.
+Drivers four times wider, with the CDAC's subtract taken from the isolation signal through two inverters, fixed the
+order, and the table gives the figures after that fix.
+
 With the gates off, the non-MIM share fell to about 0.1 of C_top, mainly the sampler's and the switches' junctions.
 The squares' perimeter share follows the cap corner more strongly than that of the 5.44 µm unit (+23% against +16% at
 ss_cold), and 61 of them in the fixed capacitor balanced what was left against the MIM corner. A measured 0.81 to 0.85
