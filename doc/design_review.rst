@@ -260,7 +260,7 @@ these cases yet.
      - Severity
      - Fix or status
      - Covered by
-   * - R1
+   * - G1
      - The isolation switches leave channel charge on the plates that follows the held input, estimated at 1.5 to
        2.9% of it, which narrows code 56 by 5.5 to 10.7 mV and adds 4 to 8 mV of common mode before the fine
        decision. The step row would not see it.
@@ -270,14 +270,14 @@ these cases yet.
        transitions 0.5 to 1 LSB toward mid-scale at tt with and without isolation switches, so this case is at most
        part of that shift.
      - none yet
-   * - R2
+   * - G2
      - The MIM squares balance the junctions only against the MIM corner. A typical MIM with junctions 10% high
        moves the step by 1%, 4.4 mV at the largest subtract.
      - high
      - Not built. Crossed capacitor and transistor corners in the front-end bench, or a start-up trim of the step
        (doc/failures.rst, note 26).
      - none yet
-   * - R3
+   * - G3
      - Fine gates that return to their taps before their reset ends release their strobe charge into the ladder each
        cycle, 4 to 7 µA at the middle, which moves the outer thresholds by 11 to 17 mV in conversion only.
      - medium
@@ -285,13 +285,13 @@ these cases yet.
        must compare the taps with the idle ladder. The ladder takes such kicks: in the copy that moved the coarse
        gates onto their taps, vmid jumped by 7 to 14 mV at each subtract.
      - none yet
-   * - R4
+   * - G4
      - The error budget at ±375 mV grows to 8.15 mV against 7.8 mV, because the fine offset and settling are referred
        through 1/A and the ±1% on A has no line.
      - medium
      - Not built. Both lines go into the budget if the scheme is taken up.
      - none yet
-   * - R5
+   * - G5
      - The added gate delays and the fine gates' settling leave 0.2 to 0.4 ns before capture at ss_cold, against the
        0.5 ns required.
      - medium
@@ -299,13 +299,13 @@ these cases yet.
        (``clockgen_timing``, schematic). A copy that drives the CDAC from the isolation signal needed only 0.07 ns more and left
        0.56 ns, and it converted both ramps at the three corners (note 44).
      - none yet
-   * - R6
+   * - G6
      - Mismatch between an isolation switch and its twin moves the trip point in conversion only, about 0.27 mV rms
        and 0.54 mV at the outer positions, against the 0.25 mV rule.
      - medium
      - Not built.
      - none yet
-   * - R7
+   * - G7
      - The 28 added switches and their edges raise the cost of a cycle by about 10%, over the CPU budget.
      - low
      - Not built. The cost of a cycle is measured before the scheme is taken up.

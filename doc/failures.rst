@@ -1250,7 +1250,7 @@ with the isolation switches, against 0.375 and 0.5 LSB on main at tt (note 42). 
   switches then pull the plates' common mode at the fine strobe to -7.1, -0.4 and -8.3 mV, against -0.07, 1.70 and
   -0.51 mV on main.
 - Charge left on the plates by the switches that open at subtract depends on the held input, so it acts as an error
-  of the step that grows toward the ends of the range (design review, section 5, R1). It was not measured on its
+  of the step that grows toward the ends of the range (design review, section 5, G1). It was not measured on its
   own.
 
 Two more copies took all three fixes together. The settling delay was made 0.28 ns longer. Three more squares (64) put
@@ -1290,7 +1290,7 @@ in yet, because it misses a row that the converter meets today and leaves others
   front_cm_coarse's band of 5.15 to 7.15 mV, and at the fine strobe -8.91, -0.89 and -8.18 mV (``front_end``).
 - At the crossed corners it lost codes 8 16 and 55 at ff_hot_rc_high and 7 15 23 and 40 48 56 57 at ss_cold_rc_low,
   as the first copy did, against 13 and 18 codes with the present circuit (note 41), because the squares follow only
-  the capacitor corner (design review, section 5, R2).
+  the capacitor corner (design review, section 5, G2).
 - ``comparator_offset`` would have to switch the fine positions as the converter does, ``front_end`` would have to
   measure the step and A apart, and ``ladder_taps`` would have to take the new placement.
 
