@@ -13,7 +13,7 @@ COSIM    := $(BUILD)/rtl/fosra_ctrl_cosim.so
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist cosim test pytest signoff ramp mismatch votes vcm crossed late clean
+.PHONY: all netlist cosim test pytest signoff ramp mismatch supply votes vcm edges crossed late clean
 
 .DELETE_ON_ERROR:
 
@@ -93,21 +93,35 @@ $(HELD_DECK): bench/adc_ramp.sp
 	  -e 's|build/rtl/fosra_ctrl_cosim.so|build/bench/fosra_ctrl_held_cosim.so|' $< > $@
 	@grep -q fosra_ctrl_held_cosim $@ || { echo "no controller model line in $<"; rm -f $@; exit 1; }
 
-# Fixed-seed mismatch samples at tt, both ramps, calibrated and held.
-# signoff draws two samples at least, so this is eight whole-converter runs
-# of 5.5 to 6 CPU-minutes each with 6 cycles of calibration and about 8.5
-# with 36 (adc_ramp at tt, schematic).
-MISMATCH_BENCHES ?= adc_ramp_mismatch adc_ramp_held
+# Fixed-seed mismatch samples at tt, both ramps after calibration, and the
+# count of samples that keep every code. Add adc_ramp_held to the benches
+# for the same samples with every trim code held at 16. A whole-converter
+# run takes 10 to 15 CPU-minutes at tt (adc_ramp, schematic).
+MISMATCH_BENCHES ?= adc_ramp_mismatch
+MISMATCH_SAMPLES ?= 10
 
 mismatch: all $(HELD) $(HELD_DECK)
 	@set -o pipefail; status=0; \
-	{ $(TIMED) signoff sim $(EXTRA) $(MISMATCH_BENCHES) --corner tt --samples 2 -j $(JOBS) \
-	    --out $(BUILD)/mismatch; } 2>&1 | tee $(BUILD)/mismatch.txt || status=1; \
+	{ $(TIMED) signoff sim $(EXTRA) $(MISMATCH_BENCHES) --corner tt --samples $(MISMATCH_SAMPLES) \
+	    -j $(JOBS) --out $(BUILD)/mismatch; } 2>&1 | tee $(BUILD)/mismatch.txt || status=1; \
 	for log in $(BUILD)/mismatch/spec/*/*/post.log; do \
 	  run=$${log%/post.log}; echo "$${run#$(BUILD)/mismatch/spec/}:"; \
 	  grep -E '^(cal_cycles|missing)' $$log | sed 's/^/  /'; \
 	  echo "  trim codes: $$(grep -E '^trim_code' $$log | sed 's/trim_code_//; s/ = /=/' | tr '\n' ' ')"; \
-	done | tee -a $(BUILD)/mismatch.txt; exit $$status
+	done | tee -a $(BUILD)/mismatch.txt; \
+	$(PYTHON) -m measure.samples $(BUILD)/mismatch/spec/adc_ramp_mismatch | tee -a $(BUILD)/mismatch.txt \
+	  || status=1; exit $$status
+
+# Both ramps at tt at the ends of the supply range.
+SUPPLY_VALUES ?= 1.7,1.9
+
+supply: all
+	@set -o pipefail; status=0; \
+	{ $(TIMED) signoff sim $(EXTRA) adc_ramp_supply --corner tt --at ramp=1,2 --at vdd=$(SUPPLY_VALUES) \
+	    -j $(JOBS) --out $(BUILD)/supply; } 2>&1 | tee $(BUILD)/supply.txt || status=1; \
+	for log in $(BUILD)/supply/spec/*/*/post.log; do \
+	  run=$${log%/post.log}; echo "$${run#$(BUILD)/supply/spec/}: $$(grep -E '^missing' $$log | tr '\n' ' ')"; \
+	done | tee -a $(BUILD)/supply.txt; exit $$status
 
 # The offset bench with the product's vote count. The wrapper and the deck
 # are copies of the sign-off ones with VOTES = 9 and the trimmed window
@@ -141,6 +155,31 @@ votes: all $(VOTED) $(VOTES_DECK)
 	  echo "  trim codes: $$(grep -E '^trim_code' $$log | sed 's/trim_code_//; s/ = /=/' | tr '\n' ' ')"; \
 	  grep -E '^offset_(un)?trimmed_mv' $$log | sed 's/^/  /'; \
 	done | tee -a $(BUILD)/votes.txt; exit $$status
+
+# Code edges at the coarse transitions: adc_ramp with its ramp narrowed to
+# 64 samples a sixteenth of an LSB apart, from 2 LSB below coarse threshold
+# EDGE to 1.94 LSB above it, one whole-converter run a threshold (about 10
+# CPU-minutes each at tt).
+EDGES_DECK    := $(BUILD)/bench/adc_edges.sp
+EDGES_CORNERS ?= tt
+EDGES         ?= 1,2,3,4,5,6,7
+
+$(EDGES_DECK): bench/adc_ramp.sp
+	@mkdir -p $(@D)
+	sed -e '1s|.*|* adc_edges: FOSRA calibration then a fine ramp across one coarse threshold|' \
+	  -e "s|^\.param v_first .*|.param v_first   = 'lsb*(8*(edge - 4) - 2)'|" \
+	  -e "s|^\.param v_last .*|.param v_last    = 'v_first + 63*lsb/16'|" \
+	  -e "s|^\.param slope_us .*|.param slope_us  = 'lsb/16/period*1e-6'|" $< > $@
+	@test $$(grep -c -e "8\*(edge - 4)" -e "63\*lsb/16'" -e "lsb/16/period" $@) -eq 3 || \
+	  { echo "ramp parameters not found in $<"; rm -f $@; exit 1; }
+
+edges: all $(EDGES_DECK)
+	@set -o pipefail; status=0; \
+	{ $(TIMED) signoff sim $(EXTRA) adc_edges --corner $(EDGES_CORNERS) --at edge=$(EDGES) \
+	    -j $(JOBS) --out $(BUILD)/edges; } 2>&1 | tee $(BUILD)/edges.txt || status=1; \
+	for log in $(BUILD)/edges/spec/*/*/post.log; do \
+	  run=$${log%/post.log}; echo "$${run#$(BUILD)/edges/spec/}: $$(grep -E '^(width|offset)' $$log | tr '\n' ' ')"; \
+	done | tee -a $(BUILD)/edges.txt; exit $$status
 
 # Both ramps at tt at each input common mode of VCM_VALUES (10 mV either
 # side of 1.0 V unless given), two whole-converter runs a value.

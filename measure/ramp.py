@@ -19,7 +19,8 @@ def expected_codes(ramp):
     return range(32 * (ramp - 1), 32 * ramp)
 
 
-def analyse(table, ramp, vdd):
+def convert(table, vdd):
+    """Calibration length, final trim codes, and each sample's input and code."""
     level = vdd / 2
     time = table["time"]
     clk = waves.column(table, "v(clk)")
@@ -47,13 +48,20 @@ def analyse(table, ramp, vdd):
         if abs(value - round(value)) > 0.1 or not 0 <= round(value) <= 31:
             raise codes.CodeError(f"trim code of {name} reads {value:.3f}")
         trims[name] = int(round(value))
-    return {
-        "cal_cycles": cycles,
-        "trims": trims,
-        "missing": codes.missing_codes(output[inside], expected_codes(ramp)),
-        "codes": output[inside],
-        "vin": vin[inside],
-    }
+    return {"cal_cycles": cycles, "trims": trims, "codes": output[inside], "vin": vin[inside]}
+
+
+def analyse(table, ramp, vdd):
+    result = convert(table, vdd)
+    result["missing"] = codes.missing_codes(result["codes"], expected_codes(ramp))
+    return result
+
+
+def write_codes(folder, result):
+    with open(os.path.join(folder, "codes.csv"), "w") as handle:
+        handle.write("vin_v,code\n")
+        for vin, code in zip(result["vin"], result["codes"]):
+            handle.write(f"{vin:.6f},{code}\n")
 
 
 def main():
@@ -62,10 +70,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     result = analyse(waves.read_table(os.path.join(folder, "ramp.txt")), ramp, vdd)
 
-    with open(os.path.join(folder, "codes.csv"), "w") as handle:
-        handle.write("vin_v,code\n")
-        for vin, code in zip(result["vin"], result["codes"]):
-            handle.write(f"{vin:.6f},{code}\n")
+    write_codes(folder, result)
 
     print(f"cal_cycles = {result['cal_cycles']}")
     print(f"missing_codes = {len(result['missing'])}")
