@@ -15,9 +15,12 @@ xladder vrefp vrefn vmid cp1 cp2 cp3 cn1 cn2 cn3 fp1 fp2 fp3 fn1 fn2 fn3 0 fosra
 * Tap errors against the ideal reference values
 * ----------------------------------------------------------------------
 .param middle = '(vrefp + vrefn) / 2'
-* tap scales placed from the whole converter at tt
-.param coarse = '1.040 * (vrefp - vrefn) / 16'
-.param fine   = '1.040 * (vrefp - vrefn) / 128'
+* tap scales placed from the whole converter at tt; the coarse taps' common
+* mode sits 3 mV (at 1 V of reference) above the middle, where code-edge
+* ramps put the coarse thresholds near the fine stage's hand-over
+.param coarse    = '1.040 * (vrefp - vrefn) / 16'
+.param coarse_cm = '0.003 * (vrefp - vrefn)'
+.param fine      = '1.040 * (vrefp - vrefn) / 128'
 
 .tran 1n 20n
 .save v(vmid) v(cp1) v(cp2) v(cp3) v(cn1) v(cn2) v(cn3)
@@ -39,12 +42,12 @@ xladder vrefp vrefn vmid cp1 cp2 cp3 cn1 cn2 cn3 fp1 fp2 fp3 fn1 fn2 fn3 0 fosra
 .meas tran supply_a find i(vref_p) at=20n
 
 .meas tran vmid_error_mv param='1000 * (vmid_v - middle)'
-.meas tran cp1_error_mv  param='1000 * (cp1_v - middle - coarse)'
-.meas tran cp2_error_mv  param='1000 * (cp2_v - middle - 2 * coarse)'
-.meas tran cp3_error_mv  param='1000 * (cp3_v - middle - 3 * coarse)'
-.meas tran cn1_error_mv  param='1000 * (cn1_v - middle + coarse)'
-.meas tran cn2_error_mv  param='1000 * (cn2_v - middle + 2 * coarse)'
-.meas tran cn3_error_mv  param='1000 * (cn3_v - middle + 3 * coarse)'
+.meas tran cp1_error_mv  param='1000 * (cp1_v - middle - coarse_cm - coarse)'
+.meas tran cp2_error_mv  param='1000 * (cp2_v - middle - coarse_cm - 2 * coarse)'
+.meas tran cp3_error_mv  param='1000 * (cp3_v - middle - coarse_cm - 3 * coarse)'
+.meas tran cn1_error_mv  param='1000 * (cn1_v - middle - coarse_cm + coarse)'
+.meas tran cn2_error_mv  param='1000 * (cn2_v - middle - coarse_cm + 2 * coarse)'
+.meas tran cn3_error_mv  param='1000 * (cn3_v - middle - coarse_cm + 3 * coarse)'
 .meas tran fp1_error_mv  param='1000 * (fp1_v - middle - fine)'
 .meas tran fp2_error_mv  param='1000 * (fp2_v - middle - 2 * fine)'
 .meas tran fp3_error_mv  param='1000 * (fp3_v - middle - 3 * fine)'
