@@ -60,8 +60,10 @@ bench, test or run of this repository that covers it.
      - The comparators' gate charge scales the held input by about 3% and lowers its common mode, which removes codes 7
        and 56.
      - medium
-     - Coarse and fine taps are placed at the scales measured on the whole converter at tt, each set separately.
-     - Code transitions from ``adc_ramp`` at tt set the taps (README.md, section 4); ``adc_ramp`` at the other corners
+     - Coarse and fine taps are placed at the scales measured on the whole converter at tt, each set separately, and
+       the coarse taps' common mode 3 mV above vmid, toward the plates' at the coarse strobe.
+     - Code transitions from ``adc_ramp`` at tt set the taps (README.md, section 4); ``adc_edges``, ``make supply`` and
+       ``make mismatch`` at tt (doc/failures.rst, note 45); ``adc_ramp`` at the other corners
    * - R7
      - A coarse comparator that resolves after subtract could change the output code by 8 LSB or more.
      - medium
@@ -120,22 +122,24 @@ the table says.
      - The whole-converter benches calibrate identical comparators, so trim bits crossed between two positions, or a
        controller that leaves every code at mid-scale, still convert without a missing code.
      - medium
-     - Fixed. ``make mismatch`` runs ``adc_ramp`` at tt on fixed-seed mismatch samples 1 and 2, calibrated and with
-       every trim code held at 16, and prints the fourteen final trim codes (schematic, circuit of commit 20d5353).
-       Held at 16, sample 1 lost codes 8, 13, 16 and 24 (ramp 1) and 32, 37, 53 and 56 (ramp 2), and sample 2 lost 8
-       and 24, and 32, 35 and 40. Calibrated, both samples converted both ramps without a missing code in 46 cycles,
-       on trim codes from 7 to 17 that differ from comparator to comparator and from the codes of the run without
-       mismatch (README.md, section 1). Trim bits crossed between two positions would leave both comparators as
-       untrimmed as in the held run. The trim codes were not compared with offsets measured on the same sample.
+     - Fixed. ``make mismatch`` runs ``adc_ramp`` at tt on fixed-seed mismatch samples, ten unless told, prints the
+       fourteen final trim codes of each and counts the samples that keep every code; with ``adc_ramp_held`` added
+       it runs the same samples with every trim code held at 16. On the circuit of commit 20d5353, held at 16, sample
+       1 lost codes 8, 13, 16 and 24 (ramp 1) and 32, 37, 53 and 56 (ramp 2), and sample 2 lost 8 and 24, and 32, 35
+       and 40. Calibrated, those two samples converted both ramps without a missing code in 46 cycles, on trim codes
+       from 7 to 17 that differ from comparator to comparator and from the codes of the run without mismatch. Trim
+       bits crossed between two positions would leave both comparators as untrimmed as in the held run. At commit
+       096a2bf 9 of 10 calibrated samples keep every code (doc/failures.rst, note 45). The trim codes were not
+       compared with offsets measured on the same sample.
      - ``make mismatch``
    * - S5
      - An input common mode 10 mV off moves the 375 mV threshold by about 19 mV, and no row runs away from 1.0 V.
      - medium
-     - Still open. ``make vcm`` runs both ramps at tt at the input common modes that it is given. No code was missing
-       at 0.995 V, while 1.0025 V lost codes 16 and 47 (schematic, commit 622030d) and 0.9925 V lost codes 7, 15 and
-       56 (commit fec732a). The tolerance is therefore -5 mV to less than +2.5 mV, far below the ±10 mV of the case,
-       because the coarse thresholds sit 0.25 to 0.5 LSB toward mid-scale of the fine stage's hand-over at tt
-       (doc/failures.rst, note 42, signoff/pending).
+     - Still open. ``make vcm`` runs both ramps at tt at the input common modes that it is given. At commit 096a2bf
+       every code came at 0.9975 V and 1.0025 V, while 0.995 V lost codes 7, 15 and 48 and 1.005 V lost codes 16, 47
+       and 55 (schematic). The tolerance is therefore at least ±2.5 mV and less than ±5 mV, far below the ±10 mV of
+       the case, because the outer coarse thresholds move by about 0.11 LSB for each millivolt between the plates'
+       and the taps' common mode (doc/failures.rst, note 45, signoff/pending).
      - ``make vcm`` (README.md, section 2)
 
 3 Review of the revision

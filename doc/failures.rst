@@ -1123,7 +1123,8 @@ side are those that an input common mode 5 mV high removes (README.md, section 2
 40), while ff_hot removes codes on the other side. Moving the six coarse taps outward by about 3.6 mV each, with the
 end resistors shortened so that the fine taps stay put, would centre tt and widen the common-mode tolerance. It would
 also move ss_cold toward the centre and ff_hot further from it, and from the codes that each corner removes the two
-are judged to lie more than one LSB apart at the outer transitions, so no placement serves both. It was not done.
+are judged to lie more than one LSB apart at the outer transitions, so no placement serves both. It was not done. Note 45
+later traced the offset to the plates' common mode and raised the coarse taps' common mode instead.
 
 43 Comparator noise with a smaller tail
 =======================================
@@ -1295,3 +1296,67 @@ in yet, because it misses a row that the converter meets today and leaves others
   measure the step and A apart, and ``ladder_taps`` would have to take the new placement.
 
 A start-up trim of the step (note 26) would not depend on the balance of squares against junctions.
+
+45 Missing codes at tt at the supply ends and on mismatch samples (open)
+=========================================================================
+
+``adc_ramp`` ran tt only at 1.8 V on the nominal circuit. Three targets outside CI now run what an ordinary instance
+meets at tt: ``make supply`` (both ramps at 1.7 V and 1.9 V), ``make mismatch`` (ten fixed-seed samples, both ramps)
+and ``make edges`` (``adc_edges``, the ramp narrowed to sixteenth-LSB steps across one coarse threshold k, which gives
+the widths of codes 8k - 1 and 8k and the threshold against the middle of the fine edges on either side). On the
+circuit of commit a57b079 a 1.7 V supply lost code 16 in ramp 1 and code 55 in ramp 2, a 1.9 V supply lost code 56 in
+ramp 2, and 4 of the ten mismatch samples kept every code (samples 3 to 6, 8 and 10 lost 47, 47 and 55, 55, 55, 55 and
+8).
+
+The edges showed every coarse threshold but k = 4 toward mid-scale of the fine stage's hand-over, by more at 1.7 V
+(toward mid-scale in LSB, schematic, a57b079):
+
+======= ===== ===== ===== ===== ===== =====
+Supply  k = 1 k = 2 k = 3 k = 5 k = 6 k = 7
+======= ===== ===== ===== ===== ===== =====
+1.8 V   0.41  0.44  0.34  0.25  0.59  0.44
+1.7 V   0.78  1.00  0.53  0.72  0.75  0.97
+======= ===== ===== ===== ===== ===== =====
+
+Cause. The plates' common mode at the coarse strobe sits above the taps': ``front_end`` at tt reads 9.43 mV at 1.7
+V, 6.15 mV at 1.8 V and 2.18 mV at 1.9 V (a57b079). It follows the supply because the sampler's NMOS channel charge
+does, and the comparators' shared tail turns the difference into a shift of each outer threshold toward mid-scale
+(note 39). Raising the six coarse taps together by a shift c, with the fine taps kept in place, moved the outer
+thresholds outward by about 0.11 LSB per mV of c at 1.8 V, about the same at every k (``adc_edges``, tt):
+
+====== ===== ===== ===== ===== ===== =====================================================
+c      k = 1 k = 2 k = 5 k = 6 k = 7 ``adc_ramp_supply``, ramp 1 and ramp 2
+====== ===== ===== ===== ===== ===== =====================================================
+0      0.41  0.44  0.25  0.59  0.44  1.7 V: 16, 55; 1.9 V: none, 56
+3 mV   0.03  0.06  -0.06 0.28  0.31  1.7 V: none, 55; 1.9 V: none, 56 (kept)
+4 mV   -0.03 0.00  -0.13 0.19  0.19  1.7 V: none, 55; 1.9 V: 7 15, 56
+6 mV   -0.31       -0.13 -0.13 -0.19 not run
+10 mV              -0.50 -0.59 -0.69 not run
+====== ===== ===== ===== ===== ===== =====================================================
+
+With c = 4 mV the k = 7 threshold sat 0.53 LSB toward mid-scale at 1.7 V and more than one LSB outward at 1.9 V, where
+code 56 went missing, and k = 1 moved from 0.31 LSB toward mid-scale to 0.34 LSB outward. The plates' common mode
+alone accounts for about 0.4 LSB each way, so at k = 7 the supply moves the threshold by more than the common mode
+explains, and that part was not traced. No single shift keeps code 55 at 1.7 V and code 56 at 1.9 V.
+
+Fix. The coarse taps sit 3.0 mV above vmid (commit 096a2bf): the five outer resistors at the vrefn end are 0.106 µm
+longer and those at the vrefp end as much shorter, and the eighth-segments from cn1 to fn3 are 0.845 µm shorter and
+those from fp3 to cp1 as much longer, so the fine taps, vmid and the ladder current stay where they were. Of the
+shifts tried it loses the fewest codes over the supply range, and at 1.8 V it holds the thresholds within 0.31 LSB of
+the hand-over (k = 3 and k = 4: 0.19 LSB toward mid-scale and 0.09 LSB toward higher inputs), where codes 47 and 55
+are 0.69 and 0.56 LSB wide and the others at the transitions 0.75 LSB or more. With it, on the schematic at tt:
+
+- ``make mismatch``: 9 of the 10 samples keep every code, against 4 before; sample 4 loses code 55.
+- ``make supply``: 1.7 V loses code 55 and 1.9 V code 56, each in ramp 2, where the circuit before lost 16 and 55,
+  and 56.
+- ``make vcm``: both ramps keep every code at 0.9975 V and 1.0025 V; 0.995 V loses codes 7, 15 and 48, and 1.005 V
+  codes 16, 47 and 55.
+- ``adc_ramp`` loses 8 16 and 47 55 at ss_cold, against 8 9 16 and 39 47 55 before, and 6 7 15 and 48 56 at ff_hot,
+  against 7 and 48 56 before, because ss_cold runs at 1.7 V and ff_hot at 1.9 V and the shift helps one and costs the
+  other.
+- ``ladder_taps`` (0.42 to 0.48 mV) and ``front_end`` (plates' common mode, CDAC step) read as before within 0.17 mV
+  and 0.05%.
+
+What is left is the supply's pull on the plates' common mode and on the k = 6 and k = 7 thresholds, which a
+placement cannot remove. A sampler whose hold charge does not follow the supply, or comparators whose signal and
+reference pairs do not share a tail, would act on it; neither was tried here.

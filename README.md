@@ -35,7 +35,7 @@ optimistic at ss_cold (signoff/pending).
 | Power, supply and references | 2.0 mW | 1.82 mW |  |  | adc_sine |
 | SNDR on transistors, 45.3 MHz | (model row: 34 dB) | 36.2 dB | | | adc_sine |
 | Decision time at 2 mV, worst trim code | 2 ns | 0.91 ns | 1.11 ns | 0.80 ns | comparator_delay |
-| Trimmed offset, 20 mismatch samples | 3 mV | 2.18 mV | 2.19 mV | 2.81 mV | comparator_offset |
+| Trimmed offset against its own taps, plates at the taps' common mode, 20 mismatch samples | 3 mV | 2.18 mV | 2.19 mV | 2.81 mV | comparator_offset |
 | Untrimmed offset, 20 samples, range of the worst comparator | reported | 6.9 to 22.8 mV | 9.9 to 31.1 mV | 9.9 to 26.1 mV | comparator_offset |
 | Sampler third harmonic, 45.3 MHz | -40 dBc | -49.9 dBc | -49.3 dBc | -61.9 dBc | sampler_ron |
 | Sampler on-resistance, 0.75 to 1.25 V | 150 Ω | 73 Ω | 107 Ω | 28 Ω | sampler_ron |
@@ -60,14 +60,20 @@ optimistic at ss_cold (signoff/pending).
 | Coarse code errors | 0 | 0 | 0 | 0 | coarse_logic |
 | Late coarse comparator, input within 10 µV of a threshold | 1 LSB | | 0 LSB | | late_comparator (`make late`, commit 622030d) |
 
-The whole converter meets the tt rows. At ss_cold and ff_hot it loses codes at the coarse transitions, because the
-held-domain CDAC step moves by about ±6% over the corners against the taps (doc/failures.rst, note 26), and at tt the
-coarse thresholds sit 0.25 to 0.5 LSB toward mid-scale of the fine stage's hand-over (note 42). The trimmed offset is
-met at every corner, by less than the 0.65 mV that the path of the offset bench's search moves a trip point (note 38).
-Runs outside CI are recorded in section 2 (input common mode), in doc/design_review.rst (`make mismatch`, S4: both
-mismatch samples convert without a missing code after calibration and lose 2 to 4 codes a ramp with calibration held
-off), in doc/failures.rst (`make votes`, note 32, and `make crossed`, notes 37 and 41) and in doc/timing.rst (`make
-late`).
+In conversion the outer coarse thresholds move with the plates' common mode, which the trimmed-offset row holds at the
+taps': at tt they move outward by about 0.11 LSB (1.7 mV) for each millivolt that the coarse taps' common mode rises
+toward the plates' (``adc_edges``, doc/failures.rst, note 45).
+
+The nominal circuit at tt and 1.8 V keeps every code. At tt the converter loses a code at 1.7 V (code 55) and at 1.9 V
+(code 56), and on one of ten mismatch samples (code 55, `make mismatch`), because the supply moves the plates' common
+mode at the coarse strobe and the outer thresholds with it (note 45). At ss_cold and ff_hot it loses codes at the
+coarse transitions, because the held-domain CDAC step moves by about ±6% over the corners against the taps (note 26)
+and ss_cold runs at 1.7 V and ff_hot at 1.9 V. The trimmed offset is met at every corner, by less than the 0.65 mV
+that the path of the offset bench's search moves a trip point (note 38). Runs outside CI are recorded in section 2
+(input common mode), in doc/failures.rst (`make supply`, `make mismatch` and `make edges`, note 45, `make votes`, note
+32, and `make crossed`, notes 37 and 41), in doc/design_review.rst (S4: at commit 20d5353 the two mismatch samples
+then run converted without a missing code after calibration and lost 2 to 4 codes a ramp with calibration held off)
+and in doc/timing.rst (`make late`).
 
 ## 2 Use
 
@@ -86,13 +92,13 @@ The tests build everything from source, run the measurement tests and the logic 
     make test
 
 The ports of fosra_adc are given below. The input common-mode tolerance was measured with both ramps of ``adc_ramp``
-at tt (``make vcm``, schematic). At commit 622030d every code came at vcm = 0.995 V, while 1.0025 V lost codes 16 and
-47 and 1.005 V lost codes 8, 47 and 55. At commit fec732a, 0.9925 V lost codes 7, 15 and 56. The tolerance is
-therefore -5 mV to less than +2.5 mV about 1.0 V (doc/failures.rst, note 42).
+at tt and 1.8 V (``make vcm``, schematic, commit 096a2bf). Every code came at 0.9975 V and at 1.0025 V, while 0.995 V
+lost codes 7, 15 and 48 and 1.005 V lost codes 16, 47 and 55, so the tolerance is at least ±2.5 mV and less than
+±5 mV about 1.0 V (doc/failures.rst, note 45).
 
 | Port | Direction | Function |
 |---|---|---|
-| vinp, vinn | in | input, 1.0 Vpp differential about vcm = 1.0 V, from 50 Ω per side; common mode from 5 mV below to less than 2.5 mV above 1.0 V |
+| vinp, vinn | in | input, 1.0 Vpp differential about vcm = 1.0 V, from 50 Ω per side; common mode 1.0 V within ±2.5 mV; at tt a code is lost 5 mV either side |
 | vrefp, vrefn | in | reference, 1.5 V and 0.5 V, from 10 Ω each |
 | clk | in | 100 MHz sample clock, 50% duty |
 | rst_n | in | reset, active low, starts calibration on release |
@@ -132,22 +138,26 @@ for the whole run.
 
 The sampler's charge injection scales the held input by about 1.08, and the coarse comparators' gate charge scales it
 by 0.96 at the coarse decision. Both were measured on the whole converter at tt with a staircase of held inputs, and
-the coarse taps are placed at 1.040 of their nominal values (cpK and cnK at vmid ± K × 64.9 mV). The fine taps sit at
-exactly one eighth of the coarse step (fpJ and fnJ at vmid ± J × 8.10 mV), because the sixteen resistors between cn1
-and cp1 are equal, each an eighth of a coarse resistor. Each CDAC's fixed capacitor is three units and a 3.15 µm trim
-unit, which puts the held-domain step 1.1% below the coarse tap spacing at tt (``front_end``, schematic, .ci/run at
-f1c5a13). The step moves to +5.3% at ss_cold and -6.5% at ff_hot, because the comparators' gates and the sampler do
-not follow the MIM corner, and doc/failures.rst, note 26, gives the attempts and the changes that the plan would need.
-Keeping the comparators' gates off the plates while the CDAC switches held the step within ±0.25% of its centre over
-the corners in copies of the circuit, and two copies converted both ramps without a missing code at tt, ss_cold and
-ff_hot, the second with the hold margin still met. The scheme is not built in yet, because it moves the plate common
-mode at the coarse strobe at ss_cold out of its row and still loses codes at the crossed corners, and its review found
-cases that it leaves open (note 44 and doc/design_review.rst, section 5).
+the coarse taps are placed at 1.040 of their nominal values and 3.0 mV above vmid (cpK and cnK at vmid + 3.0 mV ± K ×
+64.85 mV). The fine taps sit at one eighth of the coarse step (fpJ and fnJ at vmid ± J × 8.11 mV), because the six
+resistors between fn3 and fp3 are each an eighth of a coarse resistor; the five eighth-segments from cn1 to fn3 are
+0.845 µm shorter and the five from fp3 to cp1 as much longer, which lifts the coarse taps and leaves the fine taps in
+place. Each CDAC's fixed capacitor is three units and a 3.15 µm trim unit, which puts the held-domain step 1.1% below
+the coarse tap spacing at tt (``front_end``, schematic, .ci/run at f1c5a13). The step moves to +5.3% at ss_cold and
+-6.5% at ff_hot, because the comparators' gates and the sampler do not follow the MIM corner, and doc/failures.rst,
+note 26, gives the attempts and the changes that the plan would need. Keeping the comparators' gates off the plates
+while the CDAC switches held the step within ±0.25% of its centre over the corners in copies of the circuit, and two
+copies converted both ramps without a missing code at tt, ss_cold and ff_hot, the second with the hold margin still
+met. The scheme is not built in yet, because it moves the plate common mode at the coarse strobe at ss_cold out of its
+row and still loses codes at the crossed corners, and its review found cases that it leaves open (note 44 and
+doc/design_review.rst, section 5).
 
 The coarse comparators stay decided through the fine decision and reset with the fine comparators at clk rise
-(doc/timing.rst). Ramps at tt sampled four times a code show that every coarse threshold other than k = 4 sits 0.25 to
-0.5 LSB toward mid-scale of the fine stage's hand-over (doc/failures.rst, note 42). No code is missing at tt, but that
-offset sets the input common-mode tolerance, and a placement that centres tt would move ff_hot further off.
+(doc/timing.rst). The coarse taps' common mode sits 3.0 mV above vmid, toward the plates' common mode at the coarse
+strobe (5.98 mV at tt, ``front_end``, commit 096a2bf), which puts the coarse thresholds within 0.31 LSB of the fine
+stage's hand-over at tt and 1.8 V (``adc_edges``, doc/failures.rst, note 45). The plates' common mode follows the
+supply (9.43 mV at 1.7 V and 2.18 mV at 1.9 V, ``front_end`` at tt, commit a57b079), so the k = 7 threshold moves by
+more than half an LSB at either end of the supply, and no placement keeps both code 55 at 1.7 V and code 56 at 1.9 V.
 
 ## 5 Repository
 
