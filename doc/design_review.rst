@@ -216,8 +216,8 @@ quotes, so each line gives what the present circuit shows.
        spread of 14 mV over the corners that scales the fine thresholds by 0.9 LSB.
      - high
      - Already handled in part. Every gate of the comparator carries compensation devices (note 24), and ``front_end``
-       reads the plate common mode at the fine strobe as -0.07, 1.70 and -0.51 mV at tt, ss_cold and ff_hot
-       (schematic, .ci/run at f1c5a13). The row holds it within 1 mV of tt and misses by 0.77 mV at ss_cold
+       reads the plate common mode at the fine strobe as -0.25, 1.63 and -0.42 mV at tt, ss_cold and ff_hot
+       (schematic, .ci/run at b44c1f1). The row holds it within 1 mV of -0.07 mV and misses by 0.70 mV at ss_cold
        (signoff/pending).
      - ``front_end`` (``front_cm_fine``, ``front_cm_fine_late``)
    * - H2
@@ -238,8 +238,8 @@ quotes, so each line gives what the present circuit shows.
      - Decided coarse comparators load the plates during subtract with 45 to 70 fF of channel capacitance that
        depends on the level, which may bend the CDAC step by 1 to 3.5 mV at ss_cold (estimate).
      - medium
-     - Open. ``front_end`` measures the step at the largest subtract with the coarse set decided (+5.33% at ss_cold,
-       schematic, .ci/run at f1c5a13), but no bench yet compares the step at D = 6 with that at D = 7.
+     - Open. ``front_end`` measures the step at the largest subtract with the coarse set decided (+5.37% at ss_cold,
+       schematic, .ci/run at b44c1f1), but no bench yet compares the step at D = 6 with that at D = 7.
      - ``front_end`` (``front_cdac_step``); a step by code is not built
 
 The reader found these cases to hold: a coarse comparator still metastable at subtract costs at most 1 LSB and moves

@@ -1354,8 +1354,8 @@ are 0.69 and 0.56 LSB wide and the others at the transitions 0.75 LSB or more. W
 - ``adc_ramp`` loses 8 16 and 47 55 at ss_cold, against 8 9 16 and 39 47 55 before, and 6 7 15 and 48 56 at ff_hot,
   against 7 and 48 56 before, because ss_cold runs at 1.7 V and ff_hot at 1.9 V and the shift helps one and costs the
   other.
-- ``ladder_taps`` (0.42 to 0.48 mV) and ``front_end`` (plates' common mode, CDAC step) read as before within 0.17 mV
-  and 0.05%.
+- ``ladder_taps`` (0.42 to 0.48 mV) and ``front_end`` (plates' common mode, CDAC step) read as before within 0.18 mV
+  and 0.05%, and ``adc_sine`` gives 38.5 dB on transistors at tt against 36.2 dB (.ci/run at b44c1f1 and f1c5a13).
 
 What is left is the supply's pull on the plates' common mode and on the k = 6 and k = 7 thresholds, which a
 placement cannot remove. A sampler whose hold charge does not follow the supply, or comparators whose signal and

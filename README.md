@@ -22,7 +22,7 @@ Interpolation).
 ## 1 Results
 
 Every figure below comes from the schematic netlists (xschem leaves and the hand-written top level), simulated in
-ngspice through `signoff run` in one `.ci/run` on a clean clone (commit f1c5a13), unless the last column names another
+ngspice through `signoff run` in one `.ci/run` on a clean clone (commit b44c1f1), unless the last column names another
 run. No layout exists yet. The first eight rows are the specification's, the others the project's own, and
 signoff/pending lists every row that is not met or not yet built, with its reason. The CDAC settling and the residue
 at the fine strobe are taken with 70 fF on each plate in place of the comparators, which front_end shows to be
@@ -30,26 +30,26 @@ optimistic at ss_cold (signoff/pending).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Missing codes, ramp 1 and ramp 2 | 0 | 0, 0 | 3, 3 (not met) | 1, 2 (not met) | adc_ramp |
+| Missing codes, ramp 1 and ramp 2 | 0 | 0, 0 | 2, 2 (not met) | 3, 2 (not met) | adc_ramp |
 | Calibration length | 48 cycles | 46 | 46 | 46 | adc_ramp |
 | Power, supply and references | 2.0 mW | 1.82 mW |  |  | adc_sine |
-| SNDR on transistors, 45.3 MHz | (model row: 34 dB) | 36.2 dB | | | adc_sine |
+| SNDR on transistors, 45.3 MHz | (model row: 34 dB) | 38.5 dB | | | adc_sine |
 | Decision time at 2 mV, worst trim code | 2 ns | 0.91 ns | 1.11 ns | 0.80 ns | comparator_delay |
-| Trimmed offset against its own taps, plates at the taps' common mode, 20 mismatch samples | 3 mV | 2.18 mV | 2.19 mV | 2.81 mV | comparator_offset |
-| Untrimmed offset, 20 samples, range of the worst comparator | reported | 6.9 to 22.8 mV | 9.9 to 31.1 mV | 9.9 to 26.1 mV | comparator_offset |
+| Trimmed offset against its own taps, plates at the taps' common mode, 20 mismatch samples | 3 mV | 2.07 mV | 2.21 mV | 2.83 mV | comparator_offset |
+| Untrimmed offset, 20 samples, range of the worst comparator | reported | 6.9 to 24.5 mV | 9.9 to 31.1 mV | 10.0 to 26.1 mV | comparator_offset |
 | Sampler third harmonic, 45.3 MHz | -40 dBc | -49.9 dBc | -49.3 dBc | -61.9 dBc | sampler_ron |
 | Sampler on-resistance, 0.75 to 1.25 V | 150 Ω | 73 Ω | 107 Ω | 28 Ω | sampler_ron |
 | Trim step at k = 4 | 1.8 to 3.0 mV | 2.26 mV | 1.98 mV | 2.64 mV | comparator_trim |
 | Comparator noise, .noise estimate | 1.0 mV rms | 1.08 mV (not met) | 1.06 mV (not met) | 0.90 mV | comparator_noise |
-| Ladder tap error, static | 0.5 mV | 0.44 mV | 0.42 mV | 0.48 mV | ladder_taps |
+| Ladder tap error, static | 0.5 mV | 0.45 mV | 0.42 mV | 0.48 mV | ladder_taps |
 | Ladder current | 125 µA | 100 µA | 90 µA | 112 µA | ladder_taps |
 | CDAC step against a straight line | 1 mV | 0.058 mV | 0.045 mV | 0.063 mV | cdac_step |
 | CDAC settling to 0.5 mV, 70 fF load | 1.3 ns | 0.68 ns | 0.97 ns | 0.54 ns | cdac_step |
-| CDAC step against the coarse tap spacing | ±0.3% | -1.1% (not met) | +5.3% (not met) | -6.5% (not met) | front_end |
-| Plate common mode at the coarse strobe | 6.15 ± 1 mV | 6.15 mV | 6.18 mV | 6.59 mV | front_end |
-| Plate common mode 0.3 ns after it | 3.76 ± 1 mV | 3.76 mV | 3.72 mV | 4.74 mV | front_end |
-| Plate common mode at the fine strobe | -0.07 ± 1 mV | -0.07 mV | 1.70 mV (not met) | -0.51 mV | front_end |
-| Plate common mode 0.3 ns after the fine strobe | 1.31 ± 1 mV | 1.31 mV | 2.39 mV (not met) | 0.39 mV | front_end |
+| CDAC step against the coarse tap spacing | ±0.3% | -1.1% (not met) | +5.4% (not met) | -6.5% (not met) | front_end |
+| Plate common mode at the coarse strobe | 6.15 ± 1 mV | 5.98 mV | 6.18 mV | 6.69 mV | front_end |
+| Plate common mode 0.3 ns after it | 3.76 ± 1 mV | 3.68 mV | 3.71 mV | 4.72 mV | front_end |
+| Plate common mode at the fine strobe | -0.07 ± 1 mV | -0.25 mV | 1.63 mV (not met) | -0.42 mV | front_end |
+| Plate common mode 0.3 ns after the fine strobe | 1.31 ± 1 mV | 1.26 mV | 2.37 mV (not met) | 0.42 mV | front_end |
 | Clock non-overlap | 150 ps | 201 ps | 271 ps | 158 ps | clockgen_timing |
 | Coarse time-out | 2.0 ns | 1.25 ns | 1.56 ns | 1.14 ns | clockgen_timing |
 | Code errors at the time-out, 2 mV overdrive | 0 | 0 | 0 | 0 | clockgen_timing |
@@ -112,27 +112,29 @@ The CPU time of the whole of `.ci/run` on a clean clone, with ../shared beside i
 `time` as user and system time. The machine had 8 cores, shared with no other run, and the per-bench figures below are
 the sums of the wall time of each run folder, which for single-threaded runs on free cores is close to their CPU time.
 The same benches ran up to 1.8 times slower in the second run, as comparator_delay shows, because the host itself
-was loaded.
+was loaded. The run at b44c1f1 also had 8 cores, and there the same whole-converter runs took less than half as long
+as in the earlier runs.
 
-| Run | CI at 8ac7a54 | CI at 73f46b3 | CI at f1c5a13 |
-|---|---|---|---|
-| Whole `.ci/run`, user and system | 185 CPU-minutes, 26 min wall | 214 CPU-minutes, 28 min wall | 179 CPU-minutes, 24 min wall |
-| comparator_offset, 60 runs | 91 min, 18 cycles | 114 min, 17 cycles | 94 min, 17 cycles |
-| adc_ramp, 6 runs | 60 min | 66 min | 58 min |
-| adc_sine, 1 run | 10 min | 11 min | 10 min |
-| comparator_trim, 3 runs | 10.0 min, 202 cycles | 4.7 min, 102 cycles | 3.5 min, 102 cycles |
-| clockgen_timing, 3 runs | 4.9 min | 4.8 min | 4.7 min |
-| comparator_delay, 3 runs | 3.5 min | 6.3 min | 3.7 min |
-| front_end, cdac_step, coarse_logic, 3 runs each | 5.4 min | 6.2 min | 4.9 min |
-| comparator_noise, sampler_ron, ladder_taps, 3 runs each | 0.3 min | 0.4 min | 0.4 min |
+| Run | CI at 8ac7a54 | CI at 73f46b3 | CI at f1c5a13 | CI at b44c1f1 |
+|---|---|---|---|---|
+| Whole `.ci/run`, user and system | 185 CPU-minutes, 26 min wall | 214 CPU-minutes, 28 min wall | 179 CPU-minutes, 24 min wall | 82 CPU-minutes, 11 min wall |
+| comparator_offset, 60 runs | 91 min, 18 cycles | 114 min, 17 cycles | 94 min, 17 cycles | 41 min, 17 cycles |
+| adc_ramp, 6 runs | 60 min | 66 min | 58 min | 26 min |
+| adc_sine, 1 run | 10 min | 11 min | 10 min | 4.5 min |
+| comparator_trim, 3 runs | 10.0 min, 202 cycles | 4.7 min, 102 cycles | 3.5 min, 102 cycles | 2.4 min, 102 cycles |
+| clockgen_timing, 3 runs | 4.9 min | 4.8 min | 4.7 min | 2.2 min |
+| comparator_delay, 3 runs | 3.5 min | 6.3 min | 3.7 min | 2.3 min |
+| front_end, cdac_step, coarse_logic, 3 runs each | 5.4 min | 6.2 min | 4.9 min | 3.1 min |
+| comparator_noise, sampler_ron, ladder_taps, 3 runs each | 0.3 min | 0.4 min | 0.4 min | 0.2 min |
 
 The run at f1c5a13 took 179 CPU-minutes against the budget of 180, and a fourth run at 1cf2ce9, whose change from
-f1c5a13 is in documents only, took 165 CPU-minutes (163 min user, 1.8 min system, 22 min wall). The margin is smaller
-than the spread between runs of the same benches on this machine, so the budget stays listed in signoff/pending. The
-offset bench and the whole-converter benches take about 85% of the time, each limited by the 100 ps largest step that
-the decisions need (doc/failures.rst, notes 30 and 33), and the changes of note 38 took about a quarter from the
-offset bench and a sixth from the whole-converter runs. A CI machine with 2 cores would need about 85 to 110 minutes
-for the whole run.
+f1c5a13 is in documents only, took 165 CPU-minutes (163 min user, 1.8 min system, 22 min wall). The run at b44c1f1
+took 82 CPU-minutes (81.2 min user, 1.2 min system), with the same benches apart from the ladder's placed values, on
+the faster host. On a host like the earlier one the margin is smaller than the spread between runs, so the budget
+stays listed in signoff/pending. The offset bench and the whole-converter benches take about 85% of the time, each
+limited by the 100 ps largest step that the decisions need (doc/failures.rst, notes 30 and 33), and the changes of
+note 38 took about a quarter from the offset bench and a sixth from the whole-converter runs. A CI machine with 2
+cores would need about 85 to 110 minutes for the whole run on the earlier host and about 45 minutes on the later one.
 
 ## 4 Tap placement
 
@@ -143,7 +145,7 @@ the coarse taps are placed at 1.040 of their nominal values and 3.0 mV above vmi
 resistors between fn3 and fp3 are each an eighth of a coarse resistor; the five eighth-segments from cn1 to fn3 are
 0.845 µm shorter and the five from fp3 to cp1 as much longer, which lifts the coarse taps and leaves the fine taps in
 place. Each CDAC's fixed capacitor is three units and a 3.15 µm trim unit, which puts the held-domain step 1.1% below
-the coarse tap spacing at tt (``front_end``, schematic, .ci/run at f1c5a13). The step moves to +5.3% at ss_cold and
+the coarse tap spacing at tt (``front_end``, schematic, .ci/run at b44c1f1). The step moves to +5.4% at ss_cold and
 -6.5% at ff_hot, because the comparators' gates and the sampler do not follow the MIM corner, and doc/failures.rst,
 note 26, gives the attempts and the changes that the plan would need. Keeping the comparators' gates off the plates
 while the CDAC switches held the step within ±0.25% of its centre over the corners in copies of the circuit, and two
