@@ -13,7 +13,7 @@ COSIM    := $(BUILD)/rtl/fosra_ctrl_cosim.so
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist cosim test pytest signoff ramp mismatch supply votes vcm edges crossed late clean
+.PHONY: all netlist cosim test pytest signoff ramp mismatch supply votes vcm edges crossed late clean FORCE
 
 .DELETE_ON_ERROR:
 
@@ -95,8 +95,9 @@ $(HELD_DECK): bench/adc_ramp.sp
 
 # Fixed-seed mismatch samples at tt, both ramps after calibration, and the
 # count of samples that keep every code. Add adc_ramp_held to the benches
-# for the same samples with every trim code held at 16. A whole-converter
-# run takes 10 to 15 CPU-minutes at tt (adc_ramp, schematic).
+# for the same samples with every trim code held at 16. Ten samples took
+# 108 CPU-minutes at tt on the host of the .ci/run at b44c1f1 (schematic),
+# where a whole-converter run took less than half as long as at f1c5a13.
 MISMATCH_BENCHES ?= adc_ramp_mismatch
 MISMATCH_SAMPLES ?= 10
 
@@ -157,21 +158,26 @@ votes: all $(VOTED) $(VOTES_DECK)
 	done | tee -a $(BUILD)/votes.txt; exit $$status
 
 # Code edges at the coarse transitions: adc_ramp with its ramp narrowed to
-# 64 samples a sixteenth of an LSB apart, from 2 LSB below coarse threshold
-# EDGE to 1.94 LSB above it, one whole-converter run a threshold (about 10
-# CPU-minutes each at tt).
+# 64 samples over EDGES_SPAN LSB centred on coarse threshold EDGE (4 LSB, a
+# sixteenth of an LSB a step, unless told; 8 LSB reaches the fine edges at
+# ss_cold and ff_hot), one whole-converter run a threshold, each about as
+# long as one run of make mismatch. The deck is written again on every call,
+# so that it always holds the span asked for.
 EDGES_DECK    := $(BUILD)/bench/adc_edges.sp
 EDGES_CORNERS ?= tt
 EDGES         ?= 1,2,3,4,5,6,7
+EDGES_SPAN    ?= 4
 
-$(EDGES_DECK): bench/adc_ramp.sp
+$(EDGES_DECK): bench/adc_ramp.sp FORCE
 	@mkdir -p $(@D)
 	sed -e '1s|.*|* adc_edges: FOSRA calibration then a fine ramp across one coarse threshold|' \
-	  -e "s|^\.param v_first .*|.param v_first   = 'lsb*(8*(edge - 4) - 2)'|" \
-	  -e "s|^\.param v_last .*|.param v_last    = 'v_first + 63*lsb/16'|" \
-	  -e "s|^\.param slope_us .*|.param slope_us  = 'lsb/16/period*1e-6'|" $< > $@
-	@test $$(grep -c -e "8\*(edge - 4)" -e "63\*lsb/16'" -e "lsb/16/period" $@) -eq 3 || \
+	  -e "s|^\.param v_first .*|.param v_first   = 'lsb*(8*(edge - 4) - $(EDGES_SPAN)/2)'|" \
+	  -e "s|^\.param v_last .*|.param v_last    = 'v_first + 63*lsb*$(EDGES_SPAN)/64'|" \
+	  -e "s|^\.param slope_us .*|.param slope_us  = 'lsb*$(EDGES_SPAN)/64/period*1e-6'|" $< > $@
+	@test $$(grep -c -e "8\*(edge - 4)" -e "63\*lsb\*" -e "/64/period" $@) -eq 3 || \
 	  { echo "ramp parameters not found in $<"; rm -f $@; exit 1; }
+
+FORCE:
 
 edges: all $(EDGES_DECK)
 	@set -o pipefail; status=0; \

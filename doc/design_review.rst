@@ -320,3 +320,56 @@ odd terms cancel over the symmetric taps; the isolation devices staying off from
 third harmonic in the sampler for the larger sampled capacitance; about 0.2 mW more power; calibration and the vote
 count, which work at the gates and do not change; and a fine noise of 1.19 mV referred to the input, which costs less
 than 0.1 dB of SNDR.
+
+6 Review of the CDAC-step revision
+==================================
+
+One reader with the specification, the plan revised for the isolation design and the project's notes gave the five
+cases below. Neither candidate design of plan section 2 is built, so the cases stand against the present circuit and
+the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - V1
+     - A residue read half an LSB either side of each coarse threshold reads zero for a threshold up to 7.8 mV off,
+       so it cannot see the offsets that remove codes.
+     - high
+     - Built in part. ``adc_edges`` takes the widths of codes 8k - 1 and 8k after calibration from a ramp of 64
+       samples across threshold k, not from bisected held inputs, against at least 0.71 LSB (half an LSB and three
+       times 1.08 mV). At commit 096a2bf (schematic) the narrower code is 0.56 to 0.875 LSB wide at tt, and 0 to
+       1.125 LSB at ss_cold and ff_hot, where codes are missing (doc/failures.rst, note 45; signoff/pending,
+       edge_width).
+     - ``make edges`` at tt, ss_cold and ff_hot, outside CI; ``adc_ramp`` at every corner
+   * - V2
+     - The budget at ±375 mV does not close on a linear sum for either candidate, and the isolation design misses it
+       at 3σ too.
+     - high
+     - Not built. Neither design is built; the choice is made on copies by measurement in the release that closes
+       the corners (signoff/pending, missing_codes).
+     - none yet; ``make edges`` and ``adc_ramp`` at every corner on the chosen design
+   * - V3
+     - The isolation design adds about 0.35 mW to 1.82 mW, over the 2.0 mW row.
+     - high
+     - Not built. ``adc_sine`` reads 1.82 mW at tt on the present circuit (.ci/run at b44c1f1); no candidate's copy
+       has been measured.
+     - ``adc_sine`` (power), on each candidate's copy when it is built
+   * - V4
+     - The extracted comparator may leave less than the 0.5 ns hold margin at ss_cold that the schematic meets.
+     - medium
+     - Not built. ``clockgen_timing`` reads 0.64 ns at ss_cold on the schematic (.ci/run at b44c1f1); the extracted
+       comparator comes with its layout (signoff/pending, comparator_layout).
+     - ``clockgen_timing`` (``hold_margin``) on the extracted comparator
+   * - V5
+     - The CPU budget is spent before the extracted comparator, the model, the controller's bench and flow and the
+       faults are in.
+     - medium
+     - Open. ``.ci/run`` took 179 CPU-minutes at f1c5a13 and 82 at b44c1f1 on a faster host; the budget is kept on
+       the slower figure (signoff/pending, ci_cpu_time).
+     - README.md, section 3, and ``time`` on ``.ci/run``

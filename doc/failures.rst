@@ -1322,7 +1322,10 @@ Cause. The plates' common mode at the coarse strobe sits above the taps': ``fron
 V, 6.15 mV at 1.8 V and 2.18 mV at 1.9 V (a57b079). It follows the supply because the sampler's NMOS channel charge
 does, and the comparators' shared tail turns the difference into a shift of each outer threshold toward mid-scale
 (note 39). Raising the six coarse taps together by a shift c, with the fine taps kept in place, moved the outer
-thresholds outward by about 0.11 LSB per mV of c at 1.8 V, about the same at every k (``adc_edges``, tt):
+thresholds outward by about 0.11 LSB per mV of c at 1.8 V, about the same at every k (``adc_edges``, tt, schematic).
+Each millivolt of c lengthens the five outer resistors at the vrefn end by 0.0352 µm and shortens those at the vrefp
+end as much, and shortens the five eighth-segments from cn1 to fn3 by 0.2815 µm and lengthens those from fp3 to cp1
+as much, so the fine taps, vmid and the ladder current stay put:
 
 ====== ===== ===== ===== ===== ===== =====================================================
 c      k = 1 k = 2 k = 5 k = 6 k = 7 ``adc_ramp_supply``, ramp 1 and ramp 2
@@ -1354,6 +1357,9 @@ are 0.69 and 0.56 LSB wide and the others at the transitions 0.75 LSB or more. W
 - ``adc_ramp`` loses 8 16 and 47 55 at ss_cold, against 8 9 16 and 39 47 55 before, and 6 7 15 and 48 56 at ff_hot,
   against 7 and 48 56 before, because ss_cold runs at 1.7 V and ff_hot at 1.9 V and the shift helps one and costs the
   other.
+- ``make edges`` at ss_cold and ff_hot, with ``EDGES_SPAN=8`` because the 4 LSB ramp ended before some fine edges at
+  ff_hot, puts the thresholds up to 1.5 LSB toward mid-scale at ss_cold and up to 0.94 LSB outward at ff_hot; the
+  narrower code of each transition is 0 to 0.25 LSB wide at k = 1, 2, 6 and 7 at both corners.
 - ``ladder_taps`` (0.42 to 0.48 mV) and ``front_end`` (plates' common mode, CDAC step) read as before within 0.18 mV
   and 0.05%, and ``adc_sine`` gives 38.5 dB on transistors at tt against 36.2 dB (.ci/run at b44c1f1 and f1c5a13).
 

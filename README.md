@@ -62,7 +62,7 @@ optimistic at ss_cold (signoff/pending).
 
 In conversion the outer coarse thresholds move with the plates' common mode, which the trimmed-offset row holds at the
 taps': at tt they move outward by about 0.11 LSB (1.7 mV) for each millivolt that the coarse taps' common mode rises
-toward the plates' (``adc_edges``, doc/failures.rst, note 45).
+toward the plates' (``adc_edges``, schematic, the placements of doc/failures.rst, note 45).
 
 The nominal circuit at tt and 1.8 V keeps every code. At tt the converter loses a code at 1.7 V (code 55) and at 1.9 V
 (code 56), and on one of ten mismatch samples (code 55, `make mismatch`), because the supply moves the plates' common
