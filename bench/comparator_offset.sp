@@ -588,9 +588,22 @@ adrive [cal_g done_q tr13_4_q tr13_3_q tr13_2_q tr13_1_q tr13_0_q tr12_4_q tr12_
 xout_cal  cal_v  cal_a vdd 0 fosra_buffer
 xout_done done_v done  vdd 0 fosra_buffer
 
-* Device bypass cuts the CPU time by a quarter. It moved no trim code and
-* some trimmed trip points by one or two search steps, as a change of the
-* search range alone does (doc/failures.rst, note 38).
+* -- Decision grid -------------------------------------------------------
+* Corners every 40 ps from 20 ps before each strobe rise to 580 ps after
+* it hold the time step there, where the first stage integrates the input.
+* With only the 100 ps largest step, a coarse comparator's trip point moved
+* by up to 3.7 mV with reltol or with the host's rounding, which left
+* offset_trimmed at tt sample 15 at 1.75 mV on one host and 3.62 mV on
+* another; with the grid, four changes of tolerance or bypass agreed within
+* one search step (doc/failures.rst, note 46). The source drives nothing.
+vgrid grid 0 pwl(0 0 10n 0 10.18n 1m 10.22n 0 10.26n 1m 10.30n 0 10.34n 1m
++ 10.38n 0 10.42n 1m 10.46n 0 10.50n 1m 10.54n 0 10.58n 1m 10.62n 0 10.66n 1m
++ 10.70n 0 10.74n 1m 10.78n 0 20n 0) r=10n
+rgrid grid 0 1k
+
+* Device bypass cuts the CPU time by a quarter. With the decision grid,
+* runs with and without it gave the same trim codes and trip points
+* within 0.01 mV at tt sample 15 (doc/failures.rst, notes 38 and 46).
 .option num_threads=1 klu bypass=1
 .control
 * XSPICE lowers trtol to 1 for the whole circuit; the bridges have

@@ -880,8 +880,8 @@ and 2.636 mV at tt, ss_cold and ff_hot against 2.261, 1.990 and 2.629 mV, with n
 
 In the .ci/run at 73f46b3 the six-decision search read the worst trimmed offset at ff_hot as 2.81 mV, and c2 of sample
 13, which had read -3.09 mV with seven decisions, as -2.44 mV, a move of 0.65 mV on the same trim code. The limit of 3
-mV is therefore met by less than the spread that the path of the search alone brings, and the cause, a decision that
-depends on the decision before it, is not yet found (signoff/pending).
+mV is therefore met by less than the spread that the path of the search alone brings. Note 46 traced that spread to
+the time steps inside each decision, not to a decision that depends on the one before it.
 
 Note 19 had left bypass out of the whole-converter benches for a move of 0.22 mV in the plate common mode. With
 bypass, ``adc_ramp`` at tt gave the same 64 codes on both ramps and the same fourteen trim codes as the run without
@@ -1366,3 +1366,37 @@ are 0.69 and 0.56 LSB wide and the others at the transitions 0.75 LSB or more. W
 What is left is the supply's pull on the plates' common mode and on the k = 6 and k = 7 thresholds, which a
 placement cannot remove. A sampler whose hold charge does not follow the supply, or comparators whose signal and
 reference pairs do not share a tail, would act on it; neither was tried here.
+
+46 Trip points that moved with the time step
+============================================
+
+Seen. The .ci/run of commit 6e1bf57 on another host read ``offset_trimmed`` at tt sample 15 as 3.624 mV, where this
+host read 1.753 mV from the same deck and sample, with every trim code equal (c5 on code 9 in both). Run here with
+``bypass=0``, the sample read 3.624 mV: the trimmed search of c5 turned the other way at its third decision (-3.00 mV
+on the source) and ended 1.87 mV lower. Eight variants of that run (bypass off; reltol 0.9e-3, 0.95e-3 and 1.1e-3;
+abstol 0.1 pA; vntol 0.9 µV; chgtol 1e-15; gmin 1.1e-12) gave a worst trimmed offset of 0.96 to 3.62 mV, moved the
+trim codes of c1, c3 and c5 by one, and moved the trimmed trip points of c1, c2, c5 and c7 by up to 1.9 mV on the same
+code. The fine comparators moved by at most one search step (0.38 mV).
+
+Cause. c2 of the same sample, with its trim code held at 13 from the start and a constant input from 100 ns, tripped
+at about -3.4 mV with reltol 1e-3, -1.3 mV with 3e-4, +0.3 mV with 1e-4 and -1.3 mV with 1e-5, all with the 100 ps
+largest step, and at about -1.9 mV (reltol 1e-3) and -1.6 mV (1e-4) with a 20 ps largest step. Within one run the trip
+held still from cycle to cycle, and four decisions at +8 mV or at -8 mV before the test left it where it was, so the
+spread is not a memory of earlier decisions (the cause that note 38 suspected) but the time steps inside the first
+stage's integration, which the 100 ps largest step does not resolve for an outer coarse comparator. With 100 pF on
+every tap the spread stayed. With the sources of the kickback compensation devices (M43 to M50) tied to ground, both
+tolerances put the trip between -7.2 and -5.2 mV, so it is the compensation's edges inside the integration that make
+the step count. The fine comparators, whose four gates sit within 30 mV of each other, were barely moved.
+
+Fix. ``comparator_offset`` holds a source whose corners fall every 40 ps from 20 ps before each strobe rise to 580 ps
+after it, which keeps the time step there at 40 ps or less; it drives nothing. With the same grid at 20 ps, the held
+c2 tripped between -2.14 and -1.28 mV with reltol 1e-3 and between -2.08 and -1.23 mV with 1e-4. With the 40 ps grid,
+tt sample 15 and three variants of it (bypass off, reltol 0.9e-3, chgtol 1e-15) ended on the same fourteen trim codes,
+with a worst trimmed offset of 1.943 to 1.954 mV and every trimmed trip point within 0.03 mV of the others, apart from
+one search step (0.35 mV) on f1 in one variant. The transient of that sample took 65 s against about 49 s, each beside
+seven other runs. The figures of the 60 runs with the grid are in the README's results table.
+
+Not done. The other benches that take decisions (``adc_ramp``, ``adc_sine``, ``adc_edges``, ``front_end``,
+``comparator_trim``, ``comparator_delay``, ``clockgen_timing``, ``coarse_logic``, ``late_comparator``) still step up
+to 100 ps inside the integration, so the outer coarse thresholds they show carry an uncertainty of the same order,
+about 0.1 to 0.25 LSB; this is listed in signoff/pending (decision_time_step).

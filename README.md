@@ -35,8 +35,8 @@ optimistic at ss_cold (signoff/pending).
 | Power, supply and references | 2.0 mW | 1.82 mW |  |  | adc_sine |
 | SNDR on transistors, 45.3 MHz | (model row: 34 dB) | 38.5 dB | | | adc_sine |
 | Decision time at 2 mV, worst trim code | 2 ns | 0.91 ns | 1.11 ns | 0.80 ns | comparator_delay |
-| Trimmed offset against its own taps, plates at the taps' common mode, 20 mismatch samples | 3 mV | 2.07 mV | 2.21 mV | 2.83 mV | comparator_offset |
-| Untrimmed offset, 20 samples, range of the worst comparator | reported | 6.9 to 24.5 mV | 9.9 to 31.1 mV | 10.0 to 26.1 mV | comparator_offset |
+| Trimmed offset against its own taps, plates at the taps' common mode, 20 mismatch samples | 3 mV | 2.37 mV | 1.99 mV | 2.47 mV | comparator_offset with the decision grid (`signoff sim`, 60 runs, note 46) |
+| Untrimmed offset, 20 samples, range of the worst comparator | reported | 6.9 to 22.8 mV | 7.7 to 27.1 mV | 10.0 to 22.1 mV | comparator_offset with the decision grid (`signoff sim`, 60 runs, note 46) |
 | Sampler third harmonic, 45.3 MHz | -40 dBc | -49.9 dBc | -49.3 dBc | -61.9 dBc | sampler_ron |
 | Sampler on-resistance, 0.75 to 1.25 V | 150 Ω | 73 Ω | 107 Ω | 28 Ω | sampler_ron |
 | Trim step at k = 4 | 1.8 to 3.0 mV | 2.26 mV | 1.98 mV | 2.64 mV | comparator_trim |
@@ -68,8 +68,13 @@ The nominal circuit at tt and 1.8 V keeps every code. At tt the converter loses 
 (code 56), and on one of ten mismatch samples (code 55, `make mismatch`), because the supply moves the plates' common
 mode at the coarse strobe and the outer thresholds with it (note 45). At ss_cold and ff_hot it loses codes at the
 coarse transitions, because the held-domain CDAC step moves by about ±6% over the corners against the taps (note 26)
-and ss_cold runs at 1.7 V and ff_hot at 1.9 V. The trimmed offset is met at every corner, by less than the 0.65 mV
-that the path of the offset bench's search moves a trip point (note 38). Runs outside CI are recorded in section 2
+and ss_cold runs at 1.7 V and ff_hot at 1.9 V. The trimmed offset is met at every corner, the worst 0.53 mV inside the
+limit (ff_hot sample 5). The offset bench holds the time step to 40 ps over the first 0.6 ns of each decision, because
+with 100 ps steps an outer coarse comparator's trip point moved by up to 3.7 mV with the simulator's tolerance and
+another host read 3.62 mV at tt sample 15 (note 46); with the grid, twenty samples at tt run with reltol 1e-3 and
+0.9e-3 gave each sample's worst within 0.27 mV, while 2 of 280 trim codes moved by one step and 4 trip points by 0.77
+to 1.12 mV. The other benches that take decisions still step up to 100 ps there (signoff/pending, decision_time_step).
+Runs outside CI are recorded in section 2
 (input common mode), in doc/failures.rst (`make supply`, `make mismatch` and `make edges`, note 45, `make votes`, note
 32, and `make crossed`, notes 37 and 41), in doc/design_review.rst (S4: at commit 20d5353 the two mismatch samples
 then run converted without a missing code after calibration and lost 2 to 4 codes a ramp with calibration held off)
@@ -132,7 +137,8 @@ f1c5a13 is in documents only, took 165 CPU-minutes (163 min user, 1.8 min system
 took 82 CPU-minutes (81.2 min user, 1.2 min system), with the same benches apart from the ladder's placed values, on
 the faster host. On a host like the earlier one the margin is smaller than the spread between runs, so the budget
 stays listed in signoff/pending. The offset bench and the whole-converter benches take about 85% of the time, each
-limited by the 100 ps largest step that the decisions need (doc/failures.rst, notes 30 and 33), and the changes of
+limited by the 100 ps largest step that the decisions need (doc/failures.rst, notes 30 and 33), with the offset
+bench's steps inside each decision cut to 40 ps (note 46), and the changes of
 note 38 took about a quarter from the offset bench and a sixth from the whole-converter runs. A CI machine with 2
 cores would need about 85 to 110 minutes for the whole run on the earlier host and about 45 minutes on the later one.
 
