@@ -1393,8 +1393,14 @@ after it, which keeps the time step there at 40 ps or less; it drives nothing. W
 c2 tripped between -2.14 and -1.28 mV with reltol 1e-3 and between -2.08 and -1.23 mV with 1e-4. With the 40 ps grid,
 tt sample 15 and three variants of it (bypass off, reltol 0.9e-3, chgtol 1e-15) ended on the same fourteen trim codes,
 with a worst trimmed offset of 1.943 to 1.954 mV and every trimmed trip point within 0.03 mV of the others, apart from
-one search step (0.35 mV) on f1 in one variant. The transient of that sample took 65 s against about 49 s, each beside
-seven other runs. The figures of the 60 runs with the grid are in the README's results table.
+one search step (0.35 mV) on f1 in one variant. Twenty samples at tt run with reltol 0.9e-3 against 1e-3 gave each
+sample's worst within 0.27 mV; 2 of 280 trim codes ended one step apart (c6 of sample 16 and f3 of sample 6, each
+within 1.7 mV of its trip on either code) and 4 trimmed trip points 0.77 to 1.12 mV apart on the same code. The
+transient of that sample took 65 s against about 49 s, each beside seven other runs. The .ci/run at c1f2bbb, the first
+with the grid, read the worst trimmed offset as 2.37, 1.99 and 2.45 mV at tt, ss_cold and ff_hot, and took 139
+CPU-minutes against 82 at b44c1f1. The same deck run from another folder, with the cosim library built in another
+place, read ff_hot sample 5 as 2.468 mV where the .ci/run read 2.061 mV (ff_hot sample 14: 1.239 and 1.425 mV), every
+other sample within 0.04 mV: rounding that follows the folder and the build still turns a search step or two.
 
 Not done. The other benches that take decisions (``adc_ramp``, ``adc_sine``, ``adc_edges``, ``front_end``,
 ``comparator_trim``, ``comparator_delay``, ``clockgen_timing``, ``coarse_logic``, ``late_comparator``) still step up

@@ -35,8 +35,8 @@ optimistic at ss_cold (signoff/pending).
 | Power, supply and references | 2.0 mW | 1.82 mW |  |  | adc_sine |
 | SNDR on transistors, 45.3 MHz | (model row: 34 dB) | 38.5 dB | | | adc_sine |
 | Decision time at 2 mV, worst trim code | 2 ns | 0.91 ns | 1.11 ns | 0.80 ns | comparator_delay |
-| Trimmed offset against its own taps, plates at the taps' common mode, 20 mismatch samples | 3 mV | 2.37 mV | 1.99 mV | 2.47 mV | comparator_offset with the decision grid (`signoff sim`, 60 runs, note 46) |
-| Untrimmed offset, 20 samples, range of the worst comparator | reported | 6.9 to 22.8 mV | 7.7 to 27.1 mV | 10.0 to 22.1 mV | comparator_offset with the decision grid (`signoff sim`, 60 runs, note 46) |
+| Trimmed offset against its own taps, plates at the taps' common mode, 20 mismatch samples | 3 mV | 2.37 mV | 1.99 mV | 2.45 mV | comparator_offset with the decision grid (.ci/run at c1f2bbb, note 46) |
+| Untrimmed offset, 20 samples, range of the worst comparator | reported | 6.9 to 22.8 mV | 7.7 to 27.1 mV | 10.0 to 22.1 mV | comparator_offset with the decision grid (.ci/run at c1f2bbb, note 46) |
 | Sampler third harmonic, 45.3 MHz | -40 dBc | -49.9 dBc | -49.3 dBc | -61.9 dBc | sampler_ron |
 | Sampler on-resistance, 0.75 to 1.25 V | 150 Ω | 73 Ω | 107 Ω | 28 Ω | sampler_ron |
 | Trim step at k = 4 | 1.8 to 3.0 mV | 2.26 mV | 1.98 mV | 2.64 mV | comparator_trim |
@@ -68,8 +68,8 @@ The nominal circuit at tt and 1.8 V keeps every code. At tt the converter loses 
 (code 56), and on one of ten mismatch samples (code 55, `make mismatch`), because the supply moves the plates' common
 mode at the coarse strobe and the outer thresholds with it (note 45). At ss_cold and ff_hot it loses codes at the
 coarse transitions, because the held-domain CDAC step moves by about ±6% over the corners against the taps (note 26)
-and ss_cold runs at 1.7 V and ff_hot at 1.9 V. The trimmed offset is met at every corner, the worst 0.53 mV inside the
-limit (ff_hot sample 5). The offset bench holds the time step to 40 ps over the first 0.6 ns of each decision, because
+and ss_cold runs at 1.7 V and ff_hot at 1.9 V. The trimmed offset is met at every corner, the worst 0.55 mV inside the
+limit (ff_hot sample 6). The offset bench holds the time step to 40 ps over the first 0.6 ns of each decision, because
 with 100 ps steps an outer coarse comparator's trip point moved by up to 3.7 mV with the simulator's tolerance and
 another host read 3.62 mV at tt sample 15 (note 46); with the grid, twenty samples at tt run with reltol 1e-3 and
 0.9e-3 gave each sample's worst within 0.27 mV, while 2 of 280 trim codes moved by one step and 4 trip points by 0.77
@@ -120,27 +120,29 @@ The same benches ran up to 1.8 times slower in the second run, as comparator_del
 was loaded. The run at b44c1f1 also had 8 cores, and there the same whole-converter runs took less than half as long
 as in the earlier runs.
 
-| Run | CI at 8ac7a54 | CI at 73f46b3 | CI at f1c5a13 | CI at b44c1f1 |
-|---|---|---|---|---|
-| Whole `.ci/run`, user and system | 185 CPU-minutes, 26 min wall | 214 CPU-minutes, 28 min wall | 179 CPU-minutes, 24 min wall | 82 CPU-minutes, 11 min wall |
-| comparator_offset, 60 runs | 91 min, 18 cycles | 114 min, 17 cycles | 94 min, 17 cycles | 41 min, 17 cycles |
-| adc_ramp, 6 runs | 60 min | 66 min | 58 min | 26 min |
-| adc_sine, 1 run | 10 min | 11 min | 10 min | 4.5 min |
-| comparator_trim, 3 runs | 10.0 min, 202 cycles | 4.7 min, 102 cycles | 3.5 min, 102 cycles | 2.4 min, 102 cycles |
-| clockgen_timing, 3 runs | 4.9 min | 4.8 min | 4.7 min | 2.2 min |
-| comparator_delay, 3 runs | 3.5 min | 6.3 min | 3.7 min | 2.3 min |
-| front_end, cdac_step, coarse_logic, 3 runs each | 5.4 min | 6.2 min | 4.9 min | 3.1 min |
-| comparator_noise, sampler_ron, ladder_taps, 3 runs each | 0.3 min | 0.4 min | 0.4 min | 0.2 min |
+| Run | CI at 8ac7a54 | CI at 73f46b3 | CI at f1c5a13 | CI at b44c1f1 | CI at c1f2bbb |
+|---|---|---|---|---|---|
+| Whole `.ci/run`, user and system | 185 CPU-minutes, 26 min wall | 214 CPU-minutes, 28 min wall | 179 CPU-minutes, 24 min wall | 82 CPU-minutes, 11 min wall | 139 CPU-minutes, 18.5 min wall |
+| comparator_offset, 60 runs | 91 min, 18 cycles | 114 min, 17 cycles | 94 min, 17 cycles | 41 min, 17 cycles | 76 min, 17 cycles, 40 ps grid |
+| adc_ramp, 6 runs | 60 min | 66 min | 58 min | 26 min | 43 min |
+| adc_sine, 1 run | 10 min | 11 min | 10 min | 4.5 min | 6.7 min |
+| comparator_trim, 3 runs | 10.0 min, 202 cycles | 4.7 min, 102 cycles | 3.5 min, 102 cycles | 2.4 min, 102 cycles | 2.9 min, 102 cycles |
+| clockgen_timing, 3 runs | 4.9 min | 4.8 min | 4.7 min | 2.2 min | 2.9 min |
+| comparator_delay, 3 runs | 3.5 min | 6.3 min | 3.7 min | 2.3 min | 2.8 min |
+| front_end, cdac_step, coarse_logic, 3 runs each | 5.4 min | 6.2 min | 4.9 min | 3.1 min | 4.2 min |
+| comparator_noise, sampler_ron, ladder_taps, 3 runs each | 0.3 min | 0.4 min | 0.4 min | 0.2 min | 0.4 min |
 
 The run at f1c5a13 took 179 CPU-minutes against the budget of 180, and a fourth run at 1cf2ce9, whose change from
 f1c5a13 is in documents only, took 165 CPU-minutes (163 min user, 1.8 min system, 22 min wall). The run at b44c1f1
 took 82 CPU-minutes (81.2 min user, 1.2 min system), with the same benches apart from the ladder's placed values, on
-the faster host. On a host like the earlier one the margin is smaller than the spread between runs, so the budget
-stays listed in signoff/pending. The offset bench and the whole-converter benches take about 85% of the time, each
+the faster host. The run at c1f2bbb, the first with the offset bench's 40 ps grid (doc/failures.rst, note 46), took 139
+CPU-minutes (137.3 min user, 1.8 min system) on the same host, where the whole-converter runs took a half to two thirds
+longer than at b44c1f1 with the same decks, as the host's load varied. On a host like the earlier one the margin is
+smaller than the spread between runs, so the budget stays listed in signoff/pending. The offset bench and the whole-converter benches take about 85% of the time, each
 limited by the 100 ps largest step that the decisions need (doc/failures.rst, notes 30 and 33), with the offset
-bench's steps inside each decision cut to 40 ps (note 46), and the changes of
-note 38 took about a quarter from the offset bench and a sixth from the whole-converter runs. A CI machine with 2
-cores would need about 85 to 110 minutes for the whole run on the earlier host and about 45 minutes on the later one.
+bench's steps inside each decision cut to 40 ps (note 46), and the changes of note 38 took about a quarter from the
+offset bench and a sixth from the whole-converter runs. A CI machine with 2 cores would need about 85 to 110 minutes
+for the whole run on the earlier host and about 70 minutes at the load of the run at c1f2bbb.
 
 ## 4 Tap placement
 
