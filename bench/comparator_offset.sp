@@ -596,6 +596,8 @@ xout_done done_v done  vdd 0 fosra_buffer
 * offset_trimmed at tt sample 15 at 1.75 mV on one host and 3.62 mV on
 * another; with the grid, four changes of tolerance or bypass agreed within
 * one search step (doc/failures.rst, note 46). The source drives nothing.
+* Its corners follow vstrobe above (rise at 10.2 ns, then every 10 ns):
+* a change of period or of the strobe's delay moves them too.
 vgrid grid 0 pwl(0 0 10n 0 10.18n 1m 10.22n 0 10.26n 1m 10.30n 0 10.34n 1m
 + 10.38n 0 10.42n 1m 10.46n 0 10.50n 1m 10.54n 0 10.58n 1m 10.62n 0 10.66n 1m
 + 10.70n 0 10.74n 1m 10.78n 0 20n 0) r=10n
