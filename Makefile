@@ -160,8 +160,8 @@ votes: all $(VOTED) $(VOTES_DECK)
 # Code edges at the coarse transitions: adc_ramp with its ramp narrowed to
 # 64 samples over EDGES_SPAN LSB centred on coarse threshold EDGE (4 LSB, a
 # sixteenth of an LSB a step, unless told; 8 LSB reaches the fine edges at
-# ss_cold and ff_hot), one whole-converter run a threshold, each about as
-# long as one run of make mismatch. The deck is written again on every call,
+# ss_cold and ff_hot), one whole-converter run a threshold. The deck takes
+# bench/decision_grid.sp, so that the decisions are resolved in time. The deck is written again on every call,
 # so that it always holds the span asked for.
 EDGES_DECK    := $(BUILD)/bench/adc_edges.sp
 EDGES_CORNERS ?= tt
@@ -173,8 +173,9 @@ $(EDGES_DECK): bench/adc_ramp.sp FORCE
 	sed -e '1s|.*|* adc_edges: FOSRA calibration then a fine ramp across one coarse threshold|' \
 	  -e "s|^\.param v_first .*|.param v_first   = 'lsb*(8*(edge - 4) - $(EDGES_SPAN)/2)'|" \
 	  -e "s|^\.param v_last .*|.param v_last    = 'v_first + 63*lsb*$(EDGES_SPAN)/64'|" \
-	  -e "s|^\.param slope_us .*|.param slope_us  = 'lsb*$(EDGES_SPAN)/64/period*1e-6'|" $< > $@
-	@test $$(grep -c -e "8\*(edge - 4)" -e "63\*lsb\*" -e "/64/period" $@) -eq 3 || \
+	  -e "s|^\.param slope_us .*|.param slope_us  = 'lsb*$(EDGES_SPAN)/64/period*1e-6'|" \
+	  -e 's|^\(\.include \$$ROOT/netlist/fosra_adc.spice\)$$|\1\n.include $$ROOT/bench/decision_grid.sp|' $< > $@
+	@test $$(grep -c -e "8\*(edge - 4)" -e "63\*lsb\*" -e "/64/period" -e "decision_grid" $@) -eq 4 || \
 	  { echo "ramp parameters not found in $<"; rm -f $@; exit 1; }
 
 FORCE:

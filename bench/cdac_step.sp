@@ -34,8 +34,8 @@ rrefp0 ref_p_source refp0 10
 rrefn0 ref_n_source refn0 10
 crefp0 refp0 0 1.5p
 crefn0 refn0 0 1.5p
-xsp0 inp0 tp0 track track_b vdd 0 fosra_sampler
-xsn0 inn0 tn0 track track_b vdd 0 fosra_sampler
+xsp0 inp0 tp0 track track_b refp0 vdd 0 fosra_sampler
+xsn0 inn0 tn0 track track_b refp0 vdd 0 fosra_sampler
 xcp0 tp0 0 0 0 subtract refp0 refn0 vdd 0 fosra_cdac
 xcn0 tn0 hi hi hi subtract refp0 refn0 vdd 0 fosra_cdac
 cgp0 tp0 0 70f
@@ -49,8 +49,8 @@ rrefp1 ref_p_source refp1 10
 rrefn1 ref_n_source refn1 10
 crefp1 refp1 0 1.5p
 crefn1 refn1 0 1.5p
-xsp1 inp1 tp1 track track_b vdd 0 fosra_sampler
-xsn1 inn1 tn1 track track_b vdd 0 fosra_sampler
+xsp1 inp1 tp1 track track_b refp1 vdd 0 fosra_sampler
+xsn1 inn1 tn1 track track_b refp1 vdd 0 fosra_sampler
 xcp1 tp1 0 0 hi subtract refp1 refn1 vdd 0 fosra_cdac
 xcn1 tn1 hi hi 0 subtract refp1 refn1 vdd 0 fosra_cdac
 cgp1 tp1 0 70f
@@ -64,8 +64,8 @@ rrefp2 ref_p_source refp2 10
 rrefn2 ref_n_source refn2 10
 crefp2 refp2 0 1.5p
 crefn2 refn2 0 1.5p
-xsp2 inp2 tp2 track track_b vdd 0 fosra_sampler
-xsn2 inn2 tn2 track track_b vdd 0 fosra_sampler
+xsp2 inp2 tp2 track track_b refp2 vdd 0 fosra_sampler
+xsn2 inn2 tn2 track track_b refp2 vdd 0 fosra_sampler
 xcp2 tp2 0 hi 0 subtract refp2 refn2 vdd 0 fosra_cdac
 xcn2 tn2 hi 0 hi subtract refp2 refn2 vdd 0 fosra_cdac
 cgp2 tp2 0 70f
@@ -79,8 +79,8 @@ rrefp3 ref_p_source refp3 10
 rrefn3 ref_n_source refn3 10
 crefp3 refp3 0 1.5p
 crefn3 refn3 0 1.5p
-xsp3 inp3 tp3 track track_b vdd 0 fosra_sampler
-xsn3 inn3 tn3 track track_b vdd 0 fosra_sampler
+xsp3 inp3 tp3 track track_b refp3 vdd 0 fosra_sampler
+xsn3 inn3 tn3 track track_b refp3 vdd 0 fosra_sampler
 xcp3 tp3 0 hi hi subtract refp3 refn3 vdd 0 fosra_cdac
 xcn3 tn3 hi 0 0 subtract refp3 refn3 vdd 0 fosra_cdac
 cgp3 tp3 0 70f
@@ -94,8 +94,8 @@ rrefp4 ref_p_source refp4 10
 rrefn4 ref_n_source refn4 10
 crefp4 refp4 0 1.5p
 crefn4 refn4 0 1.5p
-xsp4 inp4 tp4 track track_b vdd 0 fosra_sampler
-xsn4 inn4 tn4 track track_b vdd 0 fosra_sampler
+xsp4 inp4 tp4 track track_b refp4 vdd 0 fosra_sampler
+xsn4 inn4 tn4 track track_b refp4 vdd 0 fosra_sampler
 xcp4 tp4 hi 0 0 subtract refp4 refn4 vdd 0 fosra_cdac
 xcn4 tn4 0 hi hi subtract refp4 refn4 vdd 0 fosra_cdac
 cgp4 tp4 0 70f
@@ -109,8 +109,8 @@ rrefp5 ref_p_source refp5 10
 rrefn5 ref_n_source refn5 10
 crefp5 refp5 0 1.5p
 crefn5 refn5 0 1.5p
-xsp5 inp5 tp5 track track_b vdd 0 fosra_sampler
-xsn5 inn5 tn5 track track_b vdd 0 fosra_sampler
+xsp5 inp5 tp5 track track_b refp5 vdd 0 fosra_sampler
+xsn5 inn5 tn5 track track_b refp5 vdd 0 fosra_sampler
 xcp5 tp5 hi 0 hi subtract refp5 refn5 vdd 0 fosra_cdac
 xcn5 tn5 0 hi 0 subtract refp5 refn5 vdd 0 fosra_cdac
 cgp5 tp5 0 70f
@@ -124,8 +124,8 @@ rrefp6 ref_p_source refp6 10
 rrefn6 ref_n_source refn6 10
 crefp6 refp6 0 1.5p
 crefn6 refn6 0 1.5p
-xsp6 inp6 tp6 track track_b vdd 0 fosra_sampler
-xsn6 inn6 tn6 track track_b vdd 0 fosra_sampler
+xsp6 inp6 tp6 track track_b refp6 vdd 0 fosra_sampler
+xsn6 inn6 tn6 track track_b refp6 vdd 0 fosra_sampler
 xcp6 tp6 hi hi 0 subtract refp6 refn6 vdd 0 fosra_cdac
 xcn6 tn6 0 0 hi subtract refp6 refn6 vdd 0 fosra_cdac
 cgp6 tp6 0 70f
@@ -139,8 +139,8 @@ rrefp7 ref_p_source refp7 10
 rrefn7 ref_n_source refn7 10
 crefp7 refp7 0 1.5p
 crefn7 refn7 0 1.5p
-xsp7 inp7 tp7 track track_b vdd 0 fosra_sampler
-xsn7 inn7 tn7 track track_b vdd 0 fosra_sampler
+xsp7 inp7 tp7 track track_b refp7 vdd 0 fosra_sampler
+xsn7 inn7 tn7 track track_b refp7 vdd 0 fosra_sampler
 xcp7 tp7 hi hi hi subtract refp7 refn7 vdd 0 fosra_cdac
 xcn7 tn7 0 0 0 subtract refp7 refn7 vdd 0 fosra_cdac
 cgp7 tp7 0 70f

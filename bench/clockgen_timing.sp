@@ -75,8 +75,8 @@ rinp    vinp_src   vinp       50
 rinn    vinn_src   vinn       50
 vsense_t  track    track_load    0
 vsense_tb track_b  track_b_load  0
-xsample_p vinp xp track_load track_b_load vdd 0 fosra_sampler
-xsample_n vinn xn track_load track_b_load vdd 0 fosra_sampler
+xsample_p vinp xp track_load track_b_load vrefp vdd 0 fosra_sampler
+xsample_n vinn xn track_load track_b_load vrefp vdd 0 fosra_sampler
 xdac_p  xp b2   b1   b0   subtract vrefp vrefn vdd 0 fosra_cdac
 xdac_n  xn b2_b b1_b b0_b subtract vrefp vrefn vdd 0 fosra_cdac
 cgate_p xp 0 70f

@@ -35,8 +35,8 @@ vclkc   clkc_s   0 pulse(0 {strobe_on*vdd} 5.2n 50p 50p 2.7n 10n)
 rclkc   clkc_s   clkc 20
 
 * -- Front end -----------------------------------------------------------------
-xsamp_p vinp xp track track_b vdd 0 fosra_sampler
-xsamp_n vinn xn track track_b vdd 0 fosra_sampler
+xsamp_p vinp xp track track_b vrefp vdd 0 fosra_sampler
+xsamp_n vinn xn track track_b vrefp vdd 0 fosra_sampler
 xdac_p  xp 0   0   0   0 vrefp vrefn vdd 0 fosra_cdac
 xdac_n  xn vdd vdd vdd 0 vrefp vrefn vdd 0 fosra_cdac
 

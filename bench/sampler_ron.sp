@@ -5,6 +5,8 @@
 .option num_threads=1
 
 vsupply vdd 0 {vdd}
+vrefp_src vrefp_s 0 {vrefp}
+rrefp vrefp_s vrefp 10
 
 * ----------------------------------------------------------------------
 * On-resistance, track held high
@@ -26,7 +28,7 @@ vlevel      in_dc       0  pwl(
 + 450n 1.15 451n 1.20
 + 500n 1.20 501n 1.25)
 vprobe      out_dc      in_dc  1m
-xdc in_dc out_dc track_on track_b_on vdd 0 fosra_sampler
+xdc in_dc out_dc track_on track_b_on vrefp vdd 0 fosra_sampler
 bron ron 0 v = 1m / abs(i(vprobe))
 
 * ----------------------------------------------------------------------
@@ -40,7 +42,7 @@ vsine    source   0  sin({vcm} 0.25 45.3125meg)
 rsource  source   in_ac  50
 vtrack   track    0  pulse(0 {vdd} 0.5n 100p 100p 4.8n 10n)
 vtrack_b track_b  0  pulse({vdd} 0 0.5n 100p 100p 4.8n 10n)
-xtr in_ac out_ac track track_b vdd 0 fosra_sampler
+xtr in_ac out_ac track track_b vrefp vdd 0 fosra_sampler
 cload out_ac 0 2p
 vwindow window 0 pulse(0 1 7n 1p 1p 2.998n 10n)
 vhold   hold   0 pulse(0 1 5.6n 1p 1p 4.8n 10n)

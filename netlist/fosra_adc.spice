@@ -33,8 +33,8 @@ cout_n outn vss 2f
 + t1 t2 t3 t4 t5 t6 t7 f1 f2 f3 f4 f5 f6 f7 b2 b1 b0 vdd vss
 
 * -- Sampling and subtraction -------------------------------------------
-xsamp_p vinp xp track track_b vdd vss fosra_sampler
-xsamp_n vinn xn track track_b vdd vss fosra_sampler
+xsamp_p vinp xp track track_b vrefp vdd vss fosra_sampler
+xsamp_n vinn xn track track_b vrefp vdd vss fosra_sampler
 xdac_p  xp b2   b1   b0   subtract vrefp vrefn vdd vss fosra_cdac
 xdac_n  xn b2_b b1_b b0_b subtract vrefp vrefn vdd vss fosra_cdac
 

@@ -385,15 +385,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1760 0 0 {name=C21 model=cap_mim_m3_1 W=5
 C {lab_pin.sym} 1040 1730 0 1 {name=l233 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1040 1790 0 1 {name=l234 sig_type=std_logic lab=vss}
 T {fixed unit, tracks Cu edge} 1000 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1760 0 0 {name=C22 model=cap_mim_m3_1 W=5.44 L=5.44 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1730 0 1 {name=l235 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1300 1790 0 1 {name=l236 sig_type=std_logic lab=vss}
-T {fixed unit, tracks Cu edge} 1260 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1760 0 0 {name=C23 model=cap_mim_m3_1 W=5.44 L=5.44 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 1730 0 1 {name=l237 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1560 1790 0 1 {name=l238 sig_type=std_logic lab=vss}
-T {fixed unit, tracks Cu edge} 1520 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1980 0 0 {name=C29 model=cap_mim_m3_1 W=3.15 L=3.15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1980 0 0 {name=C29 model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1950 0 1 {name=l249 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1040 2010 0 1 {name=l250 sig_type=std_logic lab=vss}
 T {trims step to the coarse scale} 1000 2030 0 0 0.2 0.2 {}
@@ -429,5 +421,5 @@ T {drives six NAND inputs} 1180 2450 0 0 0.2 0.2 {}
 T {fosra_cdac.sch  Binary capacitor DAC, one side} -200 -300 0 0 0.5 0.5 {}
 T {Half A of each bit rests on vrefp and half B on vrefn until subtract. The bits switch two stages} -200 -240 0 0 0.3 0.3 {}
 T {after subtract, so that a code that arrives late moves the plates toward the old code only briefly.} -200 -210 0 0 0.3 0.3 {}
-T {Eight fixed units and a trim unit set C_top near 1.9 pF with the comparators and sampler on top,} -200 -180 0 0 0.3 0.3 {}
+T {One fixed unit and a trim unit set C_top near 1.9 pF with the sampler, its C3 and C4 and the comparators on top,} -200 -180 0 0 0.3 0.3 {}
 T {so that a bit step matches the coarse tap scale in the held domain.} -200 -150 0 0 0.3 0.3 {}
