@@ -61,9 +61,10 @@ bench, test or run of this repository that covers it.
        and 56.
      - medium
      - Coarse and fine taps are placed at the scales measured on the whole converter at tt, each set separately, and
-       the coarse taps' common mode 3 mV above vmid, toward the plates' at the coarse strobe.
+       the coarse taps' common mode 3 mV above vmid, toward the plates' at the coarse strobe. The sampler's C3 and C4
+       hold the plates' common mode flat from 1.7 to 1.9 V at tt.
      - Code transitions from ``adc_ramp`` at tt set the taps (README.md, section 4); ``adc_edges``, ``make supply`` and
-       ``make mismatch`` at tt (doc/failures.rst, note 45); ``adc_ramp`` at the other corners
+       ``make mismatch`` at tt (doc/failures.rst, notes 45 and 47); ``adc_ramp`` at the other corners
    * - R7
      - A coarse comparator that resolves after subtract could change the output code by 8 LSB or more.
      - medium
@@ -357,7 +358,7 @@ the plan.
    * - V3
      - The isolation design adds about 0.35 mW to 1.82 mW, over the 2.0 mW row.
      - high
-     - Not built. ``adc_sine`` reads 1.82 mW at tt on the present circuit (.ci/run at b44c1f1); no candidate's copy
+     - Not built. ``adc_sine`` reads 1.91 mW at tt on the present circuit (signoff sim at b4981bb); no candidate's copy
        has been measured.
      - ``adc_sine`` (power), on each candidate's copy when it is built
    * - V4

@@ -1297,8 +1297,8 @@ in yet, because it misses a row that the converter meets today and leaves others
 
 A start-up trim of the step (note 26) would not depend on the balance of squares against junctions.
 
-45 Missing codes at tt at the supply ends and on mismatch samples (open)
-=========================================================================
+45 Missing codes at tt at the supply ends and on mismatch samples
+==================================================================
 
 ``adc_ramp`` ran tt only at 1.8 V on the nominal circuit. Three targets outside CI now run what an ordinary instance
 meets at tt: ``make supply`` (both ramps at 1.7 V and 1.9 V), ``make mismatch`` (ten fixed-seed samples, both ramps)
@@ -1363,9 +1363,8 @@ are 0.69 and 0.56 LSB wide and the others at the transitions 0.75 LSB or more. W
 - ``ladder_taps`` (0.42 to 0.48 mV) and ``front_end`` (plates' common mode, CDAC step) read as before within 0.18 mV
   and 0.05%, and ``adc_sine`` gives 38.5 dB on transistors at tt against 36.2 dB (.ci/run at b44c1f1 and f1c5a13).
 
-What is left is the supply's pull on the plates' common mode and on the k = 6 and k = 7 thresholds, which a
-placement cannot remove. A sampler whose hold charge does not follow the supply, or comparators whose signal and
-reference pairs do not share a tail, would act on it; neither was tried here.
+What was left is the supply's pull on the plates' common mode, which a placement cannot remove. Note 47 traces it
+and mends it in the sampler.
 
 46 Trip points that moved with the time step
 ============================================
@@ -1406,3 +1405,104 @@ Not done. The other benches that take decisions (``adc_ramp``, ``adc_sine``, ``a
 ``comparator_trim``, ``comparator_delay``, ``clockgen_timing``, ``coarse_logic``, ``late_comparator``) still step up
 to 100 ps inside the integration, so the outer coarse thresholds they show carry an uncertainty of the same order,
 about 0.1 to 0.25 LSB; this is listed in signoff/pending (decision_time_step).
+
+47 Plates' common mode that followed the supply
+===============================================
+
+Seen. At tt the outer coarse thresholds moved by about half an LSB each way between 1.7 V and 1.9 V, so that the
+converter lost code 55 at 1.7 V and code 56 at 1.9 V (note 45). ``adc_edges`` now takes bench/decision_grid.sp,
+which holds the time step to 40 ps over the first 0.6 ns of each coarse and fine decision (note 46). With it, on the
+circuit of commit e458883 and a 6 LSB ramp (3/32 LSB a step), thresholds k = 1 and k = 7 sat 0.38 and 0.56 LSB toward
+mid-scale of the fine stage's hand-over at 1.7 V, 0.05 LSB toward mid-scale and 0.09 LSB outward at 1.8 V, and 0.56
+and 0.56 LSB outward at 1.9 V.
+
+Trace. The input common mode was then moved by the change of the plates' common mode at the coarse strobe (0.9966 V
+at 1.7 V, 1.0039 V at 1.9 V). The thresholds came back to 0.05 and 0.14 LSB toward mid-scale at 1.7 V and to 0.09 and
+0.05 LSB outward at 1.9 V, within two ramp steps of 1.8 V. The plates' common mode therefore accounts for the whole
+move at both ends. The larger move at 1.9 V recorded in note 45 was taken with the 100 ps largest step.
+
+Cause. ``front_end`` at tt was run on copies of the sampler (schematic, copies outside the repository). The table
+gives the plates' common mode against vmid 20 ps before the coarse strobe, in mV, at tt for three supplies and at
+ss_cold (1.7 V) and ff_hot (1.9 V).
+
+================================== ====== ====== ====== ======= ======
+Sampler                            1.7 V  1.8 V  1.9 V  ss_cold ff_hot
+================================== ====== ====== ====== ======= ======
+as at e458883                      10.46  6.99   3.18   6.94    7.62
+without C3                         -47.28 -53.55 -59.88 -54.29  -51.14
+without C3, NMOS 100 µm            -3.58  -5.78  -8.31  -15.58  6.79
+without C3, PMOS 40 µm             -68.99 -76.04 -83.22 -67.94  -84.57
+C3 of two units                    60.72  58.71  56.35  61.07   54.56
+================================== ====== ====== ====== ======= ======
+
+The NMOS's channel charge gives about -78 mV/V, the PMOS's +16 mV/V and C3 +27 mV/V, for -36 mV/V in all. The PMOS's
+charge is smaller at ss_cold and larger at ff_hot, by 8 to 10 mV for half the device, and the NMOS's the other way.
+Today the supply of the locked corners (ss_cold at 1.7 V, ff_hot at 1.9 V) cancels what is left of that spread. Note
+also that track_b rises over about 0.5 ns (10 to 90% at tt), because it drives both PMOS gates, so the PMOS turns off
+at about the coarse strobe and the last 0.35 V of track_b reaches the plates through C3 during the coarse decision.
+
+Attempts. Each was run on ``front_end`` at tt (1.7, 1.8 and 1.9 V), ss_cold and ff_hot, on copies. Slopes are taken
+20 ps before the coarse strobe over 1.7 to 1.9 V at tt, against -36 mV/V.
+
+1. An lvt NMOS dummy on each plate, its gate on track_b, in place of part of C3 (40 µm with a 4 µm C3, 60 µm with a
+   3 µm C3, body on the sampler's p-well or on the plate). Slopes were -22 to -27 mV/V, while ss_cold and ff_hot moved
+   to 10 to 13 mV either side of tt at the same supply. The dummy's channel forms only when track_b passes the plate
+   voltage plus a threshold, which is at the coarse strobe.
+2. track_b driven three times harder (PMOS 60 µm, with its pre-driver doubled), so that the PMOS turns off before the
+   strobe. The slope grew to -63 mV/V and the held gain from 1.097 to 1.140. The PMOS then turns off just after the
+   NMOS, so the NMOS's charge can no longer flow back to the input through it, and the PMOS's own charge lands.
+3. C3 and a MIM whose bottom plate falls from vrefp to vss, both driven by a fast inverter of track inside the
+   sampler, so that both land early. Slopes were -46 and -48 mV/V (C3 of two units with a 5.9 µm MIM, C3 of one unit
+   with a 3.5 µm MIM), with the common mode falling by up to 14 mV during the coarse decision.
+4. C3 of two units on track_b, with a 5.9 µm MIM switched from vrefp to vss by an inverter on track_b. With a 1 µm
+   pull-down the edge landed after the coarse strobe (the plates fell by 38 mV within 0.3 ns of it), and with a 6 µm
+   one at the strobe (they rose by 11 mV).
+
+Fix. The sampler keeps C3 on track_b at two units (7.69 µm square) and adds C4, a 5.68 µm MIM from the plate to a node
+that two inverters take from vrefp to vss as track falls (commit b4981bb). C4's edge falls while the PMOS still
+conducts, and the part that flows back to the input grows with the supply. On a copy with a 5.9 µm C4 its share at the
+coarse strobe went from -66.9 to -62.7 mV between 1.7 V and 1.9 V, about +21 mV/V, which cancels the rest of the slope.
+Two fixed units of the CDAC are removed and its trim unit goes from 3.15 to 3.0 µm, which keeps C_top and the step
+against the taps within 0.01% at tt (-1.10%, +5.47% and -6.80% at tt, ss_cold and ff_hot). At tt ``front_end`` reads the
+plates' common mode as -0.95, 0.12 and -0.94 mV at the coarse strobe and 3.45, 3.53 and 3.44 mV 0.3 ns later, at 1.7,
+1.8 and 1.9 V. The plates now rise by about 3.4 mV during the coarse decision, where they fell by 2.3 mV before.
+
+``adc_edges`` with the decision grid and a 6 LSB ramp gave the thresholds below, toward mid-scale of the hand-over in
+LSB (k = 4 toward higher inputs), for k = 1, 2, 6 and 7 on a copy with the same netlists and for k = 3, 4 and 5 on
+commit b4981bb at 1.8 V only.
+
+====== ===== ===== ===== ===== ===== ===== =====
+Supply k = 1 k = 2 k = 3 k = 4 k = 5 k = 6 k = 7
+====== ===== ===== ===== ===== ===== ===== =====
+1.7 V  0.05  0.23                    0.19  0.23
+1.8 V  0.05  0.05  0.19  0.05  0.00  0.05  -0.09
+1.9 V  -0.23 0.05                    -0.14 -0.19
+====== ===== ===== ===== ===== ===== ===== =====
+
+The narrowest code of a transition is 0.66 LSB wide (k = 1 at 1.9 V, k = 2 and k = 7 at 1.7 V, k = 7 at 1.9 V),
+against the 0.71 LSB of edge_width, and every code at 1.8 V is 0.75 LSB wide or more.
+
+The figures that this moved, on the schematic (signoff sim of each bench at commit b4981bb unless named):
+
+- ``make supply``: both ramps keep every code at 1.7 V and at 1.9 V.
+- 64 evenly spaced samples from -0.508 to +0.008 V and from -0.008 to +0.508 V (the evenly spaced ramps with which
+  ramp 2 lost code 55 at 1.7 V before), at 1.7 V and 1.9 V on the copy: every code in both halves at both supplies.
+- ``make mismatch``: 19 of the 20 runs keep every code. Ramp 2 of sample 4 stopped at 700 ns with a time step too
+  small, twice; the same deck run by hand with reltol 0.9e-3 kept every code. The sampler's added devices come before
+  the comparators in the netlist, so a seed's draws need not match those of the same seed before.
+- ``adc_ramp`` at tt keeps every code in both ramps after 46 cycles, and ``adc_sine`` at tt reads 1.91 mW against
+  1.82 mW, C3 and C4 taking about 90 µW, and 37.5 dB against 38.5 dB on transistors.
+- ``adc_ramp`` at ss_cold loses code 8 and none, against 8 16 and 47 55, and at ff_hot 7 and 48 56, against 6 7 15
+  and 48 56. The plates sit 4.4 mV lower at ss_cold and 0.1 mV lower at ff_hot than at tt at the coarse strobe,
+  which moves the coarse thresholds at ss_cold outward, against the step error that moves the fine edges there.
+- ``front_end`` at ss_cold and ff_hot: -4.25 and 0.03 mV at the coarse strobe, -0.48 and 7.74 mV 0.3 ns later, -2.82
+  and 1.76 mV at the fine strobe and -1.94 and 2.66 mV 0.3 ns after it, against tt values of 0.12, 3.53, -0.74 and
+  0.54 mV. The supply no longer cancels the sampler's process spread at those corners, so the four rows of ±1 mV about
+  their tt values are missed there, and front_cm_coarse misses its band at tt too because the plates now rise during
+  the coarse decision. The missing codes that these rows guard fell from 4 to 1 at ss_cold and from 5 to 3 at ff_hot,
+  so the sampler is kept and the rows are listed in signoff/pending.
+- ``sampler_ron``: third harmonic -49.5, -48.7 and -62.2 dBc (was -49.9, -49.3 and -61.9), on-resistance unchanged.
+  ``cdac_step``, ``clockgen_timing`` and ``comparator_kickback`` meet their rows as before.
+
+Not done. The crossed corners were not run on the new sampler. C3 and C4 are MIM and the switch charge is MOS, so the
+crossed corners still move the plates (note 41).

@@ -30,31 +30,31 @@ optimistic at ss_cold (signoff/pending).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Missing codes, ramp 1 and ramp 2 | 0 | 0, 0 | 2, 2 (not met) | 3, 2 (not met) | adc_ramp |
+| Missing codes, ramp 1 and ramp 2 | 0 | 0, 0 | 1, 0 (not met) | 1, 2 (not met) | adc_ramp (signoff sim at b4981bb) |
 | Calibration length | 48 cycles | 46 | 46 | 46 | adc_ramp |
-| Power, supply and references | 2.0 mW | 1.82 mW |  |  | adc_sine |
-| SNDR on transistors, 45.3 MHz | (model row: 34 dB) | 38.5 dB | | | adc_sine |
+| Power, supply and references | 2.0 mW | 1.91 mW |  |  | adc_sine (signoff sim at b4981bb) |
+| SNDR on transistors, 45.3 MHz | (model row: 34 dB) | 37.5 dB | | | adc_sine (signoff sim at b4981bb) |
 | Decision time at 2 mV, worst trim code | 2 ns | 0.91 ns | 1.11 ns | 0.80 ns | comparator_delay |
 | Trimmed offset against its own taps, plates at the taps' common mode, 20 mismatch samples | 3 mV | 2.37 mV | 1.99 mV | 2.45 mV | comparator_offset with the decision grid (.ci/run at c1f2bbb, note 46) |
 | Untrimmed offset, 20 samples, range of the worst comparator | reported | 6.9 to 22.8 mV | 7.7 to 27.1 mV | 10.0 to 22.1 mV | comparator_offset with the decision grid (.ci/run at c1f2bbb, note 46) |
-| Sampler third harmonic, 45.3 MHz | -40 dBc | -49.9 dBc | -49.3 dBc | -61.9 dBc | sampler_ron |
+| Sampler third harmonic, 45.3 MHz | -40 dBc | -49.5 dBc | -48.7 dBc | -62.2 dBc | sampler_ron (signoff sim at b4981bb) |
 | Sampler on-resistance, 0.75 to 1.25 V | 150 Ω | 73 Ω | 107 Ω | 28 Ω | sampler_ron |
 | Trim step at k = 4 | 1.8 to 3.0 mV | 2.26 mV | 1.98 mV | 2.64 mV | comparator_trim |
 | Comparator noise, .noise estimate | 1.0 mV rms | 1.08 mV (not met) | 1.06 mV (not met) | 0.90 mV | comparator_noise |
 | Ladder tap error, static | 0.5 mV | 0.45 mV | 0.42 mV | 0.48 mV | ladder_taps |
 | Ladder current | 125 µA | 100 µA | 90 µA | 112 µA | ladder_taps |
-| CDAC step against a straight line | 1 mV | 0.058 mV | 0.045 mV | 0.063 mV | cdac_step |
+| CDAC step against a straight line | 1 mV | 0.061 mV | 0.048 mV | 0.066 mV | cdac_step (signoff sim at b4981bb) |
 | CDAC settling to 0.5 mV, 70 fF load | 1.3 ns | 0.68 ns | 0.97 ns | 0.54 ns | cdac_step |
-| CDAC step against the coarse tap spacing | ±0.3% | -1.1% (not met) | +5.4% (not met) | -6.5% (not met) | front_end |
-| Plate common mode at the coarse strobe | 6.15 ± 1 mV | 5.98 mV | 6.18 mV | 6.69 mV | front_end |
-| Plate common mode 0.3 ns after it | 3.76 ± 1 mV | 3.68 mV | 3.71 mV | 4.72 mV | front_end |
-| Plate common mode at the fine strobe | -0.07 ± 1 mV | -0.25 mV | 1.63 mV (not met) | -0.42 mV | front_end |
-| Plate common mode 0.3 ns after the fine strobe | 1.31 ± 1 mV | 1.26 mV | 2.37 mV (not met) | 0.42 mV | front_end |
-| Clock non-overlap | 150 ps | 201 ps | 271 ps | 158 ps | clockgen_timing |
+| CDAC step against the coarse tap spacing | ±0.3% | -1.1% (not met) | +5.5% (not met) | -6.8% (not met) | front_end (signoff sim at b4981bb) |
+| Plate common mode at the coarse strobe | 6.15 ± 1 mV | 0.12 mV (not met) | -4.25 mV (not met) | 0.03 mV (not met) | front_end (signoff sim at b4981bb) |
+| Plate common mode 0.3 ns after it | 3.76 ± 1 mV | 3.53 mV | -0.48 mV (not met) | 7.74 mV (not met) | front_end (signoff sim at b4981bb) |
+| Plate common mode at the fine strobe | -0.07 ± 1 mV | -0.74 mV | -2.82 mV (not met) | 1.76 mV (not met) | front_end (signoff sim at b4981bb) |
+| Plate common mode 0.3 ns after the fine strobe | 1.31 ± 1 mV | 0.54 mV | -1.94 mV (not met) | 2.66 mV (not met) | front_end (signoff sim at b4981bb) |
+| Clock non-overlap | 150 ps | 203 ps | 274 ps | 158 ps | clockgen_timing (signoff sim at b4981bb) |
 | Coarse time-out | 2.0 ns | 1.25 ns | 1.56 ns | 1.14 ns | clockgen_timing |
 | Code errors at the time-out, 2 mV overdrive | 0 | 0 | 0 | 0 | clockgen_timing |
-| Last 2 mV coarse output before subtract | 0.15 ns | 0.32 ns | 0.35 ns | 0.33 ns | clockgen_timing |
-| Residue at the fine strobe, 70 fF load | 0.5 mV | 0.32 mV | 0.29 mV | 0.26 mV | clockgen_timing |
+| Last 2 mV coarse output before subtract | 0.15 ns | 0.32 ns | 0.36 ns | 0.34 ns | clockgen_timing (signoff sim at b4981bb) |
+| Residue at the fine strobe, 70 fF load | 0.5 mV | 0.31 mV | 0.30 mV | 0.25 mV | clockgen_timing (signoff sim at b4981bb) |
 | Fine decision to capture | 0.5 ns | 1.55 ns | 0.64 ns | 1.96 ns | clockgen_timing |
 | Clock generator power | 250 µW | 158 µW |  |  | clockgen_timing |
 | Coarse code errors | 0 | 0 | 0 | 0 | coarse_logic |
@@ -64,21 +64,22 @@ In conversion the outer coarse thresholds move with the plates' common mode, whi
 taps': at tt they move outward by about 0.11 LSB (1.7 mV) for each millivolt that the coarse taps' common mode rises
 toward the plates' (``adc_edges``, schematic, the placements of doc/failures.rst, note 45).
 
-The nominal circuit at tt and 1.8 V keeps every code. At tt the converter loses a code at 1.7 V (code 55) and at 1.9 V
-(code 56), and on one of ten mismatch samples (code 55, `make mismatch`), because the supply moves the plates' common
-mode at the coarse strobe and the outer thresholds with it (note 45). At ss_cold and ff_hot it loses codes at the
-coarse transitions, because the held-domain CDAC step moves by about ±6% over the corners against the taps (note 26)
-and ss_cold runs at 1.7 V and ff_hot at 1.9 V. The trimmed offset is met at every corner, the worst 0.55 mV inside the
-limit (ff_hot sample 6). The offset bench holds the time step to 40 ps over the first 0.6 ns of each decision, because
-with 100 ps steps an outer coarse comparator's trip point moved by up to 3.7 mV with the simulator's tolerance and
-another host read 3.62 mV at tt sample 15 (note 46); with the grid, twenty samples at tt run with reltol 1e-3 and
-0.9e-3 gave each sample's worst within 0.27 mV, while 2 of 280 trim codes moved by one step and 4 trip points by 0.77
-to 1.12 mV. The other benches that take decisions still step up to 100 ps there (signoff/pending, decision_time_step).
-Runs outside CI are recorded in section 2
-(input common mode), in doc/failures.rst (`make supply`, `make mismatch` and `make edges`, note 45, `make votes`, note
-32, and `make crossed`, notes 37 and 41), in doc/design_review.rst (S4: at commit 20d5353 the two mismatch samples
-then run converted without a missing code after calibration and lost 2 to 4 codes a ramp with calibration held off)
-and in doc/timing.rst (`make late`).
+At tt the converter keeps every code at 1.7, 1.8 and 1.9 V (`make supply` and ``adc_ramp``), and in 19 of the 20 ramps
+of ten mismatch samples (`make mismatch`); ramp 2 of sample 4 stopped with a time step too small and kept every code
+when run by hand with reltol 0.9e-3. The sampler holds the plates' common mode at the coarse strobe within 1.1 mV from
+1.7 to 1.9 V, and with the decision grid the coarse thresholds stay within 0.23 LSB of the fine stage's hand-over there
+(``adc_edges``, doc/failures.rst, note 47). At ss_cold and ff_hot the converter loses codes at the coarse transitions,
+because the held-domain CDAC step moves by about ±6% over the corners against the taps (note 26). The trimmed offset is
+met at every corner, the worst 0.55 mV inside the limit (ff_hot sample 6). The offset bench holds the time step to 40 ps
+over the first 0.6 ns of each decision, because with 100 ps steps an outer coarse comparator's trip point moved by up to
+3.7 mV with the simulator's tolerance and another host read 3.62 mV at tt sample 15 (note 46); with the grid, twenty
+samples at tt run with reltol 1e-3 and 0.9e-3 gave each sample's worst within 0.27 mV, while 2 of 280 trim codes moved
+by one step and 4 trip points by 0.77 to 1.12 mV. The other benches that take decisions, apart from ``adc_edges``, still
+step up to 100 ps there (signoff/pending, decision_time_step). Runs outside CI are recorded in section 2 (input common
+mode), in doc/failures.rst (`make supply`, `make mismatch` and `make edges`, notes 45 and 47, `make votes`, note 32, and
+`make crossed`, notes 37 and 41), in doc/design_review.rst (S4: at commit 20d5353 the two mismatch samples then run
+converted without a missing code after calibration and lost 2 to 4 codes a ramp with calibration held off) and in
+doc/timing.rst (`make late`).
 
 ## 2 Use
 
@@ -97,7 +98,7 @@ The tests build everything from source, run the measurement tests and the logic 
     make test
 
 The ports of fosra_adc are given below. The input common-mode tolerance was measured with both ramps of ``adc_ramp``
-at tt and 1.8 V (``make vcm``, schematic, commit 096a2bf). Every code came at 0.9975 V and at 1.0025 V, while 0.995 V
+at tt and 1.8 V (``make vcm``, schematic, commit 096a2bf, before the sampler of note 47, and not run since). Every code came at 0.9975 V and at 1.0025 V, while 0.995 V
 lost codes 7, 15 and 48 and 1.005 V lost codes 16, 47 and 55, so the tolerance is at least ±2.5 mV and less than
 ±5 mV about 1.0 V (doc/failures.rst, note 45).
 
@@ -152,8 +153,8 @@ the coarse taps are placed at 1.040 of their nominal values and 3.0 mV above vmi
 64.85 mV). The fine taps sit at one eighth of the coarse step (fpJ and fnJ at vmid ± J × 8.11 mV), because the six
 resistors between fn3 and fp3 are each an eighth of a coarse resistor; the five eighth-segments from cn1 to fn3 are
 0.845 µm shorter and the five from fp3 to cp1 as much longer, which lifts the coarse taps and leaves the fine taps in
-place. Each CDAC's fixed capacitor is three units and a 3.15 µm trim unit, which puts the held-domain step 1.1% below
-the coarse tap spacing at tt (``front_end``, schematic, .ci/run at b44c1f1). The step moves to +5.4% at ss_cold and
+place. Each CDAC's fixed capacitor is one unit and a 3.0 µm trim unit, which with the sampler's C3 and C4 puts the
+held-domain step 1.1% below the coarse tap spacing at tt (``front_end``, schematic, signoff sim at b4981bb). The step moves to +5.4% at ss_cold and
 -6.5% at ff_hot, because the comparators' gates and the sampler do not follow the MIM corner, and doc/failures.rst,
 note 26, gives the attempts and the changes that the plan would need. Keeping the comparators' gates off the plates
 while the CDAC switches held the step within ±0.25% of its centre over the corners in copies of the circuit, and two
@@ -163,11 +164,11 @@ row and still loses codes at the crossed corners, and its review found cases tha
 doc/design_review.rst, section 5).
 
 The coarse comparators stay decided through the fine decision and reset with the fine comparators at clk rise
-(doc/timing.rst). The coarse taps' common mode sits 3.0 mV above vmid, toward the plates' common mode at the coarse
-strobe (5.98 mV at tt, ``front_end``, commit 096a2bf), which puts the coarse thresholds within 0.31 LSB of the fine
-stage's hand-over at tt and 1.8 V (``adc_edges``, doc/failures.rst, note 45). The plates' common mode follows the
-supply (9.43 mV at 1.7 V and 2.18 mV at 1.9 V, ``front_end`` at tt, commit a57b079), so the k = 7 threshold moves by
-more than half an LSB at either end of the supply, and no placement keeps both code 55 at 1.7 V and code 56 at 1.9 V.
+(doc/timing.rst). The coarse taps' common mode sits 3.0 mV above vmid. The plates rise through the coarse decision,
+from 0.12 mV against vmid at the coarse strobe to 3.53 mV 0.3 ns later at tt, and within 0.1 mV of that at 1.7 V and
+1.9 V (``front_end``, signoff sim at b4981bb), because the sampler's C3 and C4 cancel the supply's pull on the NMOS
+channel charge (doc/failures.rst, note 47). With the decision grid the coarse thresholds sit within 0.19 LSB of the fine
+stage's hand-over at tt and 1.8 V, and within 0.23 LSB at 1.7 V and 1.9 V for k = 1, 2, 6 and 7 (``adc_edges``).
 
 ## 5 Repository
 
