@@ -161,8 +161,8 @@ votes: all $(VOTED) $(VOTES_DECK)
 # 64 samples over EDGES_SPAN LSB centred on coarse threshold EDGE (4 LSB, a
 # sixteenth of an LSB a step, unless told; 8 LSB reaches the fine edges at
 # ss_cold and ff_hot), one whole-converter run a threshold. The deck takes
-# bench/decision_grid.sp, so that the decisions are resolved in time. The deck is written again on every call,
-# so that it always holds the span asked for.
+# bench/decision_grid.sp, so that the decisions are resolved in time. It is
+# written again on every call, so that it always holds the span asked for.
 EDGES_DECK    := $(BUILD)/bench/adc_edges.sp
 EDGES_CORNERS ?= tt
 EDGES         ?= 1,2,3,4,5,6,7

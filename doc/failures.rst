@@ -1339,8 +1339,9 @@ c      k = 1 k = 2 k = 5 k = 6 k = 7 ``adc_ramp_supply``, ramp 1 and ramp 2
 
 With c = 4 mV the k = 7 threshold sat 0.53 LSB toward mid-scale at 1.7 V and more than one LSB outward at 1.9 V, where
 code 56 went missing, and k = 1 moved from 0.31 LSB toward mid-scale to 0.34 LSB outward. The plates' common mode
-alone accounts for about 0.4 LSB each way, so at k = 7 the supply moves the threshold by more than the common mode
-explains, and that part was not traced. No single shift keeps code 55 at 1.7 V and code 56 at 1.9 V.
+alone accounts for about 0.4 LSB each way. These edges were taken with the 100 ps largest step, and with the decision
+resolved in time the common mode accounts for the whole move (note 47). No single shift keeps code 55 at 1.7 V and
+code 56 at 1.9 V.
 
 Fix. The coarse taps sit 3.0 mV above vmid (commit 096a2bf): the five outer resistors at the vrefn end are 0.106 µm
 longer and those at the vrefp end as much shorter, and the eighth-segments from cn1 to fn3 are 0.845 µm shorter and
@@ -1485,8 +1486,8 @@ against the 0.71 LSB of edge_width, and every code at 1.8 V is 0.75 LSB wide or 
 The figures that this moved, on the schematic (signoff sim of each bench at commit b4981bb unless named):
 
 - ``make supply``: both ramps keep every code at 1.7 V and at 1.9 V.
-- 64 evenly spaced samples from -0.508 to +0.008 V and from -0.008 to +0.508 V (the evenly spaced ramps with which
-  ramp 2 lost code 55 at 1.7 V before), at 1.7 V and 1.9 V on the copy: every code in both halves at both supplies.
+- 64 evenly spaced samples from -0.508 to +0.008 V and from -0.008 to +0.508 V, at 1.7 V and 1.9 V on the copy:
+  every code in both halves at both supplies. These ramps were not run on the circuit before the change.
 - ``make mismatch``: 19 of the 20 runs keep every code. Ramp 2 of sample 4 stopped at 700 ns with a time step too
   small, twice; the same deck run by hand with reltol 0.9e-3 kept every code. The sampler's added devices come before
   the comparators in the netlist, so a seed's draws need not match those of the same seed before.

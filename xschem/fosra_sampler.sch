@@ -64,7 +64,7 @@ C {lab_pin.sym} 280 410 0 1 {name=l31 sig_type=std_logic lab=track_n}
 C {lab_pin.sym} 240 440 0 0 {name=l32 sig_type=std_logic lab=track}
 C {lab_pin.sym} 280 470 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 440 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {minimum} 220 490 0 0 0.2 0.2 {}
+T {own edge, track_b lands late} 220 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 440 0 0 {name=M8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 410 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 440 0 0 {name=l36 sig_type=std_logic lab=track}
